@@ -1,0 +1,61 @@
+# wattle-bias
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/wattle.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL := typ_3p3V_27C
+SLOW := slow_2p7V_m40C
+FAST := fast_3p6V_105C
+SIM = $(SIGNOFF) sim $(CONFIG)
+
+.PHONY: all deps test pytest signoff trim ladder review review-r1 review-r4 review-r5 review-r7
+
+# whole macro at typical, every output's current
+all: deps
+	$(SIM) func --corner $(TYPICAL)
+
+deps:
+	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "the ihp-sg13g2 kit is missing under PDK_ROOT"; exit 1; }
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+
+test: pytest signoff
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# production trim at typical, code recorded under build/trim
+trim: deps
+	mkdir -p build/trim
+	rm -f build/trim/code.txt
+	TRIM_RECORD=$(CURDIR)/build/trim/code.txt $(SIM) trim --corner $(TYPICAL) --at temp=27 --at vdd=3.3
+	cat build/trim/code.txt
+
+ladder:
+	$(PYTHON) spice/gen_vi_ladder.py
+
+# design-review cases that no row covers
+review: review-r1 review-r4 review-r5 review-r7
+
+review-r1: deps
+	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(SIM) r1_nodeset --corner $$corner; done
+	$(SIM) r1_brownout --corner $(TYPICAL)
+
+review-r4: deps
+	for corner in $(SLOW) $(FAST); do $(SIM) r4_vddd_step --corner $$corner --at vdd=3.6; done
+	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(SIM) r4_vdd_ramp --corner $$corner; done
+
+review-r5: deps
+	$(SIM) lvl_shift_cross --corner $(SLOW) --at vdd=3.6
+	$(SIM) wake --corner $(SLOW) --at vdd=3.6
+
+review-r7: deps
+	$(SIM) wake --corner $(TYPICAL)

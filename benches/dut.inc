@@ -1,0 +1,23 @@
+* wattle-bias under test with its reference and trim pins
+
+.include spice/wattle_core.sp
+.include spice/wattle_bias.sp
+
+XDUT VDD 0 VDDD VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 wattle_bias
+
+* reference, 1.2 V behind 20 kOhm and 1 pF
+VREFS vref_src 0 1.2
+RREF vref_src VREF 20k
+CREF VREF 0 1p
+
+* trim pins from the code, each behind 1 kOhm
+VTR0 trim_src0 0 {vddd*(floor(code)-2*floor(code/2))}
+VTR1 trim_src1 0 {vddd*(floor(code/2)-2*floor(code/4))}
+VTR2 trim_src2 0 {vddd*(floor(code/4)-2*floor(code/8))}
+VTR3 trim_src3 0 {vddd*(floor(code/8)-2*floor(code/16))}
+VTR4 trim_src4 0 {vddd*(floor(code/16)-2*floor(code/32))}
+RTR0 trim_src0 TRIM0 1k
+RTR1 trim_src1 TRIM1 1k
+RTR2 trim_src2 TRIM2 1k
+RTR3 trim_src3 TRIM3 1k
+RTR4 trim_src4 TRIM4 1k

@@ -1,0 +1,29 @@
+* mc: output pair mismatch, one sample a run
+
+.param code=16
+.include benches/dut.inc
+
+VDD VDD 0 {vdd}
+VDDD VDDD 0 {vddd}
+VENS en_src 0 {vddd}
+REN en_src EN 1k
+
+VK0 ISNK0 0 {vdd/2}
+VK1 ISNK1 0 {vdd/2}
+VK2 ISNK2 0 {vdd/2}
+VK3 ISNK3 0 {vdd/2}
+VS0 ISRC0 0 {vdd/2}
+VS1 ISRC1 0 {vdd/2}
+VS2 ISRC2 0 {vdd/2}
+VS3 ISRC3 0 {vdd/2}
+
+.control
+set num_threads=1
+op
+let sinks = (-i(VK0) - i(VK1) - i(VK2) - i(VK3))/4
+let sources = (i(VS0) + i(VS1) + i(VS2) + i(VS3))/4
+let snk_pct = (-i(VK0) + i(VK3))/sinks*100
+let src_pct = (i(VS0) - i(VS3))/sources*100
+print snk_pct src_pct
+.endc
+.end

@@ -1,0 +1,39 @@
+* r1_nodeset: operating point seeded with the cascode gate dead and VBN at 0
+
+.param code=16
+.include benches/dut.inc
+
+VDD VDD 0 {vdd}
+VDDD VDDD 0 {vddd}
+VENS en_src 0 {vddd}
+REN en_src EN 1k
+
+VK0 ISNK0 0 {vdd/2}
+VK1 ISNK1 0 {vdd/2}
+VK2 ISNK2 0 {vdd/2}
+VK3 ISNK3 0 {vdd/2}
+VS0 ISRC0 0 {vdd/2}
+VS1 ISRC1 0 {vdd/2}
+VS2 ISRC2 0 {vdd/2}
+VS3 ISRC3 0 {vdd/2}
+
+.nodeset v(xdut.xcore.vbpc)={vdd} v(xdut.xcore.vbn)=0
+
+.control
+set num_threads=1
+op
+let lowest = -i(VK0)
+foreach name VK1 VK2 VK3
+  if -i($name) < lowest
+    let lowest = -i($name)
+  end
+end
+foreach name VS0 VS1 VS2 VS3
+  if i($name) < lowest
+    let lowest = i($name)
+  end
+end
+let iout_min_ua = lowest*1e6
+print iout_min_ua
+.endc
+.end

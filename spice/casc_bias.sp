@@ -1,0 +1,59 @@
+* casc_bias: wide-swing cascode gate bias
+
+.subckt casc_bias VBP VBN VBPC VBNC KICK EN_H ENB_H VDD VSS
+
+* NMOS cascode gate: V_T + 2 V_ov of the sink M1, plus I R_m
+* half of the PMOS mirror M1 gives 2.5 uA
+XMPS VBNC VBP VDD VDD sg13_hv_pmos w=14u l=3.5u
+* 2/8 runs at four times the sink M1 density, so V_GS is V_T + 2 V_ov
+XMND VBNC VBNC nm VSS sg13_hv_nmos w=2u l=8u
+* 12 units give the 116 mV margin as a ratio to the ladder
+XRMN1 nm nm1 VSS rppd w=0.5u l=7.35u b=0
+XRMN2 nm1 nm2 VSS rppd w=0.5u l=7.35u b=0
+XRMN3 nm2 nm3 VSS rppd w=0.5u l=7.35u b=0
+XRMN4 nm3 nm4 VSS rppd w=0.5u l=7.35u b=0
+XRMN5 nm4 nm5 VSS rppd w=0.5u l=7.35u b=0
+XRMN6 nm5 nm6 VSS rppd w=0.5u l=7.35u b=0
+XRMN7 nm6 nm7 VSS rppd w=0.5u l=7.35u b=0
+XRMN8 nm7 nm8 VSS rppd w=0.5u l=7.35u b=0
+XRMN9 nm8 nm9 VSS rppd w=0.5u l=7.35u b=0
+XRMN10 nm9 nm10 VSS rppd w=0.5u l=7.35u b=0
+XRMN11 nm10 nm11 VSS rppd w=0.5u l=7.35u b=0
+XRMN12 nm11 nm12 VSS rppd w=0.5u l=7.35u b=0
+* open the replica asleep, when VBNC is parked at VDD
+XMENN nm12 EN_H VSS VSS sg13_hv_nmos w=4u l=0.5u
+
+* PMOS cascode gate, the mirror image
+* half of the NMOS mirror M1 gives 2.5 uA
+XMNS VBPC VBN VSS VSS sg13_hv_nmos w=8u l=8u
+* 3.5/3.5 runs at four times the source M1 density
+XMPD VBPC VBPC pm VDD sg13_hv_pmos w=3.5u l=3.5u
+* open the replica asleep, when VBPC is parked at VSS
+XMENP pm0 ENB_H VDD VDD sg13_hv_pmos w=8u l=0.5u
+XRMP1 pm0 pm1 VSS rppd w=0.5u l=7.35u b=0
+XRMP2 pm1 pm2 VSS rppd w=0.5u l=7.35u b=0
+XRMP3 pm2 pm3 VSS rppd w=0.5u l=7.35u b=0
+XRMP4 pm3 pm4 VSS rppd w=0.5u l=7.35u b=0
+XRMP5 pm4 pm5 VSS rppd w=0.5u l=7.35u b=0
+XRMP6 pm5 pm6 VSS rppd w=0.5u l=7.35u b=0
+XRMP7 pm6 pm7 VSS rppd w=0.5u l=7.35u b=0
+XRMP8 pm7 pm8 VSS rppd w=0.5u l=7.35u b=0
+XRMP9 pm8 pm9 VSS rppd w=0.5u l=7.35u b=0
+XRMP10 pm9 pm10 VSS rppd w=0.5u l=7.35u b=0
+XRMP11 pm10 pm11 VSS rppd w=0.5u l=7.35u b=0
+XRMP12 pm11 pm VSS rppd w=0.5u l=7.35u b=0
+
+* start-up: while VBN is dead, sense pulls VBPC down
+* Without it the enabled core has a zero-current solution with VBPC near VDD.
+XMSU1 su VBN VSS VSS sg13_hv_nmos w=2u l=1u
+* 0.5/40 keeps the awake cost near 0.1 uA
+XMSU2 su ENB_H VDD VDD sg13_hv_pmos w=0.5u l=40u
+XMSU3 VBPC su VSS VSS sg13_hv_nmos w=1u l=2u
+XMSU4 su ENB_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XMSUK VBPC KICK VSS VSS sg13_hv_nmos w=1u l=2u
+
+* park the cascode gates on their conducting rails asleep
+XMOFFN VBNC EN_H VDD VDD sg13_hv_pmos w=2u l=0.5u
+XMOFFP VBPC ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u
+
+.ends casc_bias

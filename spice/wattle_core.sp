@@ -1,0 +1,66 @@
+* wattle_core: analog core of wattle-bias
+
+* estimated wire loads, one subcircuit a block, removed once the block is drawn
+.subckt wl_bm_bias VBA KICK VSS
+C1 VBA VSS 40f
+C2 KICK VSS 20f
+.ends wl_bm_bias
+
+.subckt wl_vi_amp INP INN OUT VSS
+C1 INP VSS 30f
+C2 INN VSS 30f
+C3 OUT VSS 30f
+.ends wl_vi_amp
+
+.subckt wl_vi_ladder IREF T0 T1 T2 T3 T4 VSS
+C1 IREF VSS 40f
+C2 T0 VSS 20f
+C3 T1 VSS 20f
+C4 T2 VSS 20f
+C5 T3 VSS 20f
+C6 T4 VSS 20f
+.ends wl_vi_ladder
+
+.subckt wl_casc_bias VBPC VBNC KICK VSS
+C1 VBPC VSS 40f
+C2 VBNC VSS 40f
+C3 KICK VSS 20f
+.ends wl_casc_bias
+
+* gate lines run the length of the mirror array
+.subckt wl_dist VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VSS
+C1 VBP VSS 120f
+C2 VBN VSS 120f
+C3 VBPC VSS 120f
+C4 VBNC VSS 120f
+C5 ISRC0 VSS 30f
+C6 ISRC1 VSS 30f
+C7 ISRC2 VSS 30f
+C8 ISRC3 VSS 30f
+C9 ISNK0 VSS 30f
+C10 ISNK1 VSS 30f
+C11 ISNK2 VSS 30f
+C12 ISNK3 VSS 30f
+C13 EN_H VSS 150f
+C14 ENB_H VSS 150f
+.ends wl_dist
+
+.subckt wattle_core VREF EN_H ENB_H KICK T0 T1 T2 T3 T4 ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 VDD VSS
+
+* V-to-I converter
+XBM VBA EN_H ENB_H KICK VDD VSS bm_bias
+XAMP VREF VR G VBA EN_H ENB_H VDD VSS vi_amp
+XLAD G VR VBP T0 T1 T2 T3 T4 EN_H ENB_H VDD VSS vi_ladder
+
+* cascode bias and mirror array; the pass drain IREF is the PMOS reference VBP
+XCAS VBP VBN VBPC VBNC KICK EN_H ENB_H VDD VSS casc_bias
+XDIST VBP VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VDD VSS dist
+
+* wire loads
+XWBM VBA KICK VSS wl_bm_bias
+XWAMP VREF VR G VSS wl_vi_amp
+XWLAD VBP T0 T1 T2 T3 T4 VSS wl_vi_ladder
+XWCAS VBPC VBNC KICK VSS wl_casc_bias
+XWDIST VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VSS wl_dist
+
+.ends wattle_core
