@@ -13,13 +13,13 @@ C3 KICK VSS 30f
 
 .subckt wattle_bias VDD VSS VDDD VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3
 
-* level shifters, 1.2 V logic to VDD
-XLSEN EN ENI ENIB VDDD VDD VSS lvl_shift
-XLST0 TRIM0 T0 T0B VDDD VDD VSS lvl_shift
-XLST1 TRIM1 T1 T1B VDDD VDD VSS lvl_shift
-XLST2 TRIM2 T2 T2B VDDD VDD VSS lvl_shift
-XLST3 TRIM3 T3 T3B VDDD VDD VSS lvl_shift
-XLST4 TRIM4 T4 T4B VDDD VDD VSS lvl_shift
+* level shifters, 1.2 V logic to VDD; the EN shifter arms every VDDD-good gate
+XLSEN EN ENI ENIB ENIB VDDD VDD VSS lvl_shift
+XLST0 TRIM0 T0 T0B ENIB VDDD VDD VSS lvl_shift
+XLST1 TRIM1 T1 T1B ENIB VDDD VDD VSS lvl_shift
+XLST2 TRIM2 T2 T2B ENIB VDDD VDD VSS lvl_shift
+XLST3 TRIM3 T3 T3B ENIB VDDD VDD VSS lvl_shift
+XLST4 TRIM4 T4 T4B ENIB VDDD VDD VSS lvl_shift
 
 * enable buffers and kick
 XPWR ENI EN_H ENB_H KICK KICKB VDD VSS pwr_ctl

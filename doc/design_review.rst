@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who worked concrete cases
+through it. A second review of the plan later added two cases on the sequencer (S1, S2). Every
+finding is listed here with the case that failed, its severity, the fix in the design and the
+run that covers it. Figures quoted come from the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - high
+     - After a sleep with VBPC parked at VDD, no current reaches IREF, VBN stays at 0 and the
+       enabled core sits at zero current.
+     - Sleep parks VBPC at VSS and VBNC at VDD, the conducting rails. casc_bias has a start-up
+       that senses a dead VBN and pulls VBPC down, in DC. bm_bias has its own DC start-up.
+     - ``wake`` row at every corner; ``make review-r1`` (operating point seeded with VBPC at
+       VDD and VBN at 0, and a brown-out from 3.6 V to 1.0 V and back with EN high).
+   * - R2
+     - high
+     - An output stack closed at slow and cold runs out of headroom at the fast corner, where
+       V_Dsat is about 1.5 times larger and the untrimmed current is 5.5 uA.
+     - The stack was sized at the fast corner: wide cascodes in weak inversion and a margin of
+       116 mV from a resistor ratio.
+     - ``compliance`` row at every corner.
+   * - R3
+     - high
+     - A wake figure taken against each output's own final value passes a core that never
+       wakes.
+     - The wake bench compares every output with its own current before the sleep, and prints
+       no figure when an output is still outside 1 % at the end.
+     - ``wake`` row; the planted fault that cuts the casc_bias start-up and KICK is listed in
+       ``signoff/pending`` until it lands.
+   * - R4
+     - medium
+     - With VDDD at 0 V both shifter inputs are low and the latch holds its state, so the macro
+       can stay awake, or wake at random when VDD ramps with VDDD absent.
+     - Each shifter has a VDDD-good gate that forces OUT low while VDDD is below about 0.7 V.
+       The gate only draws current while it is armed, which needs a port that the plan does
+       not list (see below).
+     - ``make review-r4``.
+   * - R5
+     - medium
+     - The shifter sized at 2.7 V fails to flip at ss, -40 C with VDD 3.6 V and VDDD 1.08 V.
+     - The pull-downs are sized against the cross-coupled loads at that point.
+     - ``make review-r5`` (the shifter at its crossing, then the wake bench there).
+   * - R6
+     - medium
+     - A clocked trim store never loads while the clock is stopped.
+     - Comes with the sequencer, which is not built yet. The TRIM pins now drive their shifters
+       directly, with no store.
+     - Listed in ``signoff/pending``.
+   * - R7
+     - medium
+     - Sink loads returned to VDD add their current to I(VDD), so the active figure reads
+       about 20 uA high.
+     - The sink loads hang on their own bench supply at the same voltage, and ipd is read in
+       the last 5 us of the sleep.
+     - ``make review-r7`` prints both readings from one run.
+   * - R8
+     - medium
+     - Matching devices of 130 um2 at gm/I near 6 need L beyond the model range.
+     - The matching budget is 0.7 % with L of 10 um or less.
+     - ``matching_sinks`` and ``matching_sources`` rows, 30 fixed-seed samples.
+   * - R9
+     - medium
+     - A plain bisection can stop one whole trim step from the target.
+     - The search compares the two neighbouring codes and keeps the nearer.
+     - The trim tests with a current between two codes, both ways; the ``accuracy`` row.
+   * - S1
+     - high
+     - A trim latch that is transparent only while EN is low never loads when EN is tied high
+       at power-up, and ignores codes changed while awake, so a tester stepping TRIM reads
+       the same current at every code.
+     - The sequencer must not store the trim code: the TRIM pins go straight to their level
+       shifters, as they do now.
+     - Not built yet. A logic bench case that powers up with EN high and changes TRIM while
+       awake is listed in ``signoff/pending``.
+   * - S2
+     - high
+     - A READY counted in CLK cycles keeps its state when CLK stops and EN falls, so READY is
+       already high at the next wake.
+     - READY and its counter must clear asynchronously while EN is low, the maximum CLK
+       frequency must be stated and the count must span at least 5 us there.
+     - Not built yet. A logic bench case that sleeps and wakes with CLK stopped is listed in
+       ``signoff/pending``.
+
+Port added to the shifter
+-------------------------
+
+The plan gives lvl_shift the ports IN, OUT, OUTB, VDDD, VDD and VSS, and puts the VDDD-good
+detector in pwr_ctl, which has no VDDD port. A detector on VDD that tells 1.08 V from 0 V needs a
+pull-up that conducts while VDDD is good, so the gate in every shifter is armed only while the
+macro is awake. The shifter therefore has one more input, ARMB (VDD level, low to arm). The EN
+shifter arms itself from its own OUTB, and the five trim shifters are armed by the EN shifter's
+OUTB. Asleep no gate is armed and no shifter draws current.

@@ -1,0 +1,41 @@
+* Enable buffers and wake kick
+.subckt pwr_ctl ENI EN_H ENB_H KICK KICKB VDD VSS
+
+* buffer ENI
+XI1N ENB_BUF ENI VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; light load on the shifter output
+XI1P ENB_BUF ENI VDD VDD sg13_hv_pmos w=1u l=0.4u ; twice the NMOS
+XI2N EN_BUF ENB_BUF VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; drives one driver and the delay resistor
+XI2P EN_BUF ENB_BUF VDD VDD sg13_hv_pmos w=1u l=0.4u ; twice the NMOS
+
+* drive EN_H and ENB_H
+XENN EN_H ENB_BUF VSS VSS sg13_hv_nmos w=2u l=0.45u ; 3 ns to half swing into 1 pF
+XENP EN_H ENB_BUF VDD VDD sg13_hv_pmos w=4u l=0.4u ; twice the NMOS
+XENBN ENB_H EN_BUF VSS VSS sg13_hv_nmos w=2u l=0.45u ; as XENN
+XENBP ENB_H EN_BUF VDD VDD sg13_hv_pmos w=4u l=0.4u ; as XENP
+
+* The kick width is the time RAMP takes to reach the detector's trip, about
+* 0.65 RC. RAMP is emptied as soon as ENI falls, so a quick re-enable still
+* gets a whole kick.
+XR EN_BUF RAMP VSS rppd w=0.5u l=150u b=9 ; 0.77 MOhm typical, ten 150 um segments
+XC RAMP VSS cap_cmim w=27u l=27u ; 1.1 pF, RC near 0.85 us
+XRST RAMP ENB_BUF VSS VSS sg13_hv_nmos w=1u l=0.45u ; empties XC well within 0.3 us
+
+* detect the end of the kick
+XDETN OPEN RAMP VSS VSS sg13_hv_nmos w=0.3u l=2u ; trips near VDD/2 with XDETP
+XDETP OPEN RAMP VDD VDD sg13_hv_pmos w=0.6u l=2u ; long L limits the current while RAMP crosses
+
+* gate the kick with the enable
+XNA1 PULSEB EN_BUF NAND_MID VSS sg13_hv_nmos w=1u l=0.45u ; series pair, twice the inverter NMOS
+XNA2 NAND_MID OPEN VSS VSS sg13_hv_nmos w=1u l=0.45u ; as XNA1
+XNP1 PULSEB EN_BUF VDD VDD sg13_hv_pmos w=1u l=0.4u ; parallel pair
+XNP2 PULSEB OPEN VDD VDD sg13_hv_pmos w=1u l=0.4u ; as XNP1
+
+* drive KICK and KICKB
+XKN KICK PULSEB VSS VSS sg13_hv_nmos w=1u l=0.45u ; a few ns into 0.2 pF
+XKP KICK PULSEB VDD VDD sg13_hv_pmos w=2u l=0.4u ; twice the NMOS
+XKIN PULSE PULSEB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; drives XKBN and XKBP only
+XKIP PULSE PULSEB VDD VDD sg13_hv_pmos w=1u l=0.4u ; twice the NMOS
+XKBN KICKB PULSE VSS VSS sg13_hv_nmos w=1u l=0.45u ; as XKN
+XKBP KICKB PULSE VDD VDD sg13_hv_pmos w=2u l=0.4u ; as XKP
+
+.ends pwr_ctl
