@@ -42,20 +42,30 @@ trim: deps
 ladder:
 	$(PYTHON) spice/gen_vi_ladder.py
 
-# design-review cases that no row covers
-review: review-r1 review-r4 review-r5 review-r7
+# design-review cases that no row covers, each in its own run folder
+REVIEW = $(SIGNOFF) sim $(CONFIG) --out build/review/$@
+
+review: review-r1 review-r4 review-r5 review-r7 review-blocks
 
 review-r1: deps
-	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(SIM) r1_nodeset --corner $$corner; done
-	$(SIM) r1_brownout --corner $(TYPICAL)
+	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(REVIEW) r1_nodeset --corner $$corner; done
+	$(REVIEW) r1_brownout --corner $(TYPICAL)
 
 review-r4: deps
-	for corner in $(SLOW) $(FAST); do $(SIM) r4_vddd_step --corner $$corner --at vdd=3.6; done
-	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(SIM) r4_vdd_ramp --corner $$corner; done
+	for corner in $(SLOW) $(FAST); do $(REVIEW) r4_vddd_step --corner $$corner --at vdd=3.6; done
+	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(REVIEW) r4_vdd_ramp --corner $$corner; done
 
 review-r5: deps
-	$(SIM) lvl_shift_cross --corner $(SLOW) --at vdd=3.6
-	$(SIM) wake --corner $(SLOW) --at vdd=3.6
+	$(REVIEW) lvl_shift_cross --corner $(SLOW) --at vdd=3.6
+	$(REVIEW) wake --corner $(SLOW) --at vdd=3.6
 
 review-r7: deps
-	$(SIM) wake --corner $(TYPICAL)
+	$(REVIEW) wake --corner $(TYPICAL)
+
+# block benches: shifter, kick and bias start-up at the three corners
+review-blocks: deps
+	for corner in $(TYPICAL) $(SLOW) $(FAST); do \
+	  for bench in lvl_shift_cross kick bm_start vddd_step vddd_ramp; do \
+	    $(REVIEW) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done

@@ -10,12 +10,12 @@ VREFS vref_src 0 1.2
 RREF vref_src VREF 20k
 CREF VREF 0 1p
 
-* trim pins from the code, each behind 1 kOhm
-VTR0 trim_src0 0 {vddd*(floor(code)-2*floor(code/2))}
-VTR1 trim_src1 0 {vddd*(floor(code/2)-2*floor(code/4))}
-VTR2 trim_src2 0 {vddd*(floor(code/4)-2*floor(code/8))}
-VTR3 trim_src3 0 {vddd*(floor(code/8)-2*floor(code/16))}
-VTR4 trim_src4 0 {vddd*(floor(code/16)-2*floor(code/32))}
+* trim pins from the code, driven from VDDD, each behind 1 kOhm
+ETR0 trim_src0 0 VDDD 0 {floor(code)-2*floor(code/2)}
+ETR1 trim_src1 0 VDDD 0 {floor(code/2)-2*floor(code/4)}
+ETR2 trim_src2 0 VDDD 0 {floor(code/4)-2*floor(code/8)}
+ETR3 trim_src3 0 VDDD 0 {floor(code/8)-2*floor(code/16)}
+ETR4 trim_src4 0 VDDD 0 {floor(code/16)-2*floor(code/32)}
 RTR0 trim_src0 TRIM0 1k
 RTR1 trim_src1 TRIM1 1k
 RTR2 trim_src2 TRIM2 1k

@@ -47,6 +47,9 @@ XPU17 ARMED OUTB STACK16 VDD sg13_hv_pmos w=0.3u l=10u ; as XPU0, switched by OU
 * Armed only while ARMB is low, which the top ties to the EN shifter's OUTB,
 * so a trim bit left high draws nothing asleep.
 XARM FORCE ARMB ARMED VDD sg13_hv_pmos w=0.3u l=1u ; short, adds little to the stack
+* Hold FORCE low while disarmed. With VDDD at 0 V nothing else drives it, and a
+* floating FORCE can fight a trim latch that came up high.
+XDISARM FORCE ARMB VSS VSS sg13_hv_nmos w=0.3u l=1u ; only discharges a gate
 
 * force OUT low
 XFORCE OUT FORCE VSS VSS sg13_hv_nmos w=1u l=0.45u ; beats XLD with a full gate

@@ -11,7 +11,7 @@ REN VDDD EN 1k
 
 .control
 set num_threads=1
-tran 20n 90u 0 50n
+tran 20n 90u 0 2n
 
 * supply current awake, with VDDD gone, and after its return
 meas tran ivdd_awake avg i(VDD) from=15u to=20u
