@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who worked concrete cases
 through it. A second review of the plan later added two cases on the sequencer (S1, S2). Every
 finding is listed here with the case that failed, its severity, the fix in the design and the
-run that covers it. Figures quoted come from the runs named in the last column.
+run that covers it. Figures quoted come from the runs named in the last column, made on the schematic on
+2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +22,10 @@ run that covers it. Figures quoted come from the runs named in the last column.
        enabled core sits at zero current.
      - Sleep parks VBPC at VSS and VBNC at VDD, the conducting rails. casc_bias has a start-up
        that senses a dead VBN and pulls VBPC down, in DC. bm_bias has its own DC start-up.
-     - ``wake`` row at every corner; ``make review-r1`` (operating point seeded with VBPC at
-       VDD and VBN at 0, and a brown-out from 3.6 V to 1.0 V and back with EN high).
+     - ``wake`` row at every corner. ``make review-r1``: the operating point seeded with VBPC
+       at VDD and VBN at 0 reaches 4.99, 4.59 and 5.46 uA (typical, slow, fast), and after a
+       brown-out from 3.6 V to 1.0 V and back with EN high the lowest output returns to
+       4.993 uA at typical.
    * - R2
      - high
      - An output stack closed at slow and cold runs out of headroom at the fast corner, where
@@ -36,8 +39,10 @@ run that covers it. Figures quoted come from the runs named in the last column.
        wakes.
      - The wake bench compares every output with its own current before the sleep, and prints
        no figure when an output is still outside 1 % at the end.
-     - ``wake`` row; the planted fault that cuts the casc_bias start-up and KICK is listed in
-       ``signoff/pending`` until it lands.
+     - ``wake`` row. The planted fault ``cut_casc_start`` removes the casc_bias start-up and
+       KICK. It is not caught, because the parked cascode gates still wake the core in
+       2.25 us at slow_2p7V_m40C (1.41 us intact), so it stays a listed miss in
+       ``signoff/pending``.
    * - R4
      - medium
      - With VDDD at 0 V both shifter inputs are low and the latch holds its state, so the macro
@@ -45,12 +50,15 @@ run that covers it. Figures quoted come from the runs named in the last column.
      - Each shifter has a VDDD-good gate that forces OUT low while VDDD is below about 0.7 V.
        The gate only draws current while it is armed, which needs a port that the plan does
        not list (see below).
-     - ``make review-r4``.
+     - ``make review-r4``: with VDDD stepped to 0 V and back at 3.6 V, the macro draws
+       0.39 nA (slow) and 5.5 nA (fast) while VDDD is off and returns to its currents. VDD
+       ramped with VDDD at 0 V keeps EN_H under 30 mV and ends at 0.30, 0.38 and 5.5 nA.
    * - R5
      - medium
      - The shifter sized at 2.7 V fails to flip at ss, -40 C with VDD 3.6 V and VDDD 1.08 V.
      - The pull-downs are sized against the cross-coupled loads at that point.
-     - ``make review-r5`` (the shifter at its crossing, then the wake bench there).
+     - ``make review-r5``: at ss, -40 C, VDD 3.6 V and VDDD 1.08 V the shifter rises in
+       7.5 ns and falls in 0.9 ns, and the whole macro wakes in 1.37 us there.
    * - R6
      - medium
      - A clocked trim store never loads while the clock is stopped.
@@ -63,7 +71,9 @@ run that covers it. Figures quoted come from the runs named in the last column.
        about 20 uA high.
      - The sink loads hang on their own bench supply at the same voltage, and ipd is read in
        the last 5 us of the sleep.
-     - ``make review-r7`` prints both readings from one run.
+     - ``make review-r7`` prints both readings from one run: 26.8 uA with the sink loads on
+       their own supply and 46.8 uA with them on VDD at typical, which differ by the four
+       sink currents.
    * - R8
      - medium
      - Matching devices of 130 um2 at gm/I near 6 need L beyond the model range.
