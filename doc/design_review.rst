@@ -21,7 +21,10 @@ run that covers it. Figures quoted come from the runs named in the last column, 
      - After a sleep with VBPC parked at VDD, no current reaches IREF, VBN stays at 0 and the
        enabled core sits at zero current.
      - Sleep parks VBPC at VSS and VBNC at VDD, the conducting rails. casc_bias has a start-up
-       that senses a dead VBN and pulls VBPC down, in DC. bm_bias has its own DC start-up.
+       that senses a dead VBN and pulls VBPC down, in DC, and KICK pulls VBPC down during the
+       kick. bm_bias has its own DC start-up, preset asleep so that it fires at every wake.
+       KICK reaches bm_bias but is not connected inside, because a kick on VBA dipped I_R by
+       4.5 to 9 % when it ended.
      - ``wake`` row at every corner. ``make review-r1``: the operating point seeded with VBPC
        at VDD and VBN at 0 reaches 4.99, 4.59 and 5.46 uA (typical, slow, fast), and after a
        brown-out from 3.6 V to 1.0 V and back with EN high the lowest output returns to
