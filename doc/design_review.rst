@@ -44,8 +44,8 @@ run that covers it. Figures quoted come from the runs named in the last column, 
        no figure when an output is still outside 1 % at the end.
      - ``wake`` row. The planted fault ``cut_casc_start`` removes the casc_bias start-up and
        KICK. It is not caught, because the parked cascode gates still wake the core in
-       2.25 us at slow_2p7V_m40C (1.41 us intact), so it stays a listed miss in
-       ``signoff/pending``.
+       2.25 us at slow_2p7V_m40C (1.41 us intact), and the seeded operating point of R1 still
+       reaches full current. It stays a listed miss in ``signoff/pending``.
    * - R4
      - medium
      - With VDDD at 0 V both shifter inputs are low and the latch holds its state, so the macro

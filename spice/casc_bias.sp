@@ -3,11 +3,9 @@
 .subckt casc_bias VBP VBN VBPC VBNC KICK EN_H ENB_H VDD VSS
 
 * NMOS cascode gate: V_T + 2 V_ov of the sink M1, plus I R_m
-* half of the PMOS mirror M1 gives 2.5 uA
-XMPS VBNC VBP VDD VDD sg13_hv_pmos w=14u l=3.5u
-* 2/8 runs at four times the sink M1 density, so V_GS is V_T + 2 V_ov
-XMND VBNC VBNC nm VSS sg13_hv_nmos w=2u l=8u
-* 12 units give the 116 mV margin as a ratio to the ladder
+XMPS VBNC VBP VDD VDD sg13_hv_pmos w=14u l=3.5u ; half the PMOS mirror M1, 2.5 uA
+XMND VBNC VBNC nm VSS sg13_hv_nmos w=2u l=8u ; four times the sink M1 density, V_GS = V_T + 2 V_ov
+* 12 units of the ladder's 3.87 kOhm give the 116 mV margin as a resistor ratio
 XRMN1 nm nm1 VSS rppd w=0.5u l=7.35u b=0
 XRMN2 nm1 nm2 VSS rppd w=0.5u l=7.35u b=0
 XRMN3 nm2 nm3 VSS rppd w=0.5u l=7.35u b=0
@@ -21,15 +19,13 @@ XRMN10 nm9 nm10 VSS rppd w=0.5u l=7.35u b=0
 XRMN11 nm10 nm11 VSS rppd w=0.5u l=7.35u b=0
 XRMN12 nm11 nm12 VSS rppd w=0.5u l=7.35u b=0
 * open the replica asleep, when VBNC is parked at VDD
-XMENN nm12 EN_H VSS VSS sg13_hv_nmos w=4u l=0.5u
+XMENN nm12 EN_H VSS VSS sg13_hv_nmos w=4u l=0.5u ; about 1 % of the 46 kOhm margin resistor
 
 * PMOS cascode gate, the mirror image
-* half of the NMOS mirror M1 gives 2.5 uA
-XMNS VBPC VBN VSS VSS sg13_hv_nmos w=8u l=8u
-* 3.5/3.5 runs at four times the source M1 density
-XMPD VBPC VBPC pm VDD sg13_hv_pmos w=3.5u l=3.5u
+XMNS VBPC VBN VSS VSS sg13_hv_nmos w=8u l=8u ; half the NMOS mirror M1, 2.5 uA
+XMPD VBPC VBPC pm VDD sg13_hv_pmos w=3.5u l=3.5u ; four times the source M1 density
 * open the replica asleep, when VBPC is parked at VSS
-XMENP pm0 ENB_H VDD VDD sg13_hv_pmos w=8u l=0.5u
+XMENP pm0 ENB_H VDD VDD sg13_hv_pmos w=8u l=0.5u ; about 1 % of the margin resistor
 XRMP1 pm0 pm1 VSS rppd w=0.5u l=7.35u b=0
 XRMP2 pm1 pm2 VSS rppd w=0.5u l=7.35u b=0
 XRMP3 pm2 pm3 VSS rppd w=0.5u l=7.35u b=0
@@ -43,17 +39,16 @@ XRMP10 pm9 pm10 VSS rppd w=0.5u l=7.35u b=0
 XRMP11 pm10 pm11 VSS rppd w=0.5u l=7.35u b=0
 XRMP12 pm11 pm VSS rppd w=0.5u l=7.35u b=0
 
-* start-up: while VBN is dead, sense pulls VBPC down
-* Without it the enabled core has a zero-current solution with VBPC near VDD.
-XMSU1 su VBN VSS VSS sg13_hv_nmos w=2u l=1u
-* 0.5/40 keeps the awake cost near 0.1 uA
-XMSU2 su ENB_H VDD VDD sg13_hv_pmos w=0.5u l=40u
-XMSU3 VBPC su VSS VSS sg13_hv_nmos w=1u l=2u
-XMSU4 su ENB_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-XMSUK VBPC KICK VSS VSS sg13_hv_nmos w=1u l=2u
+* start-up: while VBN is dead, pull VBPC down
+* This keeps a dead VBN with VBPC near VDD from holding as a solution of the enabled core.
+XMSU1 su VBN VSS VSS sg13_hv_nmos w=2u l=1u ; sinks far more than XMSU2 once VBN is up
+XMSU2 su ENB_H VDD VDD sg13_hv_pmos w=0.5u l=40u ; keeps the awake cost near 0.1 uA
+XMSU3 VBPC su VSS VSS sg13_hv_nmos w=1u l=2u ; outpulls the PMOS replica diode while VBN is dead
+XMSU4 su ENB_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; only discharges a gate
+XMSUK VBPC KICK VSS VSS sg13_hv_nmos w=1u l=2u ; as XMSU3, for the kick
 
 * park the cascode gates on their conducting rails asleep
-XMOFFN VBNC EN_H VDD VDD sg13_hv_pmos w=2u l=0.5u
-XMOFFP VBPC ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u
+XMOFFN VBNC EN_H VDD VDD sg13_hv_pmos w=2u l=0.5u ; clears the cascode gate line well within a sleep
+XMOFFP VBPC ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ; same for VBPC
 
 .ends casc_bias

@@ -9,7 +9,7 @@ SEGMENTS = (16, 8, 4, 2, 1)
 
 
 def unit(name, top, bottom):
-    return f"XR{name} {top} {bottom} VSS rppd w=0.5u l={UNIT_L} b=0"
+    return f"XR{name} {top} {bottom} VSS rppd w=0.5u l={UNIT_L} b=0 ; one 3.87 kOhm unit"
 
 
 def main():
@@ -19,11 +19,11 @@ def main():
         "",
         ".subckt vi_ladder G VR IREF T0 T1 T2 T3 T4 EN_H ENB_H VDD VSS",
         "",
-        "* pass device: 20/2 keeps V_DS,sat near 0.1 V and the gate under 2.4 V at ss",
-        "XMPASS IREF G VR VSS sg13_hv_nmos w=20u l=2u ng=2",
+        "* pass device",
+        "XMPASS IREF G VR VSS sg13_hv_nmos w=20u l=2u ng=2 ; V_DS,sat near 0.1 V, gate under 2.4 V at ss",
         "",
         "* hold the pass gate low asleep",
-        "XMOFF G ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u",
+        "XMOFF G ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ; only discharges the pass gate",
         "",
         f"* fixed part, {FIXED_UNITS} units of 3.87 kOhm",
     ]
@@ -47,10 +47,9 @@ def main():
             lines.append(unit(f"S{size}_{index}", node, below))
             node = below
         lines += [
-            "* 24/0.5 keeps Ron under 100 Ohm with the source up to 0.8 V",
-            f"XMSW{bit} {top} TB{bit} {bottom} VSS sg13_hv_nmos w=24u l=0.5u ng=4",
-            f"XMIP{bit} TB{bit} T{bit} VDD VDD sg13_hv_pmos w=1u l=0.5u",
-            f"XMIN{bit} TB{bit} T{bit} VSS VSS sg13_hv_nmos w=0.5u l=0.5u",
+            f"XMSW{bit} {top} TB{bit} {bottom} VSS sg13_hv_nmos w=24u l=0.5u ng=4 ; Ron under 100 Ohm with the source up to 0.8 V",
+            f"XMIP{bit} TB{bit} T{bit} VDD VDD sg13_hv_pmos w=1u l=0.5u ; drives one switch gate",
+            f"XMIN{bit} TB{bit} T{bit} VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; drives one switch gate",
         ]
     lines += ["", ".ends vi_ladder", ""]
     text = "\n".join(lines)
