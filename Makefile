@@ -9,7 +9,7 @@ SLOW := slow_2p7V_m40C
 FAST := fast_3p6V_105C
 SIM = $(SIGNOFF) sim $(CONFIG)
 
-.PHONY: all deps test pytest signoff trim ladder review review-r1 review-r4 review-r5 review-r7
+.PHONY: all deps test pytest signoff trim ladder review review-r1 review-r4 review-r5 review-r7 review-blocks
 
 # whole macro at typical, every output's current
 all: deps

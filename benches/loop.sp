@@ -30,14 +30,8 @@ XWAMP VREF VR G 0 wl_vi_amp
 XWLAD VBP T0 T1 T2 T3 T4 0 wl_vi_ladder
 XWCAS VBPC VBNC KICK 0 wl_casc_bias
 XWDIST VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H 0 wl_dist
-VK0 ISNK0 0 {vdd/2}
-VK1 ISNK1 0 {vdd/2}
-VK2 ISNK2 0 {vdd/2}
-VK3 ISNK3 0 {vdd/2}
-VS0 ISRC0 0 {vdd/2}
-VS1 ISRC1 0 {vdd/2}
-VS2 ISRC2 0 {vdd/2}
-VS3 ISRC3 0 {vdd/2}
+
+.include benches/hold_half.inc
 
 * loop break: DC closed through 1 GH, AC injected into INN through 1 F
 LBREAK VR INN 1G
