@@ -9,7 +9,7 @@ SLOW := slow_2p7V_m40C
 FAST := fast_3p6V_105C
 SIM = $(SIGNOFF) sim $(CONFIG)
 
-.PHONY: all deps test pytest signoff trim ladder review review-r1 review-r4 review-r5 review-r7 review-blocks
+.PHONY: all deps test pytest signoff layout layout-check trim mc300 knee ladder review review-r1 review-r4 review-r5 review-r7 review-blocks
 
 # whole macro at typical, every output's current
 all: deps
@@ -21,7 +21,29 @@ deps:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "the ihp-sg13g2 kit is missing under PDK_ROOT"; exit 1; }
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 
-test: pytest signoff
+test: pytest layout layout-check signoff
+
+# drawn blocks, GDS under build/gds
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := casc_bias dist
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+# always redrawn, so that a patched script never meets an old GDS
+build/gds/%.gds: layout/%.tcl FORCE
+	mkdir -p build/gds
+	rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	test -s $@
+	$(PYTHON) layout/extblock.py $@
+
+# own checks of the drawn blocks: LU.b, wide-line space, common centroid
+layout-check: layout
+	status=0; for block in $(DRAWN); do \
+	  echo "layout-check $$block"; \
+	  $(PYTHON) -m layoutcheck.rules build/gds/$$block.gds || status=1; \
+	  $(PYTHON) -m layoutcheck.centroid build/gds/$$block.gds || status=1; \
+	done; exit $$status
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -38,6 +60,15 @@ trim: deps
 	rm -f build/trim/code.txt
 	TRIM_RECORD=$(CURDIR)/build/trim/code.txt $(SIM) trim --corner $(TYPICAL) --at temp=27 --at vdd=3.3
 	cat build/trim/code.txt
+
+# matching at slow and cold, 300 samples, log kept under build/
+mc300: deps
+	mkdir -p build
+	$(SIM) mc --corner $(SLOW) --samples 300 --out build/mc300 | tee build/mc300.log
+
+# 1 % knee of every output at the three corners
+knee: deps
+	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(SIM) knee --corner $$corner --out build/knee/$$corner || exit 1; done
 
 ladder:
 	$(PYTHON) spice/gen_vi_ladder.py
@@ -69,3 +100,5 @@ review-blocks: deps
 	    $(REVIEW) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+FORCE:

@@ -3,10 +3,7 @@
 .param code=16
 .include benches/dut.inc
 
-VDD VDD 0 {vdd}
-VDDD VDDD 0 {vddd}
-VENS en_src 0 {vddd}
-REN en_src EN 1k
+.include benches/awake.inc
 
 .include benches/hold_half.inc
 

@@ -3,10 +3,7 @@
 .param code=16
 .include benches/dut.inc
 
-VDD VDD 0 {vdd}
-VDDD VDDD 0 {vddd}
-VENS en_src 0 {vddd}
-REN en_src EN 1k
+.include benches/awake.inc
 
 VK0 ISNK0 0 1.2
 VK1 ISNK1 0 1.2
@@ -22,13 +19,14 @@ VDROP src_level src_tap 1.2
 .control
 set num_threads=1
 dc VDD 2.7 3.6 0.05
+let typical_index = floor((3.3 - 2.7)/0.05 + 0.5)
 let reg_pct_per_v = 0
 
 * worst slope of the eight outputs over the supply range
 foreach name VK0 VK1 VK2 VK3 VS0 VS1 VS2 VS3
   let current = abs(i($name))
-  let middle = current[length(current)/2]
-  let slope = abs(current[length(current)-1] - current[0])/middle/0.9*100
+  let typical = current[typical_index]
+  let slope = abs(current[length(current)-1] - current[0])/typical/0.9*100
   if slope > reg_pct_per_v
     let reg_pct_per_v = slope
   end

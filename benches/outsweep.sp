@@ -4,10 +4,7 @@
 .csparam supply={vdd}
 .include benches/dut.inc
 
-VDD VDD 0 {vdd}
-VDDD VDDD 0 {vddd}
-VENS en_src 0 {vddd}
-REN en_src EN 1k
+.include benches/awake.inc
 
 * one sweep drives every output, each its distance from its own rail
 VSW sweep 0 1.65

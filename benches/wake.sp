@@ -32,12 +32,45 @@ let iact_vdd_loads_ua = iact_ua - iload*1e6
 let ipd_vdd_loads_na = ipd_na - iload_sleep*1e9
 print iact_vdd_loads_ua ipd_vdd_loads_na
 
+* inrush of the EN edge, peak and charge in its first 20 ns
+meas tran inrush_peak min i(VDD) from=30u to=30.05u
+meas tran inrush_charge integ i(VDD) from=30u to=30.02u
+let inrush_ma = -inrush_peak*1e3
+let inrush_pc = -inrush_charge*1e12
+print inrush_ma inrush_pc
+
+* deepest dip of ISRC0 below its running peak after the wake, over its final value
+let source_wake = i(VS0)
+let dip = 0
+let peak = 0
+let index = 0
+while index < length(time)
+  if time[index] ge 30u
+    if source_wake[index] > peak
+      let peak = source_wake[index]
+    end
+    if peak - source_wake[index] > dip
+      let dip = peak - source_wake[index]
+    end
+  end
+  let index = index + 1
+end
+let src_dip_pct = dip/source_wake[length(time)-1]*100
+print src_dip_pct
+
 * last time each output is outside 1 % of its own value before the sleep
 let after = time ge 30u
 let t_last = 0
 let returned = 1
+let measured = 1
 foreach name VK0 VK1 VK2 VK3 VS0 VS1 VS2 VS3
+
+  * clear the reading first, because a failed meas keeps the last output's value
+  let before = 0
   meas tran before avg i($name) from=8u to=10u
+  if before eq 0
+    let measured = 0
+  end
   let outside = abs(i($name)/before - 1) gt 0.01
   let t_out = vecmax(time*outside*after)
   if t_out > t_last
@@ -48,11 +81,15 @@ foreach name VK0 VK1 VK2 VK3 VS0 VS1 VS2 VS3
   end
 end
 
-if returned > 0
-  let t_us = (t_last - 30u)*1e6
-  print t_us
+if measured eq 0
+  echo "wake: an output's current before the sleep could not be measured"
 else
-  echo "wake: an output never returned within 1 %"
+  if returned > 0
+    let t_us = (t_last - 30u)*1e6
+    print t_us
+  else
+    echo "wake: an output never returned within 1 %"
+  end
 end
 .endc
 .end

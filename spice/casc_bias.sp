@@ -3,8 +3,10 @@
 .subckt casc_bias VBP VBN VBPC VBNC KICK EN_H ENB_H VDD VSS
 
 * NMOS cascode gate: V_T + 2 V_ov of the sink M1, plus I R_m
-XMPS VBNC VBP VDD VDD sg13_hv_pmos w=14u l=3.5u ; half the PMOS mirror M1, 2.5 uA
-XMND VBNC VBNC nm VSS sg13_hv_nmos w=2u l=8u ; four times the sink M1 density, V_GS = V_T + 2 V_ov
+XMPSA VBNC VBP psm VDD sg13_hv_pmos w=7u l=3.5u ; half the PMOS mirror M1, 2.5 uA
+XMPSB psm VBP VDD VDD sg13_hv_pmos w=7u l=3.5u ; as XMPSA
+XMNDA VBNC VBNC ndm VSS sg13_hv_nmos w=1u l=8u ; four times the sink M1 density, V_GS = V_T + 2 V_ov
+XMNDB ndm VBNC nm VSS sg13_hv_nmos w=1u l=8u ; as XMNDA
 * 12 units of the ladder's 3.87 kOhm give the 116 mV margin as a resistor ratio
 XRMN1 nm nm1 VSS rppd w=0.5u l=7.35u b=0
 XRMN2 nm1 nm2 VSS rppd w=0.5u l=7.35u b=0
@@ -22,8 +24,10 @@ XRMN12 nm11 nm12 VSS rppd w=0.5u l=7.35u b=0
 XMENN nm12 EN_H VSS VSS sg13_hv_nmos w=4u l=0.5u ; about 1 % of the 46 kOhm margin resistor
 
 * PMOS cascode gate, the mirror image
-XMNS VBPC VBN VSS VSS sg13_hv_nmos w=8u l=8u ; half the NMOS mirror M1, 2.5 uA
-XMPD VBPC VBPC pm VDD sg13_hv_pmos w=3.5u l=3.5u ; four times the source M1 density
+XMNSA VBPC VBN nsm VSS sg13_hv_nmos w=4u l=8u ; half the NMOS mirror M1, 2.5 uA
+XMNSB nsm VBN VSS VSS sg13_hv_nmos w=4u l=8u ; as XMNSA
+XMPDA VBPC VBPC pdm VDD sg13_hv_pmos w=1.75u l=3.5u ; four times the source M1 density
+XMPDB pdm VBPC pm VDD sg13_hv_pmos w=1.75u l=3.5u ; as XMPDA
 * open the replica asleep, when VBPC is parked at VSS
 XMENP pm0 ENB_H VDD VDD sg13_hv_pmos w=8u l=0.5u ; about 1 % of the margin resistor
 XRMP1 pm0 pm1 VSS rppd w=0.5u l=7.35u b=0

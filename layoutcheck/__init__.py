@@ -1,0 +1,1 @@
+# Layout checks of the drawn blocks
