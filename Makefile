@@ -9,7 +9,7 @@ SLOW := slow_2p7V_m40C
 FAST := fast_3p6V_105C
 SIM = $(SIGNOFF) sim $(CONFIG)
 
-.PHONY: all deps test pytest signoff layout layout-check trim mc300 knee ladder review review-r1 review-r4 review-r5 review-r7 review-blocks
+.PHONY: all deps test pytest signoff layout layout-check trim mc300 knee crossings ladder review review-r1 review-r4 review-r5 review-r7 review-blocks
 
 # whole macro at typical, every output's current
 all: deps
@@ -69,6 +69,10 @@ mc300: deps
 # 1 % knee of every output at the three corners
 knee: deps
 	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(SIM) knee --corner $$corner --out build/knee/$$corner || exit 1; done
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: deps layout
+	$(PYTHON) crossings/run.py
 
 ladder:
 	$(PYTHON) spice/gen_vi_ladder.py

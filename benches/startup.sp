@@ -20,12 +20,23 @@ tran 10n $&t_stop 0 20n
 
 * lowest output, averaged over the last 2 us
 let iout_min_ua = 1e9
+let measured = 1
 foreach name VK0 VK1 VK2 VK3 VS0 VS1 VS2 VS3
+
+  * clear the reading first, because a failed meas keeps the last output's value
+  let settled = 1e30
   meas tran settled avg i($name) from=$&t_from to=$&t_stop
+  if settled > 1e29
+    let measured = 0
+  end
   if settled*1e6 < iout_min_ua
     let iout_min_ua = settled*1e6
   end
 end
-print iout_min_ua
+if measured eq 0
+  echo "startup: an output's settled current could not be measured"
+else
+  print iout_min_ua
+end
 .endc
 .end

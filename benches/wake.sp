@@ -66,9 +66,9 @@ let measured = 1
 foreach name VK0 VK1 VK2 VK3 VS0 VS1 VS2 VS3
 
   * clear the reading first, because a failed meas keeps the last output's value
-  let before = 0
+  let before = 1e30
   meas tran before avg i($name) from=8u to=10u
-  if before eq 0
+  if before > 1e29
     let measured = 0
   end
   let outside = abs(i($name)/before - 1) gt 0.01

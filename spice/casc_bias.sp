@@ -7,6 +7,10 @@ XMPSA VBNC VBP psm VDD sg13_hv_pmos w=7u l=3.5u ; half the PMOS mirror M1, 2.5 u
 XMPSB psm VBP VDD VDD sg13_hv_pmos w=7u l=3.5u ; as XMPSA
 XMNDA VBNC VBNC ndm VSS sg13_hv_nmos w=1u l=8u ; four times the sink M1 density, V_GS = V_T + 2 V_ov
 XMNDB ndm VBNC nm VSS sg13_hv_nmos w=1u l=8u ; as XMNDA
+XMPSD1 VDD VDD VDD VDD sg13_hv_pmos w=7u l=3.5u ; row end dummy
+XMPSD2 VDD VDD VDD VDD sg13_hv_pmos w=7u l=3.5u ; row end dummy
+XMNDD1 VSS VSS VSS VSS sg13_hv_nmos w=1u l=8u ; row end dummy
+XMNDD2 VSS VSS VSS VSS sg13_hv_nmos w=1u l=8u ; row end dummy
 * 12 units of the ladder's 3.87 kOhm give the 116 mV margin as a resistor ratio
 XRMN1 nm nm1 VSS rppd w=0.5u l=7.35u b=0
 XRMN2 nm1 nm2 VSS rppd w=0.5u l=7.35u b=0
@@ -28,6 +32,10 @@ XMNSA VBPC VBN nsm VSS sg13_hv_nmos w=4u l=8u ; half the NMOS mirror M1, 2.5 uA
 XMNSB nsm VBN VSS VSS sg13_hv_nmos w=4u l=8u ; as XMNSA
 XMPDA VBPC VBPC pdm VDD sg13_hv_pmos w=1.75u l=3.5u ; four times the source M1 density
 XMPDB pdm VBPC pm VDD sg13_hv_pmos w=1.75u l=3.5u ; as XMPDA
+XMNSD1 VSS VSS VSS VSS sg13_hv_nmos w=4u l=8u ; row end dummy
+XMNSD2 VSS VSS VSS VSS sg13_hv_nmos w=4u l=8u ; row end dummy
+XMPDD1 VDD VDD VDD VDD sg13_hv_pmos w=1.75u l=3.5u ; row end dummy
+XMPDD2 VDD VDD VDD VDD sg13_hv_pmos w=1.75u l=3.5u ; row end dummy
 * open the replica asleep, when VBPC is parked at VSS
 XMENP pm0 ENB_H VDD VDD sg13_hv_pmos w=8u l=0.5u ; about 1 % of the margin resistor
 XRMP1 pm0 pm1 VSS rppd w=0.5u l=7.35u b=0
@@ -42,6 +50,11 @@ XRMP9 pm8 pm9 VSS rppd w=0.5u l=7.35u b=0
 XRMP10 pm9 pm10 VSS rppd w=0.5u l=7.35u b=0
 XRMP11 pm10 pm11 VSS rppd w=0.5u l=7.35u b=0
 XRMP12 pm11 pm VSS rppd w=0.5u l=7.35u b=0
+
+* end units of the resistor array, shorted to VSS
+* LVS drops shorted dummies on both sides, so these only keep the schematic true to the drawing.
+XRD1 VSS VSS VSS rppd w=0.5u l=7.35u b=0
+XRD2 VSS VSS VSS rppd w=0.5u l=7.35u b=0
 
 * start-up: while VBN is dead, pull VBPC down
 * This keeps a dead VBN with VBPC near VDD from holding as a solution of the enabled core.

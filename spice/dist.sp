@@ -45,11 +45,15 @@ XMN2S3 ISNK3 VBNC ns3 VSS sg13_hv_nmos w=10u l=1u ng=2 ; as XMN2R
 XMN1S3A ns3 VBN ns3m VSS sg13_hv_nmos w=8u l=8u ; as XMN1RA
 XMN1S3B ns3m VBN VSS VSS sg13_hv_nmos w=8u l=8u ; as XMN1RA
 
-* array end dummies, off and off the gate lines
+* row end dummies, off and off the gate lines
 XMPD0 VDD VDD VDD VDD sg13_hv_pmos w=14u l=3.5u ; same as the mirror device beside it
 XMPD1 VDD VDD VDD VDD sg13_hv_pmos w=14u l=3.5u ; same as the mirror device beside it
 XMND0 VSS VSS VSS VSS sg13_hv_nmos w=8u l=8u ; same as the mirror device beside it
 XMND1 VSS VSS VSS VSS sg13_hv_nmos w=8u l=8u ; same as the mirror device beside it
+XMP2D0 VDD VDD VDD VDD sg13_hv_pmos w=10u l=1u ; one finger of the PMOS cascodes
+XMP2D1 VDD VDD VDD VDD sg13_hv_pmos w=10u l=1u ; one finger of the PMOS cascodes
+XMN2D0 VSS VSS VSS VSS sg13_hv_nmos w=5u l=1u ; one finger of the NMOS cascodes
+XMN2D1 VSS VSS VSS VSS sg13_hv_nmos w=5u l=1u ; one finger of the NMOS cascodes
 
 * park the mirror gates asleep
 XMOFFP VBP EN_H VDD VDD sg13_hv_pmos w=2u l=0.5u ; clears the gate line well within a sleep

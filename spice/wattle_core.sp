@@ -21,12 +21,6 @@ C5 T3 VSS 20f
 C6 T4 VSS 20f
 .ends wl_vi_ladder
 
-.subckt wl_casc_bias VBPC VBNC KICK VSS
-C1 VBPC VSS 40f
-C2 VBNC VSS 40f
-C3 KICK VSS 20f
-.ends wl_casc_bias
-
 * gate lines run the length of the mirror array
 .subckt wl_dist VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VSS
 C1 VBP VSS 120f
@@ -60,7 +54,6 @@ XDIST VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB
 XWBM VBA KICK VSS wl_bm_bias
 XWAMP VREF VR G VSS wl_vi_amp
 XWLAD VBP T0 T1 T2 T3 T4 VSS wl_vi_ladder
-XWCAS VBPC VBNC KICK VSS wl_casc_bias
 XWDIST VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VSS wl_dist
 
 .ends wattle_core
