@@ -9,7 +9,7 @@ SLOW := slow_2p7V_m40C
 FAST := fast_3p6V_105C
 SIM = $(SIGNOFF) sim $(CONFIG)
 
-.PHONY: all deps test pytest signoff layout layout-check trim mc300 knee crossings ladder review review-r1 review-r4 review-r5 review-r7 review-blocks
+.PHONY: all deps test pytest signoff layout layout-check pictures trim mc300 knee crossings ladder review review-r1 review-r4 review-r5 review-r7 review-blocks
 
 # whole macro at typical, every output's current
 all: deps
@@ -36,6 +36,11 @@ build/gds/%.gds: layout/%.tcl FORCE
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	test -s $@
 	$(PYTHON) layout/extblock.py $@
+
+# layout pictures for the docs, committed
+pictures: layout
+	mkdir -p doc/img
+	for block in $(DRAWN); do $(PYTHON) layout/render.py build/gds/$$block.gds doc/img/$$block-layout.png || exit 1; done
 
 # own checks of the drawn blocks: LU.b, wide-line space, common centroid
 layout-check: layout

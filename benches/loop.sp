@@ -28,7 +28,6 @@ XDIST VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB
 XWBM VBA KICK 0 wl_bm_bias
 XWAMP VREF VR G 0 wl_vi_amp
 XWLAD VBP T0 T1 T2 T3 T4 0 wl_vi_ladder
-XWDIST VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H 0 wl_dist
 
 .include benches/hold_half.inc
 

@@ -87,6 +87,41 @@ run that covers it. Figures quoted come from the runs named in the last column, 
      - A plain bisection can stop one whole trim step from the target.
      - The search compares the two neighbouring codes and keeps the nearer.
      - The trim tests with a current between two codes, both ways; the ``accuracy`` row.
+   * - R10
+     - high
+     - Once casc_bias and dist are simulated from their extraction, a planted fault that
+       patches only ``spice/dist.sp`` or ``spice/casc_bias.sp`` reaches no row, or breaks the
+       layout match, which is a crash and no catch.
+     - A circuit fault in a drawn block patches the schematic and the layout script together
+       and is rebuilt with ``make layout``, so both views match and the extraction carries the
+       slip. ``cut_casc_start`` now removes the start-up from both views of casc_bias.
+     - ``dist_sink_gate`` (one sink's cascode gate on VBN in both views, caught by the
+       ``dist_dc`` row at every corner) and ``dist_open_vbn`` (a VBN link left out of the
+       dist script alone, caught by LVS) in ``signoff/dist.toml``. ``cut_casc_start`` in
+       ``signoff/wattle.toml`` stays a listed miss.
+   * - R11
+     - medium
+     - The four outputs are identical, so a swapped output or a finger order that puts both
+       fingers of one output at one end passes LVS, and neither a capacitance-only extraction
+       nor a random-mismatch run carries a finger's position.
+     - The project's own check on the built GDS (``layoutcheck.centroid``) extracts it with
+       Magic, groups the fingers of each matched row by output and requires each output's
+       centre within half a finger pitch of the row's centre and a dummy at each row end. The
+       extracted matching figure covers random mismatch only.
+     - ``tests/test_centroid.py`` (a centred row passes, a swapped order and a missing end
+       dummy fail, a missing or garbled GDS fails) and ``make layout-check`` on both drawn
+       blocks in ``make test``.
+   * - R12
+     - medium
+     - In strong inversion the threshold part of a pair's current error goes as 1/L and not
+       with W, so 0.6 % at slow and cold would need about 400 um2 a device by area alone,
+       6 to 7 pF on VBN.
+     - Each mirror M1 is two devices in series at the same gate area (sinks 2 x 8u/8u,
+       sources 2 x 14u/3.5u), which doubles V_ov and halves the threshold term. The
+       casc_bias replicas follow the new density. The 1 % knee moved from 0.25 to 0.35 V at
+       slow and from 0.31 to 0.46 V at fast.
+     - ``make mc300`` at slow_2p7V_m40C: sinks 0.446 %, sources 0.413 % (0.805 % and 0.677 %
+       before). The matching rows at three corners and ``make knee``.
    * - S1
      - high
      - A trim latch that is transparent only while EN is low never loads when EN is tied high

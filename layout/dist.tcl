@@ -20,7 +20,6 @@ set line_width 0.38
 set rail_width 0.6
 set row_clear 0.8
 set rail_clear 1.2
-set half_width 55
 
 # mirror-symmetric order of the left half, centre last
 set porder {S0 S1 S2 S3 C R}
@@ -60,7 +59,7 @@ proc track {net y height xs} {
     dict set tracks $y [list $net $height $xs]
 }
 
-proc reach {y x} {
+proc grow {y x} {
     global tracks
     lassign [dict get $tracks $y] net height xs
     lappend xs $x
@@ -72,11 +71,12 @@ proc link {x y1 y2 {vias {1 1}}} {
     global uplinks tracks
     lappend uplinks [list $x $y1 $y2 $vias]
     foreach y [list $y1 $y2] {
-        if {[dict exists $tracks $y]} {reach $y $x}
+        if {[dict exists $tracks $y]} {grow $y $x}
     }
 }
 
-# Terminal Metal2 strips end 0.03 inside the channel, gate pads sit 0.22 beyond it
+# Land a Via2 0.15 inside the end of a terminal strip, which stops 0.03 short
+# of the channel edge. Gate pads are centred 0.22 beyond the channel edge.
 proc strip_end {w yc direction} {
     return [expr {$yc + $direction * ($w / 2.0 - 0.18)}]
 }
@@ -90,13 +90,21 @@ proc toward {yc target} {
     return [expr {$target > $yc ? 1 : -1}]
 }
 
+# finger pitch and half width of a row
+proc pitch {l} {
+    return [expr {$l + 0.68 + $::finger_gap}]
+}
+
+proc reach {fingers l} {
+    return [expr {([llength $fingers] - 1) / 2.0 * [pitch $l] + $l / 2.0 + 0.34}]
+}
+
 # Draw a row of fingers centred on x 0, each {drain gate source}.
 # A finger off the row's gate net, such as a dummy, takes its gate contact on
 # the far side and its own link, so the gate line passes under it.
 proc row {kind w l side yc fingers targets gate_net} {
-    set pitch [expr {$l + 0.68 + $::finger_gap}]
-    set count [llength $fingers]
-    set first [expr {-($count - 1) / 2.0 * $pitch}]
+    set pitch [pitch $l]
+    set first [expr {-([llength $fingers] - 1) / 2.0 * $pitch}]
     set index 0
     foreach nets $fingers {
         lassign $nets drain gate source
@@ -118,7 +126,7 @@ proc row {kind w l side yc fingers targets gate_net} {
     }
 
     # gate line across every pad, clear of the terminal strips
-    set reach_x [expr {-$first + $l / 2.0 + 0.34}]
+    set reach_x [reach $fingers $l]
     if {$side eq "top"} {
         set y [expr {$yc + $w / 2.0 + 0.19 + $::line_width / 2.0}]
     } else {
@@ -128,7 +136,7 @@ proc row {kind w l side yc fingers targets gate_net} {
     return [snap $y]
 }
 
-# Heights of a zone of tracks, first next to the row
+# Stack a zone of tracks upward from start
 proc zone {start step nets} {
     set heights [dict create]
     set y $start
@@ -151,6 +159,7 @@ proc rail {net y left right tap_left tap_right diffusion contact} {
     }
 }
 
+# Label a net on metal, as a port unless told otherwise
 proc port_label {net layer x y {port 1}} {
     box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
     label $net c $layer
@@ -159,6 +168,17 @@ proc port_label {net layer x y {port 1}} {
         port make
         select clear
     }
+}
+
+# Draw a park switch with its drain and source dropped to the given heights
+proc park {kind x y drain_target source_target gate_net} {
+    device $kind $::park_w $::park_l top $x $y
+    set bottom [strip_end $::park_w $y -1]
+    link [expr {$x - $::park_l / 2.0 - 0.19}] $bottom $drain_target
+    link [expr {$x + $::park_l / 2.0 + 0.19}] $bottom $source_target
+    set pad [pad_centre $::park_w $y top]
+    paint_box metal2 [expr {$x - 0.15}] $pad [expr {$x + 0.15}] [expr {$pad + 0.6}]
+    port_label $gate_net metal2 $x [expr {$pad + 0.45}]
 }
 
 # Mirror the left half of a group order into the row, with its end dummies
@@ -201,6 +221,24 @@ set ntops [lmap group $norder {dict get $ntop $group}]
 set pmids [lmap net $ptops {string cat $net m}]
 set nmids [lmap net $ntops {string cat $net m}]
 
+# rows and their half widths
+set pcasc_row [mirror_row $porder 2 $pcas $pcas {VDD VDD VDD}]
+set pmirror_row [mirror_row $porder 1 $pa $pb {VDD VDD VDD}]
+set nmirror_row [mirror_row $norder 1 $na $nb {VSS VSS VSS}]
+set ncasc_row [mirror_row $norder 1 $ncas $ncas {VSS VSS VSS}]
+set pcasc_reach [reach $pcasc_row $pcasc_l]
+set pmirror_reach [reach $pmirror_row $pmirror_l]
+set nmirror_reach [reach $nmirror_row $nmirror_l]
+set ncasc_reach [reach $ncasc_row $ncasc_l]
+
+# side columns
+set half_width [snap [expr {$nmirror_reach + 1.0}]]
+set x_vbp [snap [expr {-$pmirror_reach - 2.0}]]
+set x_ppark [expr {$x_vbp - 3.5}]
+set well_left [expr {$x_ppark - 2.5}]
+set well_right [expr {$pmirror_reach + 2.0}]
+set x_npark [snap [expr {-$ncasc_reach - 5.0}]]
+
 # heights, bottom up
 set y_pads 0.5
 set y_vss_low 2.0
@@ -227,8 +265,6 @@ set y_vdd_high [snap [expr {[dict get $pout VBP] + $rail_clear}]]
 set y_top [expr {$y_vdd_high + 2.2}]
 
 # supply rails on their tap strips
-set well_left -39.5
-set well_right 33.5
 rail VSS $y_vss_low -$half_width $half_width -$half_width $half_width hvpsd hvpsc
 rail VSS $y_vss_high -$half_width $half_width -$half_width $half_width hvpsd hvpsc
 paint_box nwell $well_left $y_well $well_right [expr {$y_vdd_high + 1.2}]
@@ -236,40 +272,38 @@ rail VDD $y_vdd_low -$half_width $half_width [expr {$well_left + 1}] [expr {$wel
 rail VDD $y_vdd_high -$half_width $half_width [expr {$well_left + 1}] [expr {$well_right - 1}] hvnsd hvnsc
 
 # PMOS cascodes
+puts "dist: drawing the four rows"
 set targets [dict merge $pout $phigh [dict create VDD $y_vdd_high]]
-set fingers [mirror_row $porder 2 $pcas $pcas {VDD VDD VDD}]
-set line_vbpc [row sg13_hv_pmos $pcasc_w $pcasc_l bottom $y_pcasc $fingers $targets VBPC]
+set line_vbpc [row sg13_hv_pmos $pcasc_w $pcasc_l bottom $y_pcasc $pcasc_row $targets VBPC]
 
 # PMOS mirror
 set targets [dict merge $plow $pmid [dict create VDD $y_vdd_low]]
-set fingers [mirror_row $porder 1 $pa $pb {VDD VDD VDD}]
-set line_vbp [row sg13_hv_pmos $pmirror_w $pmirror_l bottom $y_pmirror $fingers $targets VBP]
+set line_vbp [row sg13_hv_pmos $pmirror_w $pmirror_l bottom $y_pmirror $pmirror_row $targets VBP]
 
 # NMOS mirror
 set targets [dict merge $nhigh $nmid [dict create VSS $y_vss_high]]
-set fingers [mirror_row $norder 1 $na $nb {VSS VSS VSS}]
-set line_vbn [row sg13_hv_nmos $nmirror_w $nmirror_l top $y_nmirror $fingers $targets VBN]
+set line_vbn [row sg13_hv_nmos $nmirror_w $nmirror_l top $y_nmirror $nmirror_row $targets VBN]
 
 # NMOS cascodes
 set targets [dict merge $nlow $nout [dict create VSS $y_vss_low]]
-set fingers [mirror_row $norder 1 $ncas $ncas {VSS VSS VSS}]
-set line_vbnc [row sg13_hv_nmos $ncasc_w $ncasc_l top $y_ncasc $fingers $targets VBNC]
+set line_vbnc [row sg13_hv_nmos $ncasc_w $ncasc_l top $y_ncasc $ncasc_row $targets VBNC]
 
 # cascode sources to mirror drains, right of the cascode rows
-set x 27.0
+set x [snap [expr {$pcasc_reach + 1.0}]]
 foreach net $ptops {
     link $x [dict get $phigh $net] [dict get $plow $net]
     set x [expr {$x + $track_pitch}]
 }
-set x 13.0
+set x [snap [expr {$ncasc_reach + 1.0}]]
 foreach net $ntops {
     link $x [dict get $nhigh $net] [dict get $nlow $net]
     set x [expr {$x + $track_pitch}]
 }
 
-# VBP from the reference cascode to its gate line, VBN through both halves
-link -33.5 [dict get $pout VBP] $line_vbp
-set x_vbn [expr {4.5 * ($nmirror_l + 0.68 + $finger_gap)}]
+# VBP from the reference cascode to its gate line, VBN through both halves.
+# VBN crosses the NMOS mirror over the middle of a finger, where no link runs.
+link $x_vbp [dict get $pout VBP] $line_vbp
+set x_vbn [expr {([llength $nmirror_row] / 2 - 1.5) * [pitch $nmirror_l]}]
 link $x_vbn [dict get $pout VBN] $line_vbn
 link $x_vbn $line_vbn [dict get $nout VBN]
 
@@ -280,33 +314,19 @@ foreach x [list [expr {-$half_width + 1}] [expr {$half_width - 1}]] {
 }
 
 # park switches
-set x_park -37.0
-set y_park [expr {$y_pmirror - 3.0}]
-device sg13_hv_pmos $park_w $park_l top $x_park $y_park
-link [expr {$x_park - $park_l / 2.0 - 0.19}] [strip_end $park_w $y_park -1] $line_vbp
-link [expr {$x_park + $park_l / 2.0 + 0.19}] [strip_end $park_w $y_park -1] $y_vdd_low
-set y_enable [expr {[pad_centre $park_w $y_park top] + 0.6}]
-paint_box metal2 [expr {$x_park - 0.15}] [pad_centre $park_w $y_park top] [expr {$x_park + 0.15}] $y_enable
-port_label EN_H metal2 $x_park $y_enable
-
-set x_park -17.0
-set y_park $y_ncasc
-device sg13_hv_nmos $park_w $park_l top $x_park $y_park
-link [expr {$x_park - $park_l / 2.0 - 0.19}] [strip_end $park_w $y_park -1] [dict get $nout VBN]
-link [expr {$x_park + $park_l / 2.0 + 0.19}] [strip_end $park_w $y_park -1] $y_vss_low
-set y_enable [expr {[pad_centre $park_w $y_park top] + 0.6}]
-paint_box metal2 [expr {$x_park - 0.15}] [pad_centre $park_w $y_park top] [expr {$x_park + 0.15}] $y_enable
-port_label ENB_H metal2 $x_park $y_enable
+puts "dist: park switches and pads"
+park sg13_hv_pmos $x_ppark [expr {$y_pmirror - 3.0}] $line_vbp $y_vdd_low EN_H
+park sg13_hv_nmos $x_npark $y_ncasc [dict get $nout VBN] $y_vss_low ENB_H
 
 # output pads over the middle cascode fingers
-set pad_pitch [expr {$pcasc_l + 0.68 + $finger_gap}]
+set pad_pitch [pitch $pcasc_l]
 foreach net {ISRC0 ISRC1 ISRC2 ISRC3} offset {-1.5 -0.5 0.5 1.5} {
     set x [expr {$offset * $pad_pitch}]
     link $x [dict get $pout $net] [expr {$y_top - 0.5}] {1 0}
     paint_box metal3 [expr {$x - 0.5}] [expr {$y_top - 1}] [expr {$x + 0.5}] $y_top
     port_label $net metal3 $x [expr {$y_top - 0.5}]
 }
-set pad_pitch [expr {$ncasc_l + 0.68 + $finger_gap}]
+set pad_pitch [pitch $ncasc_l]
 foreach net {ISNK0 ISNK1 ISNK2 ISNK3} offset {-1.5 -0.5 0.5 1.5} {
     set x [expr {$offset * $pad_pitch}]
     link $x [dict get $nout $net] $y_pads {1 0}
@@ -315,6 +335,7 @@ foreach net {ISNK0 ISNK1 ISNK2 ISNK3} offset {-1.5 -0.5 0.5 1.5} {
 }
 
 # Metal2 tracks, then the Metal3 links over them, then the vias
+puts "dist: [dict size $tracks] tracks, [llength $uplinks] links"
 dict for {y entry} $tracks {
     lassign $entry net height xs
     set xs [lsort -real $xs]
@@ -346,5 +367,6 @@ dict for {y entry} $tracks {
 }
 
 select top cell
+puts "dist: writing dist.gds"
 gds write dist
 quit -noprompt

@@ -21,24 +21,6 @@ C5 T3 VSS 20f
 C6 T4 VSS 20f
 .ends wl_vi_ladder
 
-* gate lines run the length of the mirror array
-.subckt wl_dist VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VSS
-C1 VBP VSS 120f
-C2 VBN VSS 120f
-C3 VBPC VSS 120f
-C4 VBNC VSS 120f
-C5 ISRC0 VSS 30f
-C6 ISRC1 VSS 30f
-C7 ISRC2 VSS 30f
-C8 ISRC3 VSS 30f
-C9 ISNK0 VSS 30f
-C10 ISNK1 VSS 30f
-C11 ISNK2 VSS 30f
-C12 ISNK3 VSS 30f
-C13 EN_H VSS 150f
-C14 ENB_H VSS 150f
-.ends wl_dist
-
 .subckt wattle_core VREF EN_H ENB_H KICK T0 T1 T2 T3 T4 ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 VDD VSS
 
 * V-to-I converter
@@ -54,6 +36,5 @@ XDIST VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB
 XWBM VBA KICK VSS wl_bm_bias
 XWAMP VREF VR G VSS wl_vi_amp
 XWLAD VBP T0 T1 T2 T3 T4 VSS wl_vi_ladder
-XWDIST VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VSS wl_dist
 
 .ends wattle_core
