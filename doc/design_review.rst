@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who worked concrete cases
-through it. A second review of the plan later added two cases on the sequencer (S1, S2). Every
-finding is listed here with the case that failed, its severity, the fix in the design and the
-run that covers it. Figures quoted come from the runs named in the last column, made on the schematic on
-2026-12-25.
+through it. A second review of the plan later added two cases on the sequencer (S1, S2), and a
+review of the remaining plan after the first cut added R10 to R12 on the drawn blocks and the
+matching. Every finding is listed here with the case that failed, its severity, the fix in the
+design and the run that covers it. Figures quoted come from the runs named in the last column,
+made on 2026-12-25, on the schematic for R1 to R9 and as each row of R10 to R12 says.
 
 .. list-table::
    :header-rows: 1
@@ -43,9 +44,10 @@ run that covers it. Figures quoted come from the runs named in the last column, 
      - The wake bench compares every output with its own current before the sleep, and prints
        no figure when an output is still outside 1 % at the end.
      - ``wake`` row. The planted fault ``cut_casc_start`` removes the casc_bias start-up and
-       KICK. It is not caught, because the parked cascode gates still wake the core in
-       2.25 us at slow_2p7V_m40C (1.41 us intact), and the seeded operating point of R1 still
-       reaches full current. It stays a listed miss in ``signoff/pending``.
+       KICK from the schematic and the layout. It is not caught, because the parked cascode
+       gates still wake the extracted core in 2.35 us at slow_2p7V_m40C (1.69 us intact), and
+       the seeded operating point of R1 still reaches full current. It stays a listed miss in
+       ``signoff/pending``.
    * - R4
      - medium
      - With VDDD at 0 V both shifter inputs are low and the latch holds its state, so the macro
@@ -120,8 +122,9 @@ run that covers it. Figures quoted come from the runs named in the last column, 
        sources 2 x 14u/3.5u), which doubles V_ov and halves the threshold term. The
        casc_bias replicas follow the new density. The 1 % knee moved from 0.25 to 0.35 V at
        slow and from 0.31 to 0.46 V at fast.
-     - ``make mc300`` at slow_2p7V_m40C: sinks 0.446 %, sources 0.413 % (0.805 % and 0.677 %
-       before). The matching rows at three corners and ``make knee``.
+     - ``make mc300`` at slow_2p7V_m40C on the schematic: sinks 0.446 %, sources 0.413 %
+       (0.805 % and 0.677 % before), and with the core extracted 0.484 % and 0.365 %. The
+       matching rows at three corners and ``make knee``.
    * - S1
      - high
      - A trim latch that is transparent only while EN is low never loads when EN is tied high

@@ -3,32 +3,35 @@
 wattle-bias is a bias-current macro for an IHP SG13G2 power-management chip. It gives four 5 uA
 sinks and four 5 uA sources from one trimmed reference, on sg13_hv devices, over a supply of 2.7
 to 3.6 V and -40 to 105 C. A 5-bit code on the TRIM pins sets the reference once, at 27 C. The
-macro sleeps between bursts with every current off and wakes in about 1.4 us.
+macro sleeps between bursts with every current off and wakes in about 1.6 us.
 
 The reference current is VREF (1.2 V) forced across a trimmed rppd resistor by an op-amp and an
 NMOS pass device. A PMOS reference mirrors it into the four sources and, through an NMOS
 reference, into the four sinks. Every output is a wide-swing cascode, whose cascode gate sits at
 V_GS2 + V_Dsat1 plus a margin of 116 mV made by a copy of the reference current in an rppd
-resistor, so the margin is a resistor ratio times VREF.
+resistor, so the margin is a resistor ratio times VREF. Each mirror device is two devices in
+series (sinks 2 x 8u/8u, sources 2 x 14u/3.5u), which doubles its overdrive at the same gate
+area and halves the threshold part of the output-to-output error.
 
 ## Block diagram
 
 ```
  VREF ──► vi_amp ──G──► vi_ladder: pass NMOS ── VR ── rppd 46 + code units ── VSS
             ▲  INN ◄──────────────────────────┘
- bm_bias ─VBA┘                       pass drain = IREF = VBP
+ bm_bias ─VBA┘                          pass drain = VBP
                                                    │
  EN ────► lvl_shift ─ENI─► pwr_ctl ─► EN_H, ENB_H, KICK
  TRIM0..4 ► lvl_shift ×5 ─► T0..T4 (vi_ladder)     │
  (1.2 V logic on VDDD)                             ▼
-          dist: PMOS reference (IREF) ─VBP─► 4 cascoded PMOS sources  ISRC0..3
+          dist: PMOS reference (VBP) ─VBP─► 4 cascoded PMOS sources  ISRC0..3
                 PMOS copy ─► NMOS reference ─VBN─► 4 cascoded NMOS sinks  ISNK0..3
           casc_bias: VBP, VBN ─► VBPC, VBNC (cascode gates with the set margin)
 ```
 
 Each leaf is one hand-written SPICE subcircuit under `spice/`, except `vi_ladder.sp`, which
-`spice/gen_vi_ladder.py` writes. `wattle_core.sp` wires the analog leaves with each block's
-estimated wire loads, and `wattle_bias.sp` is the top.
+`spice/gen_vi_ladder.py` writes. `wattle_core.sp` wires the analog leaves, with estimated wire
+loads for the blocks that are not drawn yet, and `wattle_bias.sp` is the top. casc_bias and dist
+are drawn (see Layout) and every row simulates them from their extracted layout.
 
 | Block | Function |
 |---|---|
@@ -38,7 +41,7 @@ estimated wire loads, and `wattle_bias.sp` is the top.
 | vi_amp | two-stage Miller op-amp with a PMOS input pair |
 | vi_ladder | NMOS pass device and the 77-unit rppd ladder with its five trim switches |
 | casc_bias | wide-swing cascode gate bias with a DC start-up |
-| dist | mirror references, four sources, four sinks and the array dummies |
+| dist | mirror references, four sources, four sinks and the row dummies, in common centroid |
 
 ## Pins
 
@@ -57,28 +60,115 @@ production trim picks code 11 at slow_2p7V_m40C and 23 at fast_3p6V_105C.
 
 ## Results
 
-All figures are on the schematic, from `signoff run signoff/wattle.toml` on 2026-12-25. The
-corners are typical (tt, 3.3 V, 27 C), slow (ss, wcs resistors, 2.7 V, -40 C) and fast (ff, bcs
-resistors, 3.6 V, 105 C). Accuracy is the worst over -40, 27 and 105 C and 2.7, 3.3 and 3.6 V at
-each process corner, with the code that the production trim picked at 27 C and 3.3 V.
+The figures below come from `signoff run signoff/wattle.toml` on 2026-12-25, with casc_bias and
+dist simulated from their extracted layouts (capacitance only) and the other blocks as
+schematics. Sign-off prints such a row as "met on the schematic", because part of the netlist is
+still a schematic. The corners are typical (tt, 3.3 V, 27 C), slow (ss, wcs resistors, 2.7 V,
+-40 C) and fast (ff, bcs resistors, 3.6 V, 105 C). Accuracy is the worst over -40, 27 and 105 C
+and 2.7, 3.3 and 3.6 V at each process corner, with the code that the production trim picked at
+27 C and 3.3 V.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Untrimmed error at code 16 (%) | 5 typical, 15 every corner | 0.15 | 8.25 | 9.18 |
-| Trimmed accuracy (%) | 5 | 1.42 | 2.16 | 1.83 |
-| Regulation, 0.8 to 2.5 V from the rail (%) | 2 | 0.050 | 0.060 | 0.040 |
-| Compliance at 0.8 V from the rail (%) | 1 | 0.021 | 0.017 | 0.020 |
-| Sink pair sigma, 30 samples (%) | 1 | 0.71 | | |
-| Source pair sigma, 30 samples (%) | 1 | 0.61 | | |
-| Wake from EN to 1 % (us) | 5 (stretch 2) | 1.29 | 1.41 | 1.19 |
-| Power-down VDD current (nA) | 100 | 0.45 | 0.36 | 5.70 |
-| Active VDD current, outputs excluded (uA) | 60 | 26.8 | | |
+| Untrimmed error at code 16 (%) | 5 typical, 15 every corner | 0.15 | 8.25 | 9.17 |
+| Trimmed accuracy (%) | 5 | 1.42 | 1.61 | 1.83 |
+| Regulation, 0.8 to 2.5 V from the rail (%) | 2 | 0.036 | 0.019 | 0.090 |
+| Compliance at 0.8 V from the rail (%) | 1 | 0.031 | 0.009 | 0.087 |
+| Sink pair sigma, 30 samples (%) | 1 | 0.41 | 0.47 | 0.35 |
+| Source pair sigma, 30 samples (%) | 1 | 0.33 | 0.39 | 0.28 |
+| Wake from EN to 1 % (us) | 5 (stretch 2) | 1.60 | 1.69 | 1.55 |
+| Power-down VDD current (nA) | 100 | 0.71 | 0.58 | 5.41 |
+| Active VDD current, outputs excluded (uA) | 60 | 26.7 | | |
 | Phase margin at codes 0 and 31 (deg) | 60 | 81.0, 80.6 | 82.8, 82.4 | 78.3, 77.8 |
 | Lowest output after a 2 us and a 200 us ramp (uA) | 4 | 4.99 | 4.59 | 5.46 |
-| Line regulation (%/V) | 0.3 (stretch) | 0.022 | 0.013 | 0.033 |
+| Line regulation, 2.7 to 3.6 V (%/V) | 0.3 (stretch) | 0.020 | 0.012 | 0.031 |
 
-The model agreement, the sequencer's logic rows and the drawn layouts are not built yet. They are
-listed with every other open item in `signoff/pending`, which CI prints.
+The extraction holds capacitance only, so the DC rows (untrimmed error, accuracy, regulation,
+compliance, matching, start-up level) read the same on the schematic. The transient rows move
+with the wiring: the same benches with `--schematic` give a wake of 1.54, 1.62 and 1.49 us and a
+power-down current of 0.52, 0.42 and 5.36 nA (typical, slow, fast).
+
+The matching rows cover random mismatch only. Neither the extraction nor the mismatch run knows
+where a finger sits, so the common centroid is checked on the GDS by the project's own script
+(see Layout) and gradients are not simulated.
+
+### Matching
+
+The sizing was chosen on 300 samples at slow_2p7V_m40C (`make mc300`), where the margin is
+smallest. The 1 % knee is the distance from the rail at which every output comes within 1 % of
+its half-supply value (`make knee`).
+
+| Mirror devices | Sink sigma (%) | Source sigma (%) | Sink knee, typical / slow / fast (V) | Source knee (V) |
+|---|---|---|---|---|
+| one 16u/8u (sink), one 28u/3.5u (source), schematic | 0.805 | 0.677 | 0.25 at slow | 0.17 at slow |
+| two 8u/8u, two 14u/3.5u in series, schematic | 0.446 | 0.413 | 0.40 / 0.35 / 0.46 | 0.32 / 0.27 / 0.38 |
+| the same, core extracted | 0.484 | 0.365 | 0.40 / 0.35 / 0.46 | 0.32 / 0.27 / 0.38 |
+
+The draws change when the extraction splits devices into fingers, which moves a sigma by about
+10 %, so both runs are kept. The knee stays within 0.5 V of the rail at every corner and at the
+crossings, leaving more than 0.3 V to the 0.8 V compliance point.
+
+### Wake
+
+The wake bench (`signoff sim signoff/wattle.toml wake --corner NAME`, core extracted) also
+prints the inrush of the EN edge and the dip of ISRC0 during the wake. The inrush is the peak VDD
+current and the charge drawn in the first 20 ns after EN rises. The dip is the deepest fall of
+ISRC0 below its running peak after EN rises, over its final value. It comes before the output
+settles within 1 %, so the wake figure includes it.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Inrush peak (mA) | 1.16 | 0.74 | 1.40 |
+| Inrush charge (pC) | 2.43 | 1.79 | 2.84 |
+| ISRC0 dip (%) | 17.1 | 6.8 | 16.0 |
+
+### Crossings
+
+`make crossings` runs the shortest bench of every block, and the whole-macro rows, at the
+crossings that the three corners leave out: slow transistors with bcs resistors, fast
+transistors with wcs resistors, slow and cold at 3.6 V and fast and hot at 2.7 V. Its report is
+`doc/crossings.md`. Every row held there, with a wake of 1.80 us at worst (fast transistors, wcs
+resistors) and a sink knee of 0.46 V at worst.
+
+The model agreement and the sequencer's logic rows are not built yet. They are listed with every
+other open item in `signoff/pending`, which CI prints.
+
+## Layout
+
+casc_bias and dist are drawn by one Magic Tcl script each, `layout/casc_bias.tcl` and
+`layout/dist.tcl`, from the kit's device generators, one finger a generator call. Devices sit in
+rows at fixed pitches and are joined with straight metal. `make layout` writes the GDS under
+`build/gds/`, and `layout/extblock.py` then adds the EXTBlock layer that Magic leaves out over
+the rppd bodies.
+
+In dist, the mirror devices of each polarity form one row of unit fingers (14 for the PMOS, 12
+for the NMOS), and the cascodes form a row beside each. Every output, the reference and the PMOS
+copy place their fingers at mirror positions about the row's centre, and a rail-tied dummy ends
+each side of each row. The gate lines run the length of each row in Metal2. In casc_bias the
+replica pairs sit in short rows with dummies at their ends, and the 24 margin units form one
+rppd array with a dummy unit at each end.
+
+| Block | Size (um) | Area (um2) |
+|---|---|---|
+| casc_bias | 47.8 x 45.7 | 2222 |
+| dist | 110.5 x 83.3 | 9208 |
+
+`signoff/casc_bias.toml` and `signoff/dist.toml` sign off each drawn block on its own: zero
+DRC errors, an LVS match, extraction, and one DC row on the block (`casc_dc`, the sink and source
+at 0.8 V from their rail against half supply, and `dist_dc`, every output against the 5 uA
+reference). `make layout-check` runs two checks of the project's own on both GDS files:
+
+- `layoutcheck.rules` measures LU.b (every N+ area outside an NWell within 20 um of a substrate
+  tie) and the space beside wide lines on Metal1 to Metal5 and TopMetal2.
+- `layoutcheck.centroid` extracts the GDS with Magic, groups the fingers of each matched row by
+  output and requires each output's centre within half a finger pitch of the row's centre and a
+  dummy at each row end.
+
+The pictures are drawn by `make pictures` from the built GDS:
+
+![casc_bias layout](doc/img/casc_bias-layout.png)
+
+![dist layout](doc/img/dist-layout.png)
 
 ## Getting started
 
@@ -91,13 +181,19 @@ Two commands do all the set-up (pytest is installed through pip if it is missing
 
 ```
 make          # the whole macro at typical, printing each output's current
-make test     # the trim tests, then signoff run on every configuration in signoff/
+make test     # the tests, the layout and its own checks, then signoff run on every configuration
 ```
 
-A whole `make test` takes about 3 minutes on 8 cores.
+A whole `make test` takes about TIMEPLACEHOLDER minutes on 8 cores.
 
 | Target | What it runs |
 |---|---|
+| `make layout` | the GDS of casc_bias and dist under `build/gds/` |
+| `make layout-check` | LU.b, wide-line space and common centroid on both GDS files |
+| `make pictures` | redraws the layout pictures under `doc/img/` |
+| `make mc300` | 300 mismatch samples at slow_2p7V_m40C |
+| `make knee` | the 1 % knee of every output at the three corners |
+| `make crossings` | every block's shortest bench at the crossings, written to `doc/crossings.md` |
 | `make trim` | the production trim at typical, with the chosen code recorded in `build/trim/code.txt` |
 | `make ladder` | rewrites `spice/vi_ladder.sp` from its generator |
 | `make review` | every design-review case that no row covers (see `doc/design_review.rst`) |
@@ -119,8 +215,11 @@ only while the macro is awake (`doc/design_review.rst`).
 | Path | Contents |
 |---|---|
 | `spice/` | the leaves, `wattle_core.sp` and `wattle_bias.sp` |
+| `layout/` | the Magic scripts of the drawn blocks, the EXTBlock step and the picture script |
+| `layoutcheck/` | the project's own checks on the built GDS |
+| `crossings/` | the crossings configuration and its report writer |
 | `benches/` | the ngspice testbenches of the rows, and `benches/review/` for the review cases |
 | `trim/` | the production trim search, run as a sign-off command bench |
-| `tests/` | pytest tests of the trim search, their cases, and the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and one note on each design failure |
+| `tests/` | pytest tests of the trim search and the layout checks, their cases, and the planted faults |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | the design review, the crossings report, the layout pictures and one note on each design failure |
