@@ -19,7 +19,9 @@ deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "the ihp-sg13g2 kit is missing under PDK_ROOT"; exit 1; }
+	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	@$(PYTHON) -c "import klayout.db, klayout.lay" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
 
 test: pytest layout layout-check signoff
 
@@ -27,7 +29,7 @@ test: pytest layout layout-check signoff
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := casc_bias dist
 
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: deps $(DRAWN:%=build/gds/%.gds)
 
 # always redrawn, so that a patched script never meets an old GDS
 build/gds/%.gds: layout/%.tcl FORCE

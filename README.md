@@ -68,20 +68,20 @@ still a schematic. The corners are typical (tt, 3.3 V, 27 C), slow (ss, wcs resi
 and 2.7, 3.3 and 3.6 V at each process corner, with the code that the production trim picked at
 27 C and 3.3 V.
 
-| Row | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|
-| Untrimmed error at code 16 (%) | 5 typical, 15 every corner | 0.15 | 8.25 | 9.17 |
-| Trimmed accuracy (%) | 5 | 1.42 | 1.61 | 1.83 |
-| Regulation, 0.8 to 2.5 V from the rail (%) | 2 | 0.036 | 0.019 | 0.090 |
-| Compliance at 0.8 V from the rail (%) | 1 | 0.031 | 0.009 | 0.087 |
-| Sink pair sigma, 30 samples (%) | 1 | 0.41 | 0.47 | 0.35 |
-| Source pair sigma, 30 samples (%) | 1 | 0.33 | 0.39 | 0.28 |
-| Wake from EN to 1 % (us) | 5 (stretch 2) | 1.60 | 1.69 | 1.55 |
-| Power-down VDD current (nA) | 100 | 0.71 | 0.58 | 5.41 |
-| Active VDD current, outputs excluded (uA) | 60 | 26.7 | | |
-| Phase margin at codes 0 and 31 (deg) | 60 | 81.0, 80.6 | 82.8, 82.4 | 78.3, 77.8 |
-| Lowest output after a 2 us and a 200 us ramp (uA) | 4 | 4.99 | 4.59 | 5.46 |
-| Line regulation, 2.7 to 3.6 V (%/V) | 0.3 (stretch) | 0.020 | 0.012 | 0.031 |
+| Row | Limit | Typical | Slow | Fast | Netlist |
+|---|---|---|---|---|---|
+| Untrimmed error at code 16 (%) | 5 typical, 15 every corner | 0.15 | 8.25 | 9.17 | core extracted |
+| Trimmed accuracy (%) | 5 | 1.42 | 1.61 | 1.83 | core extracted |
+| Regulation, 0.8 to 2.5 V from the rail (%) | 2 | 0.036 | 0.019 | 0.090 | core extracted |
+| Compliance at 0.8 V from the rail (%) | 1 | 0.031 | 0.009 | 0.087 | core extracted |
+| Sink pair sigma, 30 samples (%) | 1 | 0.41 | 0.47 | 0.35 | core extracted |
+| Source pair sigma, 30 samples (%) | 1 | 0.33 | 0.39 | 0.28 | core extracted |
+| Wake from EN to 1 % (us) | 5 (stretch 2) | 1.60 | 1.69 | 1.55 | core extracted |
+| Power-down VDD current (nA) | 100 | 0.71 | 0.58 | 5.41 | core extracted |
+| Active VDD current, outputs excluded (uA) | 60 | 26.7 | | | core extracted |
+| Phase margin at codes 0 and 31 (deg) | 60 | 81.0, 80.6 | 82.8, 82.4 | 78.3, 77.8 | core extracted |
+| Lowest output after a 2 us and a 200 us ramp (uA) | 4 | 4.99 | 4.59 | 5.46 | core extracted |
+| Line regulation, 2.7 to 3.6 V (%/V) | 0.3 (stretch) | 0.020 | 0.012 | 0.031 | core extracted |
 
 The extraction holds capacitance only, so the DC rows (untrimmed error, accuracy, regulation,
 compliance, matching, start-up level) read the same on the schematic. The transient rows move
@@ -173,18 +173,18 @@ The pictures are drawn by `make pictures` from the built GDS:
 ## Getting started
 
 You need `signoff`, the project's sign-off tool, as installed on the design machines, together
-with ngspice and the ihp-sg13g2 PDK under `$PDK_ROOT`. `signoff` judges every row against the
+with ngspice, Magic and the ihp-sg13g2 PDK under `$PDK_ROOT`. `signoff` judges every row against the
 specification's limits, and only a last line of SIGNOFF PASS means signed off. While rows or
 parts stand in `signoff/pending` it ends with SIGNOFF OPEN.
 
-Two commands do all the set-up (pytest is installed through pip if it is missing):
+Two commands do all the set-up (pytest and the klayout module are installed through pip if they are missing):
 
 ```
 make          # the whole macro at typical, printing each output's current
 make test     # the tests, the layout and its own checks, then signoff run on every configuration
 ```
 
-A whole `make test` takes about TIMEPLACEHOLDER minutes on 8 cores.
+A whole `make test` takes about 5 minutes on 8 cores.
 
 | Target | What it runs |
 |---|---|
