@@ -43,15 +43,13 @@ print inrush_ma inrush_pc
 let source_wake = i(VS0)
 let dip = 0
 let peak = 0
-let index = 0
+let index = floor(mean(time lt 30u)*length(time) + 0.5)
 while index < length(time)
-  if time[index] ge 30u
-    if source_wake[index] > peak
-      let peak = source_wake[index]
-    end
-    if peak - source_wake[index] > dip
-      let dip = peak - source_wake[index]
-    end
+  if source_wake[index] > peak
+    let peak = source_wake[index]
+  end
+  if peak - source_wake[index] > dip
+    let dip = peak - source_wake[index]
   end
   let index = index + 1
 end
