@@ -1,0 +1,449 @@
+# Sequencer in the loop tests
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from logic import seqloop  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+KNOWN = CASES / "seqloop_tran_known.txt"
+EARLY = CASES / "seqloop_tran_early.txt"
+GARBLED = CASES / "seqloop_tran_garbled.txt"
+SWEEP = CASES / "seqloop_sweep_known.txt"
+SCHEDULE = seqloop.Schedule(vdd=3.3)
+VDDD = 1.2
+HEADER = """* typ_3p3V_27C
+.lib /pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.option seed=1 reltol=1e-4 method=gear
+.temp 27
+.param vdd=3.3
+.param vddd=1.2
+"""
+
+# Every case file is built from straight segments, so each figure is exact (us).
+KNOWN_FIGURES = {
+    "ready_bad_us": 0.0,
+    "ready_margin_powerup_us": 43.00005 - 36.94,
+    "ready_margin_sleep_us": 65.00101 - 65.00015,
+    "ready_margin_wake_us": 90.16005 - 87.48,
+    "ready_margin_brownout_us": 141.1 - 134.78005,
+    "ready_margin_return_us": 290.38005 - 279.9,
+}
+
+
+def table_with(**columns):
+    """A transient table on three points a microsecond, flat at 5 uA unless a column is given."""
+    times = [index * 0.5e-6 for index in range(int(SCHEDULE.stop / 0.5e-6) + 1)]
+    table = {"scale": times, "v(vdd)": [3.3] * len(times), "v(en)": [VDDD] * len(times),
+             "v(rst_n)": [VDDD] * len(times), "v(ready)": [0.0] * len(times)}
+    for name in seqloop.CURRENTS:
+        table[name] = [5e-6] * len(times)
+    for name, shape in columns.items():
+        table[name.replace("_", "(", 1) + ")" if name.startswith("v_") else name] = [shape(t) for t in times]
+    return table
+
+
+def step(at, before, after):
+    return lambda time: before if time < at else after
+
+
+def write(path, rows):
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+# Reading waveform files
+
+def test_known_file_reads_every_vector():
+    table = seqloop.read_table(KNOWN, seqloop.WAVES)
+    print(f"{len(table['scale'])} points")
+    assert set(table) == {"scale", *seqloop.WAVES}
+    assert table["scale"][0] == 0 and table["scale"][-1] == pytest.approx(340e-6)
+    assert all(len(column) == len(table["scale"]) for column in table.values())
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(seqloop.MeasurementError, match="no waveform file"):
+        seqloop.read_table(tmp_path / "seqloop_tran.txt", seqloop.WAVES)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(seqloop.MeasurementError, match="fields"):
+        seqloop.read_table(GARBLED, seqloop.WAVES)
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda rows: rows[:1],
+    lambda rows: [],
+    lambda rows: [rows[0]] + [rows[1].replace("0.00000000e+00", "nan", 1)] + rows[2:],
+    lambda rows: [rows[0]] + [rows[1].replace("0.00000000e+00", "value", 1)] + rows[2:],
+    lambda rows: [rows[0].replace("isrc3", "isrc4")] + rows[1:],
+], ids=["no points", "empty", "not a number", "text", "vector missing"])
+def test_spoiled_file_fails(tmp_path, spoil):
+    rows = KNOWN.read_text().splitlines()
+    path = write(tmp_path / "seqloop_tran.txt", spoil(rows))
+    with pytest.raises(seqloop.MeasurementError):
+        seqloop.read_table(path, seqloop.WAVES)
+
+
+# Stretches on sampled waveforms
+
+def test_above_interpolates_both_crossings():
+    stretches = seqloop.above([0, 1, 2, 3, 4], [0, 0, 1, 1, 0], 0.25)
+    assert stretches == [pytest.approx((1.25, 3.75))]
+
+
+def test_above_keeps_a_stretch_open_at_either_end():
+    assert seqloop.above([0, 1, 2], [1, 0, 1], 0.5) == [(0, 0.5), (1.5, 2)]
+
+
+def test_outside_sees_both_directions():
+    stretches = seqloop.outside([0, 1, 2, 3, 4], [5.0, 5.2, 5.0, 4.8, 5.0], 5.0)
+    assert len(stretches) == 2
+    assert stretches[0] == pytest.approx((0.25, 1.75))
+    assert stretches[1] == pytest.approx((2.25, 3.75))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_union_and_intersect_take_stretches_in_any_order(order):
+    first = [(0.0, 2.0), (5.0, 7.0), (1.0, 3.0)][::order]
+    second = [(6.0, 9.0), (2.5, 5.5)][::order]
+    assert seqloop.union(first) == [(0.0, 3.0), (5.0, 7.0)]
+    assert seqloop.intersect(first, second) == [(2.5, 3.0), (5.0, 5.5), (6.0, 7.0)]
+    assert seqloop.total(seqloop.intersect(first, second)) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_first_edge_takes_the_earliest_in_the_window(order):
+    stretches = [(1.0, 2.0), (4.0, 6.0), (3.0, 3.5)][::order]
+    assert seqloop.first_edge(stretches, 2.5, 10, True, "none") == 3.0
+    assert seqloop.first_edge(stretches, 2.5, 10, False, "none") == 3.5
+    with pytest.raises(seqloop.MeasurementError):
+        seqloop.first_edge(stretches, 6.5, 10, True, "none")
+
+
+def test_average_of_a_ramp():
+    assert seqloop.average([0, 10], [0, 10], 2, 6) == pytest.approx(4)
+    with pytest.raises(seqloop.MeasurementError):
+        seqloop.average([0, 10], [0, 10], 8, 12)
+
+
+# Figures on the known transient
+
+def test_known_transient_gives_its_figures():
+    figures, reference = seqloop.measure(seqloop.read_table(KNOWN, seqloop.WAVES), SCHEDULE, VDDD)
+    print(figures)
+    assert list(figures) == list(KNOWN_FIGURES)
+    for name, value in KNOWN_FIGURES.items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
+    assert all(value == pytest.approx(5e-6) for value in reference.values())
+
+
+def test_early_ready_counts_its_time_with_outputs_outside():
+    figures, _ = seqloop.measure(seqloop.read_table(EARLY, seqloop.WAVES), SCHEDULE, VDDD)
+    print(figures)
+    assert figures["ready_bad_us"] == pytest.approx(36.94 - 33.00005, abs=1e-6)
+    assert figures["ready_margin_powerup_us"] == pytest.approx(33.00005 - 36.94, abs=1e-6)
+    assert figures["ready_margin_wake_us"] == pytest.approx(KNOWN_FIGURES["ready_margin_wake_us"], abs=1e-6)
+
+
+def test_ready_after_en_falls_counts_in_the_sleep_margin_only():
+    # READY falls 0.6 us after EN, the outputs 0.2 us after EN: a sleep overlap, not ready_bad
+    en = ready_shape(*(value * 1e-6 for value in (0, 65, 85, 1000, 1000)))
+    ready = ready_shape(*(value * 1e-6 for value in (44, 65.6, 91, 135, 291)))
+    outputs = output_shape(*(value * 1e-6 for value in (38, 65.2, 87, 144, 280)))
+    table = table_with(v_en=en, v_ready=ready, **{name: outputs for name in seqloop.CURRENTS})
+    figures, _ = seqloop.measure(table, SCHEDULE, VDDD)
+    assert figures["ready_bad_us"] == 0
+    assert figures["ready_margin_sleep_us"] < -0.3
+
+
+def test_ready_while_en_is_high_counts_in_ready_bad():
+    ready = ready_shape(*(value * 1e-6 for value in (36, 65.5, 91, 135, 291)))
+    outputs = output_shape(*(value * 1e-6 for value in (38, 66, 87, 144, 280)))
+    table = table_with(v_ready=ready, **{name: outputs for name in seqloop.CURRENTS})
+    figures, _ = seqloop.measure(table, SCHEDULE, VDDD)
+    assert figures["ready_bad_us"] > 1.5
+
+
+def ready_shape(rise_up, fall_sleep, rise_wake, fall_brownout, rise_return):
+    def level(time):
+        high = (rise_up <= time < fall_sleep or rise_wake <= time < fall_brownout or time >= rise_return)
+        return VDDD if high else 0.0
+    return level
+
+
+def output_shape(on_up, off_sleep, on_wake, off_brownout, on_return):
+    def level(time):
+        high = (on_up <= time < off_sleep or on_wake <= time < off_brownout or time >= on_return)
+        return 5e-6 if high else 0.0
+    return level
+
+
+TIMES_US = dict(rise_up=44, fall_sleep=65.5, rise_wake=91, fall_brownout=135, rise_return=291)
+ON_US = dict(on_up=38, off_sleep=66, on_wake=87, off_brownout=144, on_return=280)
+
+
+# Steps on the half-microsecond grid cross their levels by interpolation from the sample before.
+def ready_edge_us(at):
+    return at - 0.5 * 0.5
+
+
+def output_on_us(at):
+    return at - 0.5 * (1 - 0.99)
+
+
+def output_off_us(at):
+    return at - 0.5 * (1 - 0.01)
+
+
+READY_RISES_US = [ready_edge_us(TIMES_US[key]) for key in ("rise_up", "rise_wake", "rise_return")]
+
+
+def shifted(on, output, **late):
+    moved = {key: (value + late.get(key, 0)) * 1e-6 for key, value in on.items()}
+    return {output: output_shape(**moved)}
+
+
+@pytest.mark.parametrize("late_output, early_output", [("isnk0", "isrc3"), ("isrc3", "isnk0")])
+def test_last_output_to_settle_sets_each_margin(late_output, early_output):
+    ready = ready_shape(**{key: value * 1e-6 for key, value in TIMES_US.items()})
+    columns = {"v_ready": ready}
+    columns.update(shifted(ON_US, late_output, on_up=2, on_wake=1.5, on_return=3))
+    columns.update(shifted(ON_US, early_output))
+    for name in seqloop.CURRENTS:
+        if name not in columns:
+            columns[name] = output_shape(**{key: value * 1e-6 for key, value in ON_US.items()})
+    figures, _ = seqloop.measure(table_with(**columns), SCHEDULE, VDDD)
+    print(figures)
+    assert figures["ready_margin_powerup_us"] == pytest.approx(READY_RISES_US[0] - output_on_us(40))
+    assert figures["ready_margin_wake_us"] == pytest.approx(READY_RISES_US[1] - output_on_us(88.5))
+    assert figures["ready_margin_return_us"] == pytest.approx(READY_RISES_US[2] - output_on_us(283))
+    assert figures["ready_bad_us"] == 0
+
+
+@pytest.mark.parametrize("first_output, second_output", [("isnk2", "isrc1"), ("isrc1", "isnk2")])
+def test_first_output_to_leave_sets_the_brownout_margin(first_output, second_output):
+    ready = ready_shape(**{key: value * 1e-6 for key, value in TIMES_US.items()})
+    columns = {"v_ready": ready}
+    columns.update(shifted(ON_US, first_output, off_brownout=-4))
+    columns.update(shifted(ON_US, second_output, off_brownout=-2))
+    for name in seqloop.CURRENTS:
+        if name not in columns:
+            columns[name] = output_shape(**{key: value * 1e-6 for key, value in ON_US.items()})
+    figures, _ = seqloop.measure(table_with(**columns), SCHEDULE, VDDD)
+    print(figures)
+    assert figures["ready_margin_brownout_us"] == pytest.approx(output_off_us(140) - ready_edge_us(135))
+    assert figures["ready_margin_sleep_us"] == pytest.approx(output_off_us(66) - ready_edge_us(65.5))
+
+
+def test_ready_held_through_the_brownout_fails():
+    ready = ready_shape(44e-6, 65.5e-6, 91e-6, 1.0, 2.0)
+    columns = {"v_ready": ready}
+    for name in seqloop.CURRENTS:
+        columns[name] = output_shape(**{key: value * 1e-6 for key, value in ON_US.items()})
+    with pytest.raises(seqloop.MeasurementError, match="READY never fell in the brown-out"):
+        seqloop.measure(table_with(**columns), SCHEDULE, VDDD)
+
+
+def test_outputs_that_never_start_fail():
+    columns = {name: step(0, 0.0, 0.0) for name in seqloop.CURRENTS}
+    with pytest.raises(seqloop.MeasurementError, match="settles at"):
+        seqloop.measure(table_with(**columns), SCHEDULE, VDDD)
+
+
+def test_short_transient_fails():
+    table = seqloop.read_table(KNOWN, seqloop.WAVES)
+    keep = sum(1 for time in table["scale"] if time <= 300e-6)
+    short = {name: column[:keep] for name, column in table.items()}
+    with pytest.raises(seqloop.MeasurementError, match="covers"):
+        seqloop.measure(short, SCHEDULE, VDDD)
+
+
+# Supply sweep
+
+def test_known_sweep_stops_at_the_first_output_outside():
+    assert seqloop.lowest_working(seqloop.read_table(SWEEP, seqloop.CURRENTS)) == pytest.approx(2.4)
+
+
+def sweep_table(supplies, drops):
+    table = {"scale": supplies}
+    for name in seqloop.CURRENTS:
+        table[name] = [5e-6 * drops.get(name, {}).get(supply, 1.0) for supply in supplies]
+    return table
+
+
+@pytest.mark.parametrize("first, second", [("isnk1", "isrc2"), ("isrc2", "isnk1")])
+def test_sweep_takes_the_highest_failing_supply_of_any_output(first, second):
+    supplies = [3.0, 2.9, 2.8, 2.7, 2.6, 2.5]
+    table = sweep_table(supplies, {first: {2.7: 0.98, 2.6: 0.9, 2.5: 0.8}, second: {2.5: 0.95}})
+    assert seqloop.lowest_working(table) == 2.8
+
+
+def test_sweep_that_never_fails_or_starts_off_fails():
+    supplies = [3.0, 2.9, 2.8]
+    with pytest.raises(seqloop.MeasurementError, match="sweep's end"):
+        seqloop.lowest_working(sweep_table(supplies, {}))
+    with pytest.raises(seqloop.MeasurementError, match="outside"):
+        seqloop.lowest_working(sweep_table(supplies, {"isnk0": {3.0: 0.0}}))
+    with pytest.raises(seqloop.MeasurementError, match="monotonically"):
+        seqloop.lowest_working(sweep_table([3.0, 2.8, 2.9], {}))
+
+
+# Decks
+
+def test_clock_windows_cover_every_count_at_50_mhz():
+    windows = SCHEDULE.clock_windows()
+    releases = SCHEDULE.releases()
+    print([(start * 1e6, end * 1e6) for start, end in windows])
+    assert releases == pytest.approx([50e-6 * 2.5 / 3.3, 85e-6, 220e-6 + 100e-6 * 1.5 / 2.3])
+    for (start, end), release in zip(windows, releases):
+        assert start < release
+        assert end - release >= seqloop.COUNT_CYCLES * 20e-9
+        assert round(start / 20e-9, 6) == round(start / 20e-9)
+    assert all(end < later for (_, end), (later, _) in zip(windows, windows[1:]))
+
+
+def test_transient_deck_holds_the_bench_conditions():
+    text = seqloop.transient_deck("/run/header.spice", "/run/cells.spice", ["/p/core.sp", "/p/top.sp"],
+                                  "/p/loads.inc", "wattle_seq.vvp", SCHEDULE, VDDD)
+    lines = text.splitlines()
+    assert lines[0].startswith("* ")
+    assert re.findall(r'(?m)^\.include "(.*)"$', text) == ["/run/header.spice", "/run/cells.spice",
+                                                            "/p/core.sp", "/p/top.sp", "/p/loads.inc"]
+    for line in ["VREFS vref_src 0 1.2", "RREF vref_src VREF 20k", "REN en_src EN 1k", "VLOAD VLOAD VDD 0",
+                 "RRST rst_src RST_N 1k", "RCLK clk_src CLK 100", "set num_threads=1"]:
+        assert line in lines
+    for bit in range(5):
+        level = "{vddd}" if 16 >> bit & 1 else "0"
+        assert f"VTR{bit} trim_src{bit} 0 {level}" in lines
+        assert f"RTR{bit} trim_src{bit} TRIM{bit} 1k" in lines
+    assert "VDD VDD 0 PWL(0 0 5e-05 3.3 0.0001 3.3 0.0002 1 0.00022 1 0.00032 3.3)" in lines
+    assert "in_low=2.5 in_high=2.5" in text
+    assert 'sim_args=["wattle_seq.vvp"]' in text
+    pulses = re.findall(r"(?m)^VCLK\d \S+ \S+ PULSE\(0 1.2 (\S+) 1e-09 1e-09 9e-09 2e-08 (\d+)\)$", text)
+    assert len(pulses) == 3
+    assert [int(count) for _, count in pulses] == [seqloop.COUNT_CYCLES + 35] * 3
+
+
+def test_transient_deck_reads_pin_currents():
+    text = seqloop.transient_deck("h", "n", [], "l", "wattle_seq.vvp", SCHEDULE, VDDD)
+    for index in range(4):
+        assert f"let isnk{index} = i(vk{index}) - @ck{index}[i]" in text
+        assert f"let isrc{index} = i(vs{index}) + @cs{index}[i]" in text
+    assert f"wrdata {seqloop.TRANSIENT_FILE} {' '.join(seqloop.WAVES)}" in text
+
+
+@pytest.mark.parametrize("program", ["Wattle_seq.vvp", "/run/wattle_seq.vvp"])
+def test_transient_deck_refuses_a_program_that_ngspice_would_mangle(program):
+    with pytest.raises(ValueError):
+        seqloop.transient_deck("h", "n", [], "l", program, SCHEDULE, VDDD)
+
+
+def test_sweep_deck_runs_down_from_the_corner_supply():
+    text = seqloop.sweep_deck("h", "n", [], "l", 2.7)
+    assert "dc VDD 2.7 1 -0.01" in text.splitlines()
+    assert f"wrdata {seqloop.SWEEP_FILE} {' '.join(seqloop.CURRENTS)}" in text
+
+
+# The command on a stand-in simulator
+
+class FakeTools:
+    """Stands in for subprocess.run: writes what iverilog and ngspice would leave in the run folder."""
+
+    def __init__(self, transient=KNOWN, sweep=SWEEP, fail=None, returncode=1):
+        self.transient, self.sweep = transient, sweep
+        self.fail, self.returncode = fail, returncode
+        self.calls = []
+
+    def __call__(self, argv, cwd, stdout, **options):
+        folder = Path(cwd)
+        name = argv[-1]
+        self.calls.append(name)
+        if self.fail and self.fail in " ".join(argv):
+            stdout.write("Error: the stand-in failed here\n")
+            return subprocess.CompletedProcess(argv, self.returncode)
+        if argv[0] == "iverilog":
+            Path(argv[argv.index("-o") + 1]).write_text("#! vvp\n")
+        elif name == "seqloop_sweep.sp" and self.sweep:
+            shutil.copy(self.sweep, folder / seqloop.SWEEP_FILE)
+        elif name == "seqloop_tran.sp" and self.transient:
+            assert (folder / "wattle_seq.vvp").is_file()
+            shutil.copy(self.transient, folder / seqloop.TRANSIENT_FILE)
+        stdout.write("Note: Simulation executed from .control section\n")
+        return subprocess.CompletedProcess(argv, 0)
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    osdi = tmp_path / "pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
+    osdi.mkdir(parents=True)
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        (osdi / name).write_bytes(b"")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "header.spice").write_text(HEADER)
+    (folder / "cells.spice").write_text("* leaf cells\n")
+    environ = {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+               "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "typ_3p3V_27C", "PDK_ROOT": str(tmp_path / "pdk")}
+    return folder, environ
+
+
+def printed(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+def test_command_prints_the_known_figures(run_folder, capsys):
+    folder, environ = run_folder
+    tools = FakeTools()
+    assert seqloop.main([], environ, tools, ROOT) == 0
+    captured = capsys.readouterr()
+    print(captured.err)
+    figures = printed(captured.out)
+    assert tools.calls == [str(ROOT / "rtl/wattle_seq.sv"), "seqloop_sweep.sp", "seqloop_tran.sp"]
+    assert figures["supervisor_v"] == 2.5
+    assert figures["vdd_working_min_v"] == pytest.approx(2.4)
+    assert figures["supervisor_margin_v"] == pytest.approx(0.1)
+    for name, value in KNOWN_FIGURES.items():
+        assert figures[name] == pytest.approx(value, abs=1e-4), name
+    assert (folder / "seqloop_tran.sp").is_file() and (folder / ".spiceinit").is_file()
+
+
+@pytest.mark.parametrize("tools", [
+    FakeTools(fail="iverilog"),
+    FakeTools(fail="seqloop_sweep.sp"),
+    FakeTools(fail="seqloop_tran.sp"),
+    FakeTools(fail="seqloop_tran.sp", returncode=0),
+    FakeTools(transient=None),
+    FakeTools(sweep=None),
+    FakeTools(transient=GARBLED),
+], ids=["iverilog fails", "sweep fails", "transient fails", "error with exit 0", "no transient file",
+        "no sweep file", "garbled transient file"])
+def test_command_fails_without_a_figure(run_folder, capsys, tools):
+    _, environ = run_folder
+    assert seqloop.main([], environ, tools, ROOT) != 0
+    captured = capsys.readouterr()
+    print(captured.err)
+    assert printed(captured.out) == {}
+    assert "failed" in captured.err
+
+
+def test_command_without_its_environment_fails(run_folder, capsys):
+    _, environ = run_folder
+    del environ["SIGNOFF_HEADER"]
+    assert seqloop.main([], environ, FakeTools(), ROOT) != 0
+    assert printed(capsys.readouterr().out) == {}
+
+
+def test_command_refuses_a_supervisor_above_the_supply(run_folder, capsys):
+    _, environ = run_folder
+    assert seqloop.main(["--supervisor-v", "3.4"], environ, FakeTools(), ROOT) != 0
+    assert printed(capsys.readouterr().out) == {}
