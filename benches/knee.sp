@@ -34,5 +34,12 @@ foreach name VS0 VS1 VS2 VS3
   end
 end
 print knee_snk_v knee_src_v
+
+* keep the first sink and source for the datasheet's curves
+let isnk0_ua = abs(i(VK0))*1e6
+let isrc0_ua = abs(i(VS0))*1e6
+set wr_singlescale
+set wr_vecnames
+wrdata knee_curves.txt isnk0_ua isrc0_ua
 .endc
 .end

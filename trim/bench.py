@@ -86,6 +86,20 @@ def deck(title, header, netlist, includes, code):
     return "\n".join(lines) + "\n"
 
 
+def command_inputs(environ, files=()):
+    """Return the header, netlist and run folder that sign-off gives a command bench.
+
+    Raises MeasurementError when a variable is unset or one of them, or of files, is missing.
+    """
+    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "PDK_ROOT")
+    if absent := [name for name in needed if not environ.get(name)]:
+        raise MeasurementError(f"{', '.join(absent)} not set")
+    header, netlist, folder = (Path(environ[name]).resolve() for name in needed[:3])
+    if absent := [str(path) for path in (header, netlist, folder, *files) if not path.exists()]:
+        raise MeasurementError(f"missing {', '.join(absent)}")
+    return header, netlist, folder
+
+
 def first_failure(text):
     return next((line.strip() for line in text.splitlines() if FAILURE.search(line)), None)
 
@@ -173,15 +187,11 @@ def main(argv=None, environ=None, runner=subprocess.run):
         print(f"trim {corner}: {text}", file=sys.stderr, flush=True)
 
     # Check the inputs
-    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "PDK_ROOT")
-    if absent := [name for name in needed if not environ.get(name)]:
-        say(f"failed, {', '.join(absent)} not set")
-        return 2
-    header, netlist = Path(environ["SIGNOFF_HEADER"]).resolve(), Path(environ["SIGNOFF_NETLIST"]).resolve()
-    folder = Path(environ["SIGNOFF_DIR"]).resolve()
     includes = [Path(path).resolve() for path in arguments.include or TOP_FILES]
-    if absent := [str(path) for path in (header, netlist, folder, *includes) if not path.exists()]:
-        say(f"failed, missing {', '.join(absent)}")
+    try:
+        header, netlist, folder = command_inputs(environ, includes)
+    except MeasurementError as failure:
+        say(f"failed, {failure}")
         return 2
 
     try:
