@@ -8,8 +8,10 @@ TYPICAL := typ_3p3V_27C
 SLOW := slow_2p7V_m40C
 FAST := fast_3p6V_105C
 SIM = $(SIGNOFF) sim $(CONFIG)
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
-.PHONY: all deps test pytest signoff layout layout-check pictures trim mc300 knee crossings ladder review review-r1 review-r4 review-r5 review-r7 review-blocks
+.PHONY: all deps test pytest signoff layout layout-check pictures model records plots trim mc300 knee crossings ladder review review-r1 review-r4 review-r5 review-r7 review-blocks
 
 # whole macro at typical, every output's current
 all: deps
@@ -20,10 +22,12 @@ deps:
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "the ihp-sg13g2 kit is missing under PDK_ROOT"; exit 1; }
 	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
+	@for tool in openvaf iverilog vvp yosys openroad; do command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "OpenROAD-flow-scripts are missing under FLOW_HOME"; exit 1; }
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 	@$(PYTHON) -c "import klayout.db, klayout.lay" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
 
-test: pytest layout layout-check signoff
+test: pytest model layout layout-check signoff
 
 # drawn blocks, GDS under build/gds
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -44,6 +48,24 @@ pictures: layout
 	mkdir -p doc/img
 	for block in $(DRAWN); do $(PYTHON) layout/render.py build/gds/$$block.gds doc/img/$$block-layout.png || exit 1; done
 
+# Verilog-A model, compiled with OpenVAF under build/model
+model: deps build/model/wattle_bias.osdi
+
+build/model/wattle_bias.osdi: model/wattle_bias.va
+	mkdir -p build/model
+	rm -f $@
+	openvaf $< -o $@
+	test -s $@
+
+# datasheet plots from the runs' outputs, committed under doc/img
+plots: knee
+	$(SIM) seqloop --corner $(TYPICAL) --out build/seqloop/$(TYPICAL)
+	test -d build/mc300/spec/mc || $(MAKE) mc300
+	$(PYTHON) doc/plots.py curves --output doc/img/output-curves.png
+	$(PYTHON) doc/plots.py matching --output doc/img/matching.png
+	$(PYTHON) doc/plots.py temperature --output doc/img/trim-temperature.png
+	$(PYTHON) doc/plots.py wake --output doc/img/wake-ready.png
+
 # own checks of the drawn blocks: LU.b, wide-line space, common centroid
 layout-check: layout
 	status=0; for block in $(DRAWN); do \
@@ -61,12 +83,39 @@ signoff: deps
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-# production trim at typical, code recorded under build/trim
+# production trim at each corner, one record line a corner, failures too
 trim: deps
-	mkdir -p build/trim
-	rm -f build/trim/code.txt
-	TRIM_RECORD=$(CURDIR)/build/trim/code.txt $(SIM) trim --corner $(TYPICAL) --at temp=27 --at vdd=3.3
-	cat build/trim/code.txt
+	mkdir -p build/trim doc/records
+	rm -f build/trim/record.txt
+	revision=$$(git describe --always --dirty 2>/dev/null || echo an unknown tree); \
+	status=0; for corner in $(TYPICAL) $(SLOW) $(FAST); do \
+	  TRIM_RECORD=$(CURDIR)/build/trim/record.txt $(SIM) trim --corner $$corner --at temp=27 --at vdd=3.3 --out build/trim/$$corner; \
+	  grep -q "^corner=$$corner " build/trim/record.txt 2>/dev/null || { echo "corner=$$corner failed, see build/trim/$$corner" >> build/trim/record.txt; status=1; }; \
+	done; \
+	{ echo "# Written by make trim on $$(date -u +%Y-%m-%d) from $$revision"; cat build/trim/record.txt; } > doc/records/trim.txt; \
+	cat doc/records/trim.txt; exit $$status
+
+# long records on the model at each corner, written to doc/records, failures too
+RECORD_TABLES := temperature bursts
+
+records: deps
+	mkdir -p build/records doc/records
+	revision=$$(git describe --always --dirty 2>/dev/null || echo an unknown tree); \
+	status=0; \
+	for corner in $(TYPICAL) $(SLOW) $(FAST); do \
+	  rm -f $(RECORD_TABLES:%=build/records/$$corner/spec/records/$$corner/%.csv); \
+	  $(SIM) records --corner $$corner --out build/records/$$corner || status=1; \
+	done; \
+	for table in $(RECORD_TABLES); do \
+	  record=doc/records/model_$$table.csv; first=1; \
+	  echo "# Written by make records on $$(date -u +%Y-%m-%d) from $$revision, Verilog-A model" > $$record; \
+	  for corner in $(TYPICAL) $(SLOW) $(FAST); do \
+	    run=build/records/$$corner/spec/records/$$corner/$$table.csv; \
+	    if test -s $$run; then \
+	      if test $$first = 1; then cat $$run; else tail -n +2 $$run; fi >> $$record; first=0; \
+	    else echo "# $$corner failed, see build/records/$$corner" >> $$record; status=1; fi; \
+	  done; \
+	done; exit $$status
 
 # matching at slow and cold, 300 samples, log kept under build/
 mc300: deps
