@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who worked concrete cases
 through it. A second review of the plan later added two cases on the sequencer (S1, S2), and a
-review of the remaining plan after the first cut added R10 to R12 on the drawn blocks and the
-matching. Every finding is listed here with the case that failed, its severity, the fix in the
-design and the run that covers it. Figures quoted come from the runs named in the last column,
-made on 2026-12-25, on the schematic for R1 to R9 and as each row of R10 to R12 says.
+review of the remaining plan after the first cut added R10 to R13 on the drawn blocks, the
+matching and the sequencer's READY. Every finding is listed here with the case that failed, its
+severity, the fix in the design and the run that covers it. Figures quoted come from the runs
+named in the last column, made on 2026-12-25, on the schematic for R1 to R9 and with casc_bias
+and dist extracted for R10 to R13, S1 and S2.
 
 .. list-table::
    :header-rows: 1
@@ -67,9 +68,13 @@ made on 2026-12-25, on the schematic for R1 to R9 and as each row of R10 to R12 
    * - R6
      - medium
      - A clocked trim store never loads while the clock is stopped.
-     - Comes with the sequencer, which is not built yet. The TRIM pins now drive their shifters
-       directly, with no store.
-     - Listed in ``signoff/pending``.
+     - There is no trim store. The TRIM pins drive their shifters directly and the sequencer
+       has no path to them, so a code written with the clock stopped reaches the ladder at
+       once (see S1).
+     - The logic bench writes code 22 with CLK stopped before EN rises and finds every output
+       at code 22's current after the wake, on the model. The trim search steps the code at
+       the pins on the transistors at every corner (``accuracy`` row, ``make trim``). The trim
+       bench is not run through the sequencer, because TRIM does not pass through it.
    * - R7
      - medium
      - Sink loads returned to VDD add their current to I(VDD), so the active figure reads
@@ -100,7 +105,9 @@ made on 2026-12-25, on the schematic for R1 to R9 and as each row of R10 to R12 
      - ``dist_sink_gate`` (one sink's cascode gate on VBN in both views, caught by the
        ``dist_dc`` row at every corner) and ``dist_open_vbn`` (a VBN link left out of the
        dist script alone, caught by LVS) in ``signoff/dist.toml``. ``cut_casc_start`` in
-       ``signoff/wattle.toml`` stays a listed miss.
+       ``signoff/wattle.toml`` stays a listed miss. ``dist_sink_width`` (ISNK2's mirror devices
+       8.6 um wide in both views, apart from the branch that the model reads) is caught by the
+       ``model_agreement`` row.
    * - R11
      - medium
      - The four outputs are identical, so a swapped output or a finger order that puts both
@@ -125,23 +132,47 @@ made on 2026-12-25, on the schematic for R1 to R9 and as each row of R10 to R12 
      - ``make mc300`` at slow_2p7V_m40C on the schematic: sinks 0.446 %, sources 0.413 %
        (0.805 % and 0.677 % before), and with the core extracted 0.484 % and 0.365 %. The
        matching rows at three corners and ``make knee``.
+   * - R13
+     - medium
+     - READY counts CLK cycles from EN and never sees the core. During a slow power-up with
+       EN high, or a brown-out, READY can be high while the outputs are near zero.
+     - RST_N must be held low from power-up and while VDD is below 2.5 V (the chip's supply
+       supervisor), which the README and the datasheet state. Every output holds 1 % down to
+       2.29, 2.35 and 2.23 V (typical, slow, fast), so the threshold sits at least 0.15 V above
+       that and 0.2 V below the specified minimum. READY is gated by the clear, and falls
+       0.94 ns after EN or RST_N on the routed sequencer at the slow Liberty corner.
+     - ``ready_guard`` row of ``signoff/wattle.toml`` (the sequencer in Icarus through d_cosim
+       beside the extracted core, through a power-up with EN high, a sleep and wake with CLK
+       stopped and a brown-out to 1.0 V): READY is never high with EN high while an output is
+       outside 1 %. READY rises 6.8, 6.2 and 7.6 us after the outputs settle on the power-up
+       and 3.6, 3.5 and 3.6 us after them on the wake, and falls 8.9, 8.7 and 10.4 us before
+       the first output leaves 1 % in the brown-out. At the sleep edge READY and the outputs
+       fall together (READY 0.3 to 1.0 ns later), so a user must take EN low as not ready.
+       With the supervisor at 1.8 V the bench counts 42.5 us of READY ahead of the outputs
+       (``python3 -m logic.seqloop --supervisor-v 1.8`` at typical, before READY was gated).
    * - S1
      - high
      - A trim latch that is transparent only while EN is low never loads when EN is tied high
        at power-up, and ignores codes changed while awake, so a tester stepping TRIM reads
        the same current at every code.
-     - The sequencer must not store the trim code: the TRIM pins go straight to their level
-       shifters, as they do now.
-     - Not built yet. A logic bench case that powers up with EN high and changes TRIM while
-       awake is listed in ``signoff/pending``.
+     - The sequencer does not store the trim code. Its ports are CLK, RST_N, EN and READY,
+       and the TRIM pins go straight to their level shifters.
+     - The logic bench changes TRIM from 22 to 10 while awake and finds every output at code
+       10's current, on the model. The ``ready_guard`` bench powers up with EN high and the
+       outputs reach their code 16 value at every corner. These checks watch the trim path
+       itself, so a store added to it later would be caught. No fault of the sequencer can
+       reach them, because the sequencer has no trim path.
    * - S2
      - high
      - A READY counted in CLK cycles keeps its state when CLK stops and EN falls, so READY is
        already high at the next wake.
-     - READY and its counter must clear asynchronously while EN is low, the maximum CLK
-       frequency must be stated and the count must span at least 5 us there.
-     - Not built yet. A logic bench case that sleeps and wakes with CLK stopped is listed in
-       ``signoff/pending``.
+     - READY, its counter and the two-flop EN synchroniser clear asynchronously while EN or
+       RST_N is low, and READY is also gated by that clear. The highest CLK is 50 MHz, and
+       READY rises 258 cycles after EN (5.16 us at 50 MHz).
+     - The logic bench sleeps and wakes with CLK stopped: READY falls 2.4 ns after EN, stays
+       low through the next wake until the count, and rises 5.16 us after EN. The planted
+       fault ``ready_no_async_clear`` (READY cleared only on a CLK edge) is caught by the
+       ``logic_bench`` row.
 
 Port added to the shifter
 -------------------------

@@ -3,7 +3,15 @@
 wattle-bias is a bias-current macro for an IHP SG13G2 power-management chip. It gives four 5 uA
 sinks and four 5 uA sources from one trimmed reference, on sg13_hv devices, over a supply of 2.7
 to 3.6 V and -40 to 105 C. A 5-bit code on the TRIM pins sets the reference once, at 27 C. The
-macro sleeps between bursts with every current off and wakes in about 1.6 us.
+macro sleeps between bursts with every current off, wakes in about 1.6 us, and a small sequencer
+on the 1.2 V logic supply raises READY a fixed 258 clock cycles after the wake. A Verilog-A
+model of the macro is provided for chip-level simulation, and `doc/datasheet.md` is the
+datasheet.
+
+The project is signed off by `signoff`, the sign-off tool of the design machines, which you need
+to run its checks. It judges every row against the specification's limits, and only a last line
+of SIGNOFF PASS means signed off. While a row or part stands in `signoff/pending` it ends with
+SIGNOFF OPEN.
 
 The reference current is VREF (1.2 V) forced across a trimmed rppd resistor by an op-amp and an
 NMOS pass device. A PMOS reference mirrors it into the four sources and, through an NMOS
@@ -26,47 +34,18 @@ area and halves the threshold part of the output-to-output error.
           dist: PMOS reference (VBP) ─VBP─► 4 cascoded PMOS sources  ISRC0..3
                 PMOS copy ─► NMOS reference ─VBN─► 4 cascoded NMOS sinks  ISNK0..3
           casc_bias: VBP, VBN ─► VBPC, VBNC (cascode gates with the set margin)
+ CLK, RST_N, EN ─► wattle_seq (VDDD standard cells) ─► READY
 ```
-
-Each leaf is one hand-written SPICE subcircuit under `spice/`, except `vi_ladder.sp`, which
-`spice/gen_vi_ladder.py` writes. `wattle_core.sp` wires the analog leaves, with estimated wire
-loads for the blocks that are not drawn yet, and `wattle_bias.sp` is the top. casc_bias and dist
-are drawn (see Layout) and every row simulates them from their extracted layout.
-
-| Block | Function |
-|---|---|
-| lvl_shift | 1.2 V to VDD shifter with a VDDD-good gate that forces OUT low while VDDD is off |
-| pwr_ctl | enable buffers and a 0.42 to 0.69 us kick on every wake |
-| bm_bias | self-biased beta multiplier, 2 uA a branch, with a DC start-up |
-| vi_amp | two-stage Miller op-amp with a PMOS input pair |
-| vi_ladder | NMOS pass device and the 77-unit rppd ladder with its five trim switches |
-| casc_bias | wide-swing cascode gate bias with a DC start-up |
-| dist | mirror references, four sources, four sinks and the row dummies, in common centroid |
-
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 2.7 to 3.6 V analog supply and ground |
-| VDDD | supply | 1.2 V logic supply of the EN and TRIM inputs |
-| VREF | input | 1.2 V reference voltage |
-| EN | input | 1.2 V logic, high to wake |
-| TRIM0 to TRIM4 | input | 1.2 V logic trim code, TRIM0 is the LSB; R = (46 + code) x 3.87 kOhm |
-| ISNK0 to ISNK3 | output | 5 uA sinks, 0.8 to 2.5 V above VSS |
-| ISRC0 to ISRC3 | output | 5 uA sources, 0.8 to 2.5 V below VDD |
-
-Code 16 gives 240 kOhm and 5 uA at the typical corner. A higher code gives a lower current. The
-production trim picks code 11 at slow_2p7V_m40C and 23 at fast_3p6V_105C.
 
 ## Results
 
-The figures below come from `signoff run signoff/wattle.toml` on 2026-12-25, with casc_bias and
-dist simulated from their extracted layouts (capacitance only) and the other blocks as
-schematics. Sign-off prints such a row as "met on the schematic", because part of the netlist is
-still a schematic. The corners are typical (tt, 3.3 V, 27 C), slow (ss, wcs resistors, 2.7 V,
--40 C) and fast (ff, bcs resistors, 3.6 V, 105 C). Accuracy is the worst over -40, 27 and 105 C
-and 2.7, 3.3 and 3.6 V at each process corner, with the code that the production trim picked at
-27 C and 3.3 V.
+The figures below come from `signoff run signoff/wattle.toml` on 2026-12-25, which printed 19 of
+19 rows met. casc_bias and dist are simulated from their extracted layouts (capacitance only) and
+the other analog blocks as schematics. Sign-off prints such a row as "met on the schematic",
+because part of the netlist is still a schematic. The corners are typical (tt, 3.3 V, 27 C),
+slow (ss, wcs resistors, 2.7 V, -40 C) and fast (ff, bcs resistors, 3.6 V, 105 C). Accuracy is
+the worst over -40, 27 and 105 C and 2.7, 3.3 and 3.6 V at each process corner, with the code
+that the production trim picked at 27 C and 3.3 V.
 
 | Row | Limit | Typical | Slow | Fast | Netlist |
 |---|---|---|---|---|---|
@@ -82,6 +61,17 @@ and 2.7, 3.3 and 3.6 V at each process corner, with the code that the production
 | Phase margin at codes 0 and 31 (deg) | 60 | 81.0, 80.6 | 82.8, 82.4 | 78.3, 77.8 | core extracted |
 | Lowest output after a 2 us and a 200 us ramp (uA) | 4 | 4.99 | 4.59 | 5.46 | core extracted |
 | Line regulation, 2.7 to 3.6 V (%/V) | 0.3 (stretch) | 0.020 | 0.012 | 0.031 | core extracted |
+| Model against transistors at 1.5 V from the rail (%) | 1 | 0.0022 | 0.0005 | 0.0144 | model, core extracted |
+| READY high with an output outside 1 % (us) | 0 (own row) | 0 | 0 | 0 | core extracted, RTL |
+| Failed checks of the logic bench | 0 | 0 | | | RTL, model |
+| Unknown outputs after reset | 0 | 0 | | | RTL |
+| Routing and antenna violations | 0 | 0 | | | routed |
+| Worst setup and hold slack, 5 % derate (ns) | 0 | 15.15, 0.248 | | | routed |
+
+The logic rows are judged once. Their setup and hold slacks are the worst of the slow and fast
+Liberty corners of the stock flow. Of the three planted faults, `dist_sink_width` (caught by the
+model row) and `ready_no_async_clear` (caught by the logic bench) are caught, and
+`cut_casc_start` is missed and listed in `signoff/pending`, so the run ends with SIGNOFF OPEN.
 
 The extraction holds capacitance only, so the DC rows (untrimmed error, accuracy, regulation,
 compliance, matching, start-up level) read the same on the schematic. The transient rows move
@@ -130,8 +120,86 @@ transistors with wcs resistors, slow and cold at 3.6 V and fast and hot at 2.7 V
 `doc/crossings.md`. Every row held there, with a wake of 1.80 us at worst (fast transistors, wcs
 resistors) and a sink knee of 0.46 V at worst.
 
-The model agreement and the sequencer's logic rows are not built yet. They are listed with every
-other open item in `signoff/pending`, which CI prints.
+## Blocks
+
+Each analog leaf is one hand-written SPICE subcircuit under `spice/`, except `vi_ladder.sp`,
+which `spice/gen_vi_ladder.py` writes. `wattle_core.sp` wires the analog leaves and
+`wattle_bias.sp` is the top. casc_bias and dist are drawn (see Layout) and every row simulates
+them from their extracted layout. The sequencer is synthesisable SystemVerilog.
+
+| Block | Function |
+|---|---|
+| lvl_shift | 1.2 V to VDD shifter with a VDDD-good gate that forces OUT low while VDDD is off |
+| pwr_ctl | enable buffers and a 0.42 to 0.69 us kick on every wake |
+| bm_bias | self-biased beta multiplier, 2 uA a branch, with a DC start-up |
+| vi_amp | two-stage Miller op-amp with a PMOS input pair |
+| vi_ladder | NMOS pass device and the 77-unit rppd ladder with its five trim switches |
+| casc_bias | wide-swing cascode gate bias with a DC start-up |
+| dist | mirror references, four sources, four sinks and the row dummies, in common centroid |
+| wattle_seq | READY sequencer on VDDD standard cells (`rtl/wattle_seq.sv`) |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 2.7 to 3.6 V analog supply and ground |
+| VDDD | supply | 1.2 V logic supply of the EN and TRIM inputs and of the sequencer |
+| VREF | input | 1.2 V reference voltage |
+| EN | input | 1.2 V logic, high to wake |
+| TRIM0 to TRIM4 | input | 1.2 V logic trim code, TRIM0 is the LSB; R = (46 + code) x 3.87 kOhm |
+| ISNK0 to ISNK3 | output | 5 uA sinks, 0.8 to 2.5 V above VSS |
+| ISRC0 to ISRC3 | output | 5 uA sources, 0.8 to 2.5 V below VDD |
+| CLK | input | 1.2 V logic clock of the sequencer, 50 MHz at most |
+| RST_N | input | 1.2 V logic, low to clear the sequencer (see Sequencer) |
+| READY | output | 1.2 V logic, high once every output has settled after a wake |
+
+Code 16 gives 240 kOhm and 5 uA at the typical corner. A higher code gives a lower current. The
+production trim (`make trim`, recorded in `doc/records/trim.txt`) picks code 16 at typical, 10
+at slow_2p7V_m40C and 23 at fast_3p6V_105C. The TRIM pins drive their level shifters directly,
+so a new code takes effect at once, asleep or awake, with or without CLK.
+
+## Sequencer
+
+wattle_seq holds READY low while EN or RST_N is low. EN enters the CLK domain through a two-flop
+synchroniser that clears with it, and a counter then raises READY 256 cycles later, 258 rising
+CLK edges after EN rises. The clears are asynchronous, so READY falls with EN even while CLK is
+stopped, and READY is also gated by the clear, so it falls within 0.94 ns of EN or RST_N
+(routed, slow Liberty corner, 5 % derate).
+
+| Requirement | Value |
+|---|---|
+| CLK frequency | 50 MHz at most; READY then rises 5.16 us after EN, and later at a slower CLK |
+| RST_N | low from power-up and while VDD is below 2.5 V |
+| EN, RST_N | asynchronous to CLK |
+
+READY counts time and does not sense the core, so it can only be trusted while VDD is in range.
+The chip's supply supervisor must therefore hold RST_N low from power-up and while VDD is below
+2.5 V. Every output stays within 1 % of its value down to 2.29, 2.35 and 2.23 V (typical, slow,
+fast), so the threshold leaves at least 0.15 V of margin. The `ready_guard` row runs the
+sequencer in Icarus, through ngspice's d_cosim, beside the transistors at every corner through
+a power-up with EN high, a sleep and wake with CLK stopped and a brown-out to 1.0 V. It counts
+the time READY is high with EN high while any output is outside 1 %, which was 0 at every
+corner. At the sleep edge READY and the outputs fall together, READY up to 1 ns later, so logic
+that lowers EN must take that as the end of READY.
+
+The sequencer goes through the kit's stock OpenROAD flow with `flow/config.mk` (CORNERS = slow
+fast, 5 % derate, 50 MHz, a hold margin of 0.25 ns). It routes to 65 cells, 14 of them hold
+delays, with no routing or antenna violation, a setup slack of 15.15 ns and a hold slack of
+0.248 ns at worst. Its reset test holds RST_N and EN low in Icarus and finds READY known, and
+its bench around the model (`logic/bench.py`) checks the cases of the design review (S1, S2,
+R6).
+
+## Model
+
+`model/wattle_bias.va` is a Verilog-A model of the whole macro with the pins of `wattle_bias`,
+compiled with OpenVAF by `make model`. Each output's current is the reference current of the
+trimmed ladder at temperature, times the mirror ratio, the early-voltage and knee terms of the
+output's distance from its rail, a supply term and a first-order wake. The model bench takes
+every parameter from block runs at the same corner and compares the model with the transistors
+at 1.5 V from each rail, where the row covers the reference current times the mirror ratio.
+`model/README.md` describes the parameters and their extraction, and the datasheet lists them
+per corner. `make records` runs the model through temperature in 5 C steps and through 100
+bursts with the sequencer, into `doc/records/`.
 
 ## Layout
 
@@ -173,18 +241,18 @@ The pictures are drawn by `make pictures` from the built GDS:
 ## Getting started
 
 You need `signoff`, the project's sign-off tool, as installed on the design machines, together
-with ngspice, Magic and the ihp-sg13g2 PDK under `$PDK_ROOT`. `signoff` judges every row against the
-specification's limits, and only a last line of SIGNOFF PASS means signed off. While rows or
-parts stand in `signoff/pending` it ends with SIGNOFF OPEN.
+with ngspice, Magic, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, and the ihp-sg13g2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from
+`signoff` means signed off.
 
 Two commands do all the set-up (pytest and the klayout module are installed through pip if they are missing):
 
 ```
 make          # the whole macro at typical, printing each output's current
-make test     # the tests, the layout and its own checks, then signoff run on every configuration
+make test     # the tests, the model, the layout and its own checks, then signoff run on every configuration
 ```
 
-A whole `make test` takes about 5 minutes on 8 cores.
+A whole `make test` takes about 7 minutes on 8 cores.
 
 | Target | What it runs |
 |---|---|
@@ -194,7 +262,10 @@ A whole `make test` takes about 5 minutes on 8 cores.
 | `make mc300` | 300 mismatch samples at slow_2p7V_m40C |
 | `make knee` | the 1 % knee of every output at the three corners |
 | `make crossings` | every block's shortest bench at the crossings, written to `doc/crossings.md` |
-| `make trim` | the production trim at typical, with the chosen code recorded in `build/trim/code.txt` |
+| `make model` | the Verilog-A model, compiled to `build/model/wattle_bias.osdi` |
+| `make trim` | the production trim at each corner, recorded in `build/trim/record.txt` and `doc/records/trim.txt` |
+| `make records` | the model's trimmed current against temperature and its 100-burst schedule, into `doc/records/` |
+| `make plots` | redraws the datasheet's plots under `doc/img/` from the runs' outputs |
 | `make ladder` | rewrites `spice/vi_ladder.sp` from its generator |
 | `make review` | every design-review case that no row covers (see `doc/design_review.rst`) |
 
@@ -220,6 +291,10 @@ only while the macro is awake (`doc/design_review.rst`).
 | `crossings/` | the crossings configuration and its report writer |
 | `benches/` | the ngspice testbenches of the rows, and `benches/review/` for the review cases |
 | `trim/` | the production trim search, run as a sign-off command bench |
-| `tests/` | pytest tests of the trim search and the layout checks, their cases, and the planted faults |
+| `model/` | the Verilog-A model, its parameter extraction, agreement bench and records |
+| `rtl/` | the sequencer |
+| `logic/` | the sequencer's reset test, its bench around the model and the bench beside the transistors |
+| `flow/` | the stock-flow configuration of the sequencer and the reading of its reports |
+| `tests/` | pytest tests of every measurement the project writes, their cases, and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the design review, the crossings report, the layout pictures and one note on each design failure |
+| `doc/` | the datasheet, the design review, the crossings report, the records, the plots and their script, and one note on each design failure |

@@ -1,0 +1,206 @@
+# wattle-bias datasheet
+
+wattle-bias is a trimmed, cascoded bias-current macro for IHP SG13G2 on sg13_hv devices. It gives
+four 5 uA sinks and four 5 uA sources from one reference, within 5 % over 2.7 to 3.6 V and -40
+to 105 C after one trim at 27 C. It sleeps with every current off and no static current, wakes
+in under 2 us, and a sequencer on the 1.2 V logic supply raises READY once the outputs have
+settled.
+
+Every figure below says where it comes from:
+
+| Mark | Source |
+|---|---|
+| extracted | transistors, with casc_bias and dist extracted from their layout (capacitance only) and the other analog blocks as schematics |
+| schematic | transistors, every block as its schematic |
+| model | the Verilog-A model `model/wattle_bias.va` with the parameters of the same corner |
+| RTL, routed | the sequencer in Icarus, or its netlist routed by the stock OpenROAD flow |
+
+Unless a line says otherwise, a figure comes from `signoff run signoff/wattle.toml` of
+2026-12-25, which met every row (19 of 19). The corners are typical (tt, 3.3 V, 27 C), slow (ss,
+wcs resistors, 2.7 V, -40 C) and fast (ff, bcs resistors, 3.6 V, 105 C).
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | analog supply and ground |
+| VDDD | supply | 1.2 V logic supply of EN, TRIM and the sequencer |
+| VREF | input | 1.2 V reference voltage |
+| EN | input | 1.2 V logic, high to wake |
+| TRIM0 to TRIM4 | input | 1.2 V logic trim code, TRIM0 is the LSB |
+| ISNK0 to ISNK3 | output | 5 uA sinks |
+| ISRC0 to ISRC3 | output | 5 uA sources |
+| CLK | input | sequencer clock |
+| RST_N | input | sequencer clear, low active |
+| READY | output | high once the outputs have settled after a wake |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 2.7 | 3.3 | 3.6 | V |
+| VDDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 105 | C |
+| VREF, behind up to 20 kOhm | | 1.2 | | V |
+| Sink voltage above VSS | 0.8 | | 2.5 | V |
+| Source voltage below VDD | 0.8 | | 2.5 | V |
+| CLK frequency | | | 50 | MHz |
+| VDD below which RST_N must be low | | 2.5 | | V |
+
+RST_N must also be low from power-up until VDDD and VDD are in range. EN, RST_N and the TRIM pins
+are asynchronous to CLK.
+
+## Electrical characteristics
+
+Figures per corner, typical / slow / fast.
+
+| Parameter | Condition | Limit | Typical | Slow | Fast | Mark |
+|---|---|---|---|---|---|---|
+| Untrimmed error (%) | code 16, outputs at half supply | 5 typical, 15 | 0.15 | 8.25 | 9.17 | extracted |
+| Trimmed accuracy (%) | corner's trim code, worst of -40, 27, 105 C and 2.7, 3.3, 3.6 V | 5 | 1.42 | 1.61 | 1.83 | extracted |
+| Regulation (%) | span from 0.8 to 2.5 V from the rail, over the half-supply value | 2 | 0.036 | 0.019 | 0.090 | extracted |
+| Compliance (%) | at 0.8 V from the rail, against half supply | 1 | 0.031 | 0.009 | 0.087 | extracted |
+| Sink pair sigma (%) | ISNK0 - ISNK3, 30 fixed-seed samples | 1 | 0.41 | 0.47 | 0.35 | extracted |
+| Source pair sigma (%) | ISRC0 - ISRC3, 30 fixed-seed samples | 1 | 0.33 | 0.39 | 0.28 | extracted |
+| Wake time (us) | EN high to every output within 1 % | 5 (stretch 2) | 1.60 | 1.69 | 1.55 | extracted |
+| Power-down current (nA) | VDD current asleep | 100 | 0.71 | 0.58 | 5.41 | extracted |
+| Active current (uA) | VDD current awake, outputs excluded | 60, typical | 26.7 | | | extracted |
+| Phase margin (deg) | V-to-I loop at codes 0 and 31 | 60 | 81.0, 80.6 | 82.8, 82.4 | 78.3, 77.8 | extracted |
+| Start-up (uA) | lowest output after a 2 us and a 200 us VDD ramp | 4 | 4.99 | 4.59 | 5.46 | extracted |
+| Line regulation (%/V) | 2.7 to 3.6 V, outputs 1.2 V from the rail | 0.3 (stretch) | 0.020 | 0.012 | 0.031 | extracted |
+| Model error (%) | model against transistors at 1.5 V from the rail, worst output | 1 | 0.0022 | 0.0005 | 0.0144 | model, extracted |
+| READY ahead of the outputs (us) | time READY is high with EN high and an output outside 1 % | 0 | 0 | 0 | 0 | extracted, RTL |
+| Logic bench failures | self-checking bench around the model | 0 | 0 | | | RTL, model |
+| Unknown outputs after reset | Icarus reset test | 0 | 0 | | | RTL |
+| Routing and antenna violations | stock flow | 0 | 0 | | | routed |
+| Setup slack (ns) | worst of the slow and fast Liberty, 5 % derate, 50 MHz | 0 min | 15.15 | | | routed |
+| Hold slack (ns) | worst of the slow and fast Liberty, 5 % derate | 0 min | 0.248 | | | routed |
+
+The matching figures cover random mismatch only. Neither the extraction nor the mismatch run
+knows where a finger sits, so the common centroid of dist is checked on its GDS by the project's
+own script (`make layout-check`), and gradients are not simulated. On 300 samples at slow
+(`make mc300`, extracted) the pair sigma is 0.484 % for the sinks and 0.365 % for the sources.
+
+The extraction holds capacitance only, so the DC figures read the same on the schematic. On the
+schematic, the wake is 1.54, 1.62 and 1.49 us and the power-down current 0.52, 0.42 and 5.36 nA
+(`signoff sim ... --schematic`).
+
+## Trim
+
+The reference resistor is (46 + code) units of about 3.87 kOhm, so a higher code gives a lower
+current. Code 0 gives about 6.7 uA and code 31 about 4.0 uA at typical. The production trim
+measures ISNK0 at 27 C and 3.3 V, sets the bits from the MSB by successive approximation, and then
+keeps the nearer of the two codes around 5 uA. `make trim` (extracted, 2026-12-25,
+`doc/records/trim.txt`) recorded:
+
+| Corner | ISNK0 at code 16 (uA) | Code | ISNK0 trimmed (uA) |
+|---|---|---|---|
+| typical | 4.9929 | 16 | 4.9929 |
+| slow | 4.5541 | 10 | 5.0428 |
+| fast | 5.5254 | 23 | 4.9691 |
+
+A new code reaches the ladder through the TRIM level shifters at once, awake or asleep, and with
+or without CLK.
+
+## Wake and READY
+
+A rising EN wakes the core, and every output is within 1 % of its settled value 1.55 to 1.69 us
+later (extracted). The sequencer clears while EN or RST_N is low, synchronises EN in two flops,
+and raises READY 256 CLK cycles later, on the 258th rising CLK edge after EN. At 50 MHz that is
+5.16 us, and at a slower CLK proportionally later, so READY never rises before the outputs have
+settled. READY falls within 0.94 ns of EN or RST_N falling (routed, slow Liberty corner, 5 %
+derate), even with CLK stopped. The outputs begin to fall within about 1 ns of EN as well, so
+logic that lowers EN must take that as the end of READY.
+
+READY counts time and does not sense VDD. RST_N must therefore be held low from power-up and while
+VDD is below 2.5 V, which is the chip's supply supervisor's task. Every output stays within 1 %
+down to 2.29, 2.35 and 2.23 V (extracted, typical, slow and fast).
+
+| Figure (us) | Typical | Slow | Fast | Mark |
+|---|---|---|---|---|
+| READY after the outputs settled, power-up with EN high (50 us ramp) | 6.78 | 6.17 | 7.55 | extracted, RTL |
+| READY after the outputs settled, wake with CLK stopped in the sleep | 3.59 | 3.50 | 3.65 | extracted, RTL |
+| READY low before the first output leaves 1 %, brown-out to 1.0 V | 8.87 | 8.65 | 10.36 | extracted, RTL |
+| READY after the outputs settled, return from the brown-out | 11.79 | 10.89 | 13.62 | extracted, RTL |
+
+These come from the `seqloop` bench of the `ready_guard` row, with the sequencer in Icarus through
+ngspice's d_cosim and READY delayed by 1 ns to cover the routed path. At the sleep edge READY
+falls 0.8, 0.3 and 1.0 ns after the first output leaves 1 %.
+
+## Behavioural model
+
+`model/wattle_bias.va` has the pins of the macro in the order of its transistor top
+`wattle_bias`, and is compiled with OpenVAF (`make model`). Each output gives
+
+    I_out = I_R(code, T) * k_out * (1 + (V_out - v_half) / va_out) * knee(V_out) * line(VDD) * wake
+
+with V_out the output's distance from the rail it serves, I_R = V(VREF) / ((46 + code) r_unit
+(1 + tc1 dT + tc2 dT^2)), knee(V) = tanh(atanh(0.99) V / knee_out), line = 1 + line (VDD -
+vdd_ref), and a first-order wake with time constant tau_wake. The model bench takes every
+parameter from block runs at the corner, and these are the parameters of the sign-off run:
+
+| Parameter | Typical | Slow | Fast | Block run |
+|---|---|---|---|---|
+| I_R at code 16 (uA) | 4.9927 | 4.5875 | 5.4577 | V-to-I path |
+| r_unit (kOhm) | 3.8767 | 4.2508 | 3.5030 | V-to-I path at -40, 27, 105 C |
+| tc1 (ppm/K) | 133.1 | 137.4 | 128.6 | the same |
+| tc2 (ppm/K2) | 0.389 | 0.391 | 0.387 | the same |
+| k_snk, k_src | 1.00005, 1.00000 | 1.00003, 1.00000 | 1.00010, 1.00000 | dist with casc_bias |
+| va_snk, va_src (V) | 4696, 138166 | 8928, 214475 | 1887, 13764 | the same, 0.8 to 2.5 V from the rail |
+| knee_snk, knee_src (V) | 0.389, 0.315 | 0.342, 0.268 | 0.452, 0.374 | the same |
+| line (%/V) | 0.0199 | 0.0118 | 0.0307 | V-to-I path at 2.7 and 3.6 V |
+| tau_wake (us) | 0.347 | 0.372 | 0.331 | pwr_ctl and the core from sleep |
+
+The model_agreement row compares the model with the whole transistor circuit at code 16 with
+every output 1.5 V from its rail. There the early-voltage and knee terms move the current by well
+under 0.1 %, so the row covers I_R times k_out at the corner's temperature and supply. The
+model bench also prints errors that no row judges:
+
+| Model error (%) | Typical | Slow | Fast |
+|---|---|---|---|
+| outputs 0.8 V from the rail | 0.0091 | 0.0023 | 0.0170 |
+| outputs 2.5 V from the rail | 0.0127 | 0.0031 | 0.0339 |
+| VDD 2.7 V | 0.0019 | 0.0005 | 0.0137 |
+| VDD 3.6 V | 0.0019 | 0.0001 | 0.0144 |
+
+The temperature terms are fitted exactly at -40, 27 and 105 C and are not compared with the
+transistors in between, and the mirror ratio is taken at the corner's temperature only. The wake
+is fitted to reach 1 % at the transistors' time; its early edge is faster, because it has no
+start-up delay and no dip of ISRC0. The model draws no supply current.
+
+The model records (`make records`, `doc/records/`) run the model at each corner's trim code. The
+worst trimmed error over -40 to 105 C in 5 C steps and the three supplies is 1.42, 1.60 and
+1.96 % (typical, slow, fast), against 1.42, 1.61 and 1.83 % on the transistors at -40, 27 and
+105 C. Through 100 bursts of 6 to 12 us awake and 0.2 to 10 us asleep, with the sequencer at
+50 MHz, READY rose 3.42 us or more after every output had settled and cleared within 2.5 ns of
+every sleep.
+
+## Plots
+
+Each plot is drawn by `doc/plots.py` (`make plots`) from the outputs of the run named beneath it.
+
+![Output current against output voltage](img/output-curves.png)
+
+![Trimmed current against temperature](img/trim-temperature.png)
+
+![Power-up, sleep, wake and brown-out with READY](img/wake-ready.png)
+
+![Output pair mismatch](img/matching.png)
+
+## Layout
+
+casc_bias and dist are drawn in Magic from the kit's device generators. dist places the mirror
+fingers of every output in common centroid with a dummy at each row end. Both pass DRC and LVS in
+`signoff/casc_bias.toml` and `signoff/dist.toml`.
+
+| Block | Size (um) | Area (um2) |
+|---|---|---|
+| casc_bias | 47.8 x 45.7 | 2222 |
+| dist | 110.5 x 83.3 | 9208 |
+
+![casc_bias layout](img/casc_bias-layout.png)
+
+![dist layout](img/dist-layout.png)
+
+The other analog blocks are simulated as schematics with junction areas. The sequencer is placed
+and routed on its own by the stock flow (65 cells) and is not merged with the analog layout.
