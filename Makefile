@@ -14,7 +14,7 @@ export FLOW_HOME
 .PHONY: all deps test pytest signoff layout layout-check pictures model records plots trim mc300 knee crossings ladder review review-r1 review-r4 review-r5 review-r7 review-blocks
 
 # whole macro at typical, every output's current
-all: deps
+all: layout
 	$(SIM) func --corner $(TYPICAL)
 
 deps:
@@ -77,14 +77,14 @@ layout-check: layout
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
 # production trim at each corner, one record line a corner, failures too
-trim: deps
+trim: layout
 	mkdir -p build/trim doc/records
 	rm -f build/trim/record.txt
 	revision=$$(git describe --always --dirty 2>/dev/null || echo an unknown tree); \
@@ -98,7 +98,7 @@ trim: deps
 # long records on the model at each corner, written to doc/records, failures too
 RECORD_TABLES := temperature bursts
 
-records: deps
+records: layout
 	mkdir -p build/records doc/records
 	revision=$$(git describe --always --dirty 2>/dev/null || echo an unknown tree); \
 	status=0; \
@@ -118,16 +118,16 @@ records: deps
 	done; exit $$status
 
 # matching at slow and cold, 300 samples, log kept under build/
-mc300: deps
+mc300: layout
 	mkdir -p build
 	$(SIM) mc --corner $(SLOW) --samples 300 --out build/mc300 | tee build/mc300.log
 
 # 1 % knee of every output at the three corners
-knee: deps
+knee: layout
 	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(SIM) knee --corner $$corner --out build/knee/$$corner || exit 1; done
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings: deps layout
+crossings: layout
 	$(PYTHON) crossings/run.py
 
 ladder:
@@ -138,23 +138,23 @@ REVIEW = $(SIGNOFF) sim $(CONFIG) --out build/review/$@
 
 review: review-r1 review-r4 review-r5 review-r7 review-blocks
 
-review-r1: deps
+review-r1: layout
 	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(REVIEW) r1_nodeset --corner $$corner; done
 	$(REVIEW) r1_brownout --corner $(TYPICAL)
 
-review-r4: deps
+review-r4: layout
 	for corner in $(SLOW) $(FAST); do $(REVIEW) r4_vddd_step --corner $$corner --at vdd=3.6; done
 	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(REVIEW) r4_vdd_ramp --corner $$corner; done
 
-review-r5: deps
+review-r5: layout
 	$(REVIEW) lvl_shift_cross --corner $(SLOW) --at vdd=3.6
 	$(REVIEW) wake --corner $(SLOW) --at vdd=3.6
 
-review-r7: deps
+review-r7: layout
 	$(REVIEW) wake --corner $(TYPICAL)
 
 # block benches: shifter, kick and bias start-up at the three corners
-review-blocks: deps
+review-blocks: layout
 	for corner in $(TYPICAL) $(SLOW) $(FAST); do \
 	  for bench in lvl_shift_cross kick bm_start vddd_step vddd_ramp; do \
 	    $(REVIEW) $$bench --corner $$corner || exit 1; \
