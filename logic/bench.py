@@ -4,13 +4,13 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from logic import checks
 from logic.checks import MeasurementError, Schedule
 from model import params
+from trim.bench import run_logged
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl/wattle_seq.sv"
@@ -29,12 +29,6 @@ STEP_S = 5e-9
 
 ICARUS_SECONDS = 120
 NGSPICE_SECONDS = 600
-
-FAILURE = re.compile(
-    r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|timestep too small|"
-    r"unable to open|undefined parameter|is not a valid .* line|too (few|many) parameters|"
-    r"no such (command|vector)|unknown (subckt|model)|could not find|cannot open|syntax error",
-    re.IGNORECASE | re.MULTILINE)
 
 
 def number(value):
@@ -153,37 +147,13 @@ def deck(schedule, temp, vdd, vddd, osdi, card, program):
 
 # Runs
 
-def first_failure(text):
-    return next((line.strip() for line in text.splitlines() if FAILURE.search(line)), None)
-
-
-def run(argv, folder, name, seconds, runner=subprocess.run):
-    log_path = folder / f"{name}.log"
-    with open(log_path, "w") as log:
-        try:
-            done = runner(argv, cwd=folder, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
-                          timeout=seconds)
-        except FileNotFoundError:
-            raise MeasurementError(f"{argv[0]} is not on the PATH") from None
-        except subprocess.TimeoutExpired:
-            raise MeasurementError(f"{argv[0]} ran past {seconds} s, see {log_path}") from None
-    text = log_path.read_text(errors="replace")
-    if done.returncode != 0:
-        cause = first_failure(text)
-        cause = f" after '{cause}'" if cause else ""
-        raise MeasurementError(f"{argv[0]} exited with {done.returncode}{cause}, see {log_path}")
-    if failure := first_failure(text):
-        raise MeasurementError(f"{argv[0]} reported '{failure}', see {log_path}")
-    return text
-
-
 def reset_test(folder, say):
     program = folder / "reset_tb.vvp"
     program.unlink(missing_ok=True)
     say(f"compiling the reset test on {RTL.relative_to(ROOT)}")
-    run(["iverilog", "-g2012", "-o", str(program), str(RESET_TESTBENCH), str(RTL)], folder, "reset_iverilog",
-        ICARUS_SECONDS)
-    text = run(["vvp", "-n", str(program)], folder, "reset_vvp", ICARUS_SECONDS)
+    run_logged(["iverilog", "-g2012", "-o", str(program), str(RESET_TESTBENCH), str(RTL)], folder,
+               "reset_iverilog", ICARUS_SECONDS)
+    text = run_logged(["vvp", "-n", str(program)], folder, "reset_vvp", ICARUS_SECONDS)
     for line in text.splitlines():
         if line.startswith("reset:"):
             say(line)
@@ -204,8 +174,8 @@ def model_bench(folder, header, netlist, say):
     program = folder / f"{SEQUENCER}.vvp"
     program.unlink(missing_ok=True)
     say(f"compiling {RTL.relative_to(ROOT)} for d_cosim")
-    run(["iverilog", "-g2012", "-s", SEQUENCER, "-o", str(program), str(RTL)], folder, "seq_iverilog",
-        ICARUS_SECONDS)
+    run_logged(["iverilog", "-g2012", "-s", SEQUENCER, "-o", str(program), str(RTL)], folder, "seq_iverilog",
+               ICARUS_SECONDS)
     if not program.is_file():
         raise MeasurementError(f"iverilog wrote no {program}")
 
@@ -214,7 +184,7 @@ def model_bench(folder, header, netlist, say):
         f"sleep with CLK stopped at {schedule.sleep * 1e6:g} us, wake at {schedule.rewake * 1e6:g} us")
     (folder / "logic_tran.sp").write_text(deck(schedule, temp, vdd, vddd, osdi.name, card, program.name))
     (folder / TRANSIENT_FILE).unlink(missing_ok=True)
-    run(["ngspice", "-b", "logic_tran.sp"], folder, "logic_tran", NGSPICE_SECONDS)
+    run_logged(["ngspice", "-b", "logic_tran.sp"], folder, "logic_tran", NGSPICE_SECONDS)
     table = checks.read_table(folder / TRANSIENT_FILE)
     return checks.evaluate(table, schedule, vddd, parameters, temp)
 

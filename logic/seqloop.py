@@ -9,10 +9,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from logic.bench import number, run
+from logic.bench import number
 from logic.checks import MeasurementError, average
 from logic.checks import read_columns as read_table
-from trim.bench import command_inputs, spiceinit
+from trim.bench import command_inputs, run_logged, spiceinit
 
 CODE = 16
 SUPERVISOR_V = 2.5
@@ -412,8 +412,8 @@ def main(argv=None, environ=None, runner=subprocess.run, root=None):
         program = folder / f"{SEQUENCER}.vvp"
         program.unlink(missing_ok=True)
         say(f"compiling {RTL}")
-        run(["iverilog", "-g2012", "-s", SEQUENCER, "-o", str(program), str(rtl)], folder, "iverilog",
-            IVERILOG_SECONDS, runner)
+        run_logged(["iverilog", "-g2012", "-s", SEQUENCER, "-o", str(program), str(rtl)], folder, "iverilog",
+                   IVERILOG_SECONDS, runner)
         if not program.is_file():
             raise MeasurementError(f"iverilog wrote no {program}")
 
@@ -421,7 +421,7 @@ def main(argv=None, environ=None, runner=subprocess.run, root=None):
         say(f"sweeping VDD from {vdd:g} V down to {SWEEP_BOTTOM_V:g} V")
         (folder / "seqloop_sweep.sp").write_text(sweep_deck(header, netlist, includes, loads, vdd))
         (folder / SWEEP_FILE).unlink(missing_ok=True)
-        run(["ngspice", "-b", "seqloop_sweep.sp"], folder, "seqloop_sweep", NGSPICE_SECONDS, runner)
+        run_logged(["ngspice", "-b", "seqloop_sweep.sp"], folder, "seqloop_sweep", NGSPICE_SECONDS, runner)
         lowest = lowest_working(read_table(folder / SWEEP_FILE, CURRENTS))
         say(f"every output within {TOLERANCE:.0%} down to {lowest:g} V")
 
@@ -431,7 +431,7 @@ def main(argv=None, environ=None, runner=subprocess.run, root=None):
         (folder / "seqloop_tran.sp").write_text(
             transient_deck(header, netlist, includes, loads, program.name, schedule, vddd))
         (folder / TRANSIENT_FILE).unlink(missing_ok=True)
-        run(["ngspice", "-b", "seqloop_tran.sp"], folder, "seqloop_tran", NGSPICE_SECONDS, runner)
+        run_logged(["ngspice", "-b", "seqloop_tran.sp"], folder, "seqloop_tran", NGSPICE_SECONDS, runner)
         figures, reference = measure(read_table(folder / TRANSIENT_FILE, WAVES), schedule, vddd)
         for name, output in zip(CURRENTS, OUTPUTS):
             say(f"{output} {reference[name] * 1e6:.4f} uA before the sleep")

@@ -9,6 +9,7 @@ from logic import bench as logic
 from logic import checks
 from model import params
 from model.params import MeasurementError
+from trim.bench import run_logged
 
 BURSTS = 100
 SEED = 1
@@ -134,14 +135,14 @@ def run(folder, parameters, osdi, temp, vdd, vddd, say):
     bursts = schedule()
     program = folder / f"{logic.SEQUENCER}.vvp"
     program.unlink(missing_ok=True)
-    logic.run(["iverilog", "-g2012", "-s", logic.SEQUENCER, "-o", program.name, str(logic.RTL)], folder,
-              "bursts_iverilog", logic.ICARUS_SECONDS)
+    run_logged(["iverilog", "-g2012", "-s", logic.SEQUENCER, "-o", program.name, str(logic.RTL)], folder,
+               "bursts_iverilog", logic.ICARUS_SECONDS)
     if not program.is_file():
         raise MeasurementError(f"iverilog wrote no {program}")
     card = params.model_card(parameters, "wattle_model")
     (folder / "bursts.sp").write_text(deck(bursts, temp, vdd, vddd, Path(osdi).name, card, program.name))
     (folder / WAVE_FILE).unlink(missing_ok=True)
     say(f"{len(bursts)} bursts over {(bursts[-1].sleep + TAIL_S) * 1e3:.3f} ms with CLK at 50 MHz")
-    logic.run(["ngspice", "-b", "bursts.sp"], folder, "bursts", NGSPICE_SECONDS)
+    run_logged(["ngspice", "-b", "bursts.sp"], folder, "bursts", NGSPICE_SECONDS)
     table = checks.read_table(folder / WAVE_FILE, ("v(en)", "v(ready)") + checks.CURRENTS)
     return measure(table, bursts, vddd)

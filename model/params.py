@@ -7,7 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from trim.bench import MeasurementError, first_failure, spiceinit
+from trim.bench import MeasurementError, read_values, run_logged, spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model/wattle_bias.va"
@@ -39,7 +39,6 @@ TYPICAL = {
     "knee_snk": 0.389, "knee_src": 0.315, "line": 1.99e-4, "vdd_ref": 3.3, "tau_wake": 0.347e-6,
 }
 
-NUMBER = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*(.*?)[ \t]*$", re.MULTILINE)
 
 
 # Corner header
@@ -76,43 +75,7 @@ def simulate(folder, name, text, runner=subprocess.run, tables=()):
         (folder / table).unlink(missing_ok=True)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(text)
-    log_path, messages_path = folder / f"{name}.log", folder / f"{name}.err"
-    with open(log_path, "w") as log, open(messages_path, "w") as messages:
-        try:
-            done = runner(["ngspice", "-b", deck_path.name], cwd=folder, stdin=subprocess.DEVNULL,
-                          stdout=log, stderr=messages, timeout=NGSPICE_SECONDS)
-        except FileNotFoundError:
-            raise MeasurementError("ngspice is not on the PATH") from None
-        except subprocess.TimeoutExpired:
-            raise MeasurementError(f"ngspice ran past {NGSPICE_SECONDS} s on {deck_path}") from None
-    text = log_path.read_text(errors="replace") + "\n" + messages_path.read_text(errors="replace")
-    if done.returncode != 0:
-        cause = first_failure(text)
-        cause = f" after '{cause}'" if cause else ""
-        raise MeasurementError(f"ngspice exited with {done.returncode}{cause} on {deck_path}")
-    if failure := first_failure(text):
-        raise MeasurementError(f"ngspice reported '{failure}' in {log_path}")
-    return text
-
-
-def read_values(text, names):
-    """Return the named numbers printed once each in an ngspice log."""
-    found = {}
-    for match in NUMBER.finditer(text):
-        found.setdefault(match.group(1).lower(), []).append(match.group(2))
-    values = {}
-    for name in names:
-        printed = found.get(name.lower(), [])
-        if len(printed) != 1:
-            raise MeasurementError(f"{name} was printed {len(printed)} times, not once")
-        try:
-            value = float(printed[0])
-        except ValueError:
-            raise MeasurementError(f"{name} reads '{printed[0]}', which is no number") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} is {value}")
-        values[name] = value
-    return values
+    return run_logged(["ngspice", "-b", deck_path.name], folder, name, NGSPICE_SECONDS, runner)
 
 
 def read_table(path, columns):

@@ -28,7 +28,7 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FAILURE = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|timestep too small|"
     r"unable to open|undefined parameter|is not a valid .* line|too (few|many) parameters|"
-    r"no such (command|vector)|unknown subckt|could not find",
+    r"no such (command|vector)|unknown (subckt|model)|could not find|cannot open|syntax error",
     re.IGNORECASE | re.MULTILINE)
 VALUE = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*(.*?)[ \t]*$", re.MULTILINE)
 
@@ -104,28 +104,60 @@ def first_failure(text):
     return next((line.strip() for line in text.splitlines() if FAILURE.search(line)), None)
 
 
-def read_currents(text):
-    """Return the eight output currents printed in an ngspice log."""
+def run_logged(argv, folder, name, seconds, runner=subprocess.run):
+    """Run argv in folder, its output in name.log and its messages in name.err, and return both.
+
+    Raises MeasurementError when the program is missing, runs past seconds, exits non-zero or
+    prints a line that FAILURE matches.
+    """
+    folder = Path(folder)
+    log_path, messages_path = folder / f"{name}.log", folder / f"{name}.err"
+    with open(log_path, "w") as log, open(messages_path, "w") as messages:
+        try:
+            done = runner(argv, cwd=folder, stdin=subprocess.DEVNULL, stdout=log, stderr=messages,
+                          timeout=seconds)
+        except FileNotFoundError:
+            raise MeasurementError(f"{argv[0]} is not on the PATH") from None
+        except subprocess.TimeoutExpired:
+            raise MeasurementError(f"{argv[0]} ran past {seconds} s, see {log_path}") from None
+    text = log_path.read_text(errors="replace") + "\n" + messages_path.read_text(errors="replace")
+    if done.returncode != 0:
+        cause = first_failure(text)
+        cause = f" after '{cause}'" if cause else ""
+        raise MeasurementError(f"{argv[0]} exited with {done.returncode}{cause}, see {log_path}")
     if failure := first_failure(text):
-        raise MeasurementError(f"ngspice reported '{failure}'")
+        raise MeasurementError(f"{argv[0]} reported '{failure}', see {log_path}")
+    return text
+
+
+def read_values(text, names):
+    """Return the named numbers printed once each in an ngspice log."""
     found = {}
     for match in VALUE.finditer(text):
-        name = match.group(1).lower()
-        if name in OUTPUTS:
-            found.setdefault(name, []).append(match.group(2))
-
-    currents = {}
-    for name in OUTPUTS:
-        printed = found.get(name, [])
+        found.setdefault(match.group(1).lower(), []).append(match.group(2))
+    values = {}
+    for name in names:
+        printed = found.get(name.lower(), [])
         if len(printed) != 1:
             raise MeasurementError(f"{name} was printed {len(printed)} times, not once")
         try:
             value = float(printed[0])
         except ValueError:
             raise MeasurementError(f"{name} reads '{printed[0]}', which is no number") from None
-        if not math.isfinite(value) or not LOWEST_A <= value <= HIGHEST_A:
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is {value}")
+        values[name] = value
+    return values
+
+
+def read_currents(text):
+    """Return the eight output currents printed in an ngspice log."""
+    if failure := first_failure(text):
+        raise MeasurementError(f"ngspice reported '{failure}'")
+    currents = read_values(text, OUTPUTS)
+    for name, value in currents.items():
+        if not LOWEST_A <= value <= HIGHEST_A:
             raise MeasurementError(f"{name} is {value:g} A, outside {LOWEST_A:g} to {HIGHEST_A:g} A")
-        currents[name] = value
     return currents
 
 
@@ -141,26 +173,12 @@ class Simulator:
         deck_path = self.folder / f"{name}.sp"
         deck_path.write_text(deck(f"wattle-bias trim, code {code} at {where}", header, self.netlist,
                                   self.includes, code))
-        log_path, messages_path = self.folder / f"{name}.log", self.folder / f"{name}.err"
-        with open(log_path, "w") as log, open(messages_path, "w") as messages:
-            try:
-                done = self.runner(["ngspice", "-b", deck_path.name], cwd=self.folder, stdin=subprocess.DEVNULL,
-                                   stdout=log, stderr=messages, timeout=NGSPICE_SECONDS)
-            except FileNotFoundError:
-                raise MeasurementError("ngspice is not on the PATH") from None
-            except subprocess.TimeoutExpired:
-                raise MeasurementError(f"ngspice ran past {NGSPICE_SECONDS} s on {deck_path}") from None
-        text = log_path.read_text(errors="replace")
-        messages = messages_path.read_text(errors="replace")
-        if done.returncode != 0:
-            cause = first_failure(messages + "\n" + text)
-            cause = f" after '{cause}'" if cause else ""
-            raise MeasurementError(f"ngspice exited with {done.returncode}{cause} on {deck_path}")
+        text = run_logged(["ngspice", "-b", deck_path.name], self.folder, name, NGSPICE_SECONDS, self.runner)
         try:
-            currents = read_currents(text + "\n" + messages)
+            currents = read_currents(text)
         except MeasurementError as failure:
-            raise MeasurementError(f"{failure} in {log_path}") from None
-        if "Transient op finished" in text + messages:
+            raise MeasurementError(f"{failure} in {self.folder / name}.log") from None
+        if "Transient op finished" in text:
             self.progress(f"note: {name} converged only through the transient fallback")
         return currents
 
