@@ -3,13 +3,12 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from logic.bench import number
+from logic.bench import header_point, number
 from logic.checks import MeasurementError, average
 from logic.checks import read_columns as read_table
 from trim.bench import command_inputs, run_logged, spiceinit
@@ -367,16 +366,6 @@ def lowest_working(table):
 
 # Runs
 
-def header_value(text, name):
-    found = re.findall(rf"(?im)^\s*\.param\s+{name}\s*=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise MeasurementError(f"the header needs exactly one .param {name} line")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise MeasurementError(f".param {name} reads '{found[0]}', which is no number") from None
-
-
 def main(argv=None, environ=None, runner=subprocess.run, root=None):
     environ = os.environ if environ is None else environ
     parser = argparse.ArgumentParser(prog="python3 -m logic.seqloop",
@@ -400,8 +389,7 @@ def main(argv=None, environ=None, runner=subprocess.run, root=None):
         return 2
 
     try:
-        header_text = header.read_text()
-        vdd, vddd = header_value(header_text, "vdd"), header_value(header_text, "vddd")
+        _, vdd, vddd = header_point(header.read_text())
         if not SWEEP_BOTTOM_V < arguments.supervisor_v < vdd:
             raise MeasurementError(f"the supervisor threshold {arguments.supervisor_v:g} V is not between "
                                    f"{SWEEP_BOTTOM_V:g} V and the corner's {vdd:g} V")
