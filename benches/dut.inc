@@ -3,7 +3,10 @@
 .include spice/wattle_core.sp
 .include spice/wattle_bias.sp
 
-XDUT VDD 0 VDDD VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 wattle_bias
+XDUT VDD 0 VDDD VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 AWAKE wattle_bias
+
+* AWAKE into the sequencer's pin and its wire
+CAWAKE AWAKE 0 20f
 
 * reference, 1.2 V behind 20 kOhm and 1 pF
 VREFS vref_src 0 1.2

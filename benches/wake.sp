@@ -25,6 +25,11 @@ let iact_ua = (-ivdd - isources)*1e6
 let ipd_na = -ivdd_sleep*1e9
 print iact_ua ipd_na
 
+* VDDD current asleep, the shifters' inputs and the enable readback
+meas tran ivddd_sleep avg i(VDDD) from=25u to=30u
+let ipd_vddd_na = -ivddd_sleep*1e9
+print ipd_vddd_na
+
 * the same readings with the sink loads returned to VDD, which sits at the same voltage
 meas tran iload avg i(VLOAD) from=8u to=10u
 meas tran iload_sleep avg i(VLOAD) from=25u to=30u

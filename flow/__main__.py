@@ -72,8 +72,13 @@ def main():
     # Print the worst figures over both corners
     for corner in report.CORNERS:
         say(f"{corner} corner, setup slack {figures[('setup_slack_ns', corner)]:.4f} ns, "
-            f"hold slack {figures[('hold_slack_ns', corner)]:.4f} ns")
-    say(f"{figures[('routing_drc', None)]} routing DRC markers, {figures[('antenna_nets', None)]} antenna nets")
+            f"hold slack {figures[('hold_slack_ns', corner)]:.4f} ns, EN, RST_N or AWAKE to READY "
+            f"{figures[('ready_delay_ns', corner)]:.4f} ns with {figures[('ready_slack_ns', corner)]:.4f} ns to spare")
+    say(f"{figures[('routing_drc', None)]} routing DRC markers, {figures[('antenna_nets', None)]} antenna nets, "
+        f"{figures[('sync_cells', None)]} cells inside the synchroniser")
+    say(f"die {figures[('die_width_um', None)]:.2f} x {figures[('die_height_um', None)]:.2f} um, core "
+        f"{figures[('core_width_um', None)]:.2f} x {figures[('core_height_um', None)]:.2f} um, "
+        f"{figures[('cell_area_um2', None)]:.1f} um2 of cells")
     for name, value in report.summary(figures).items():
         print(f"{name} = {value:g}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0

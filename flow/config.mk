@@ -14,13 +14,17 @@ export SDC_FILE = $(FLOW_DIR)/wattle_seq.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.25
+# on top of the SDC's 0.1 ns hold uncertainty
+export HOLD_SLACK_MARGIN = 0.1
 
-# The platform's power ring and TopMetal stripes need a core of about 100 um, so the die is
-# set by hand and not from a utilisation.
-export DIE_AREA = 0 0 150 150
-export CORE_AREA = 25 25 125 125
-export PLACE_DENSITY = 0.4
+# nine rows of 80 sites, a little over the cells and the tree, with its own ringless grid
+export DIE_AREA = 0 0 43.20 41.58
+export CORE_AREA = 2.40 3.78 40.80 37.80
+export PLACE_DENSITY = 0.85
+export PDN_TCL = $(FLOW_DIR)/pdn.tcl
+
+# no hold buffer inside the synchroniser
+export POST_FLOORPLAN_TCL = $(FLOW_DIR)/keep_sync.tcl
 
 # Liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8

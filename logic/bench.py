@@ -17,7 +17,7 @@ RTL = ROOT / "rtl/wattle_seq.sv"
 RESET_TESTBENCH = ROOT / "logic/reset_tb.sv"
 SEQUENCER = "wattle_seq"
 PORTS = ("VDD VSS VDDD VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 "
-         "ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3")
+         "ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 AWAKE")
 HOLD_V = 1.5
 TRANSIENT_FILE = "logic_tran.txt"
 
@@ -102,10 +102,10 @@ def model_lines():
 def sequencer_lines(program, vddd):
     """The sequencer in Icarus through d_cosim, with its bridges from and to the pins."""
     return ["", "* sequencer in Icarus, ports in module order",
-            "ALOGIC [CLK RST_N EN] [clk_d rst_n_d en_d] logic_in",
+            "ALOGIC [CLK RST_N EN AWAKE] [clk_d rst_n_d en_d awake_d] logic_in",
             f".model logic_in adc_bridge(in_low={number(vddd / 2)} in_high={number(vddd / 2)} "
             "rise_delay=1e-11 fall_delay=1e-11)",
-            "ASEQ [clk_d rst_n_d en_d] [ready_d] sequencer",
+            "ASEQ [clk_d rst_n_d en_d awake_d] [ready_d] sequencer",
             f'.model sequencer d_cosim simulation="ivlng" sim_args=["{program}"]',
             "AREADY [ready_d] [READY] logic_out",
             f".model logic_out dac_bridge(out_low=0 out_high={number(vddd)} out_undef={number(vddd / 2)} "
@@ -138,7 +138,7 @@ def deck(schedule, temp, vdd, vddd, osdi, card, program):
     # Turn the holders' sign, so that every output reads positive
     probes = [f"vk{index}" for index in range(4)] + [f"vs{index}" for index in range(4)]
     lines += ["", ".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save clk en ready " + " ".join(f"{probe}#branch" for probe in probes),
+              "save clk en awake ready " + " ".join(f"{probe}#branch" for probe in probes),
               f"tran {number(STEP_S)} {number(schedule.stop)} 0 {number(STEP_S)}"]
     lines += [f"let {name} = -i({probe})" for name, probe in zip(checks.CURRENTS, probes)]
     lines += [f"wrdata {TRANSIENT_FILE} {' '.join(checks.WAVES)}", ".endc", ".end"]
@@ -157,7 +157,10 @@ def reset_test(folder, say):
     for line in text.splitlines():
         if line.startswith("reset:"):
             say(line)
-    return checks.read_reset(text)
+    unknown, wrong = checks.read_reset(text)
+    check = ("reset test: READY low up to the stated edge and high from it", wrong == 0,
+             "READY as required at every sample" if wrong == 0 else "READY wrong at some sample, see reset_vvp.log")
+    return unknown, check
 
 
 def model_bench(folder, header, netlist, say):
@@ -213,9 +216,9 @@ def main(argv=None, environ=None):
         return 2
 
     try:
-        unknown = reset_test(folder, say)
+        unknown, reset_check = reset_test(folder, say)
         print(f"unknown_outputs = {unknown}", flush=True)
-        results = model_bench(folder, header, netlist, say)
+        results = [reset_check] + model_bench(folder, header, netlist, say)
     except (MeasurementError, OSError) as failure:
         say(f"failed, {failure}")
         return 1

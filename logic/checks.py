@@ -13,6 +13,7 @@ CODE_TOLERANCE = 0.005
 COUNT_MIN_S = 5e-6
 CLEAR_S = 20e-9
 CLOCK_PERIOD_S = 20e-9
+READY_EDGE = 258
 FINAL_SPAN_S = 1e-6
 GUARD_S = 50e-9
 LOW_FRACTION = 0.2
@@ -24,7 +25,7 @@ SINKS = ("ISNK0", "ISNK1", "ISNK2", "ISNK3")
 SOURCES = ("ISRC0", "ISRC1", "ISRC2", "ISRC3")
 OUTPUTS = SINKS + SOURCES
 CURRENTS = tuple(f"i_{pin.lower()}" for pin in OUTPUTS)
-WAVES = ("v(clk)", "v(en)", "v(ready)") + CURRENTS
+WAVES = ("v(clk)", "v(en)", "v(awake)", "v(ready)") + CURRENTS
 
 
 @dataclass(frozen=True)
@@ -36,15 +37,16 @@ class Schedule:
     trim_awake: float = 10e-6
     clock_stop: float = 11.5e-6
     sleep: float = 12e-6
-    clock_restart: float = 14.5e-6
     rewake: float = 15e-6
+    clock_lag: float = 0.1e-6
     stop: float = 22e-6
     first_code: int = 16
     asleep_code: int = 22
     awake_code: int = 10
 
     def clock_windows(self):
-        return [(self.wake, self.clock_stop), (self.clock_restart, self.stop)]
+        """CLK runs from a little after each wake, so that no edge meets the release."""
+        return [(self.wake + self.clock_lag, self.clock_stop), (self.rewake + self.clock_lag, self.stop)]
 
     def codes(self):
         """Trim code from each time on."""
@@ -54,13 +56,16 @@ class Schedule:
 # Reset test output
 
 def read_reset(text):
-    """Return the unknown output count that the reset testbench printed once."""
-    found = re.findall(r"(?m)^unknown_outputs = (.*)$", text)
-    if len(found) != 1:
-        raise MeasurementError(f"the reset test printed unknown_outputs {len(found)} times, not once")
-    if not found[0].strip().isdigit():
-        raise MeasurementError(f"the reset test printed unknown_outputs = '{found[0]}'")
-    return int(found[0])
+    """Return the unknown and the wrong output counts that the reset testbench printed once each."""
+    counts = []
+    for name in ("unknown_outputs", "wrong_outputs"):
+        found = re.findall(rf"(?m)^{name} = (.*)$", text)
+        if len(found) != 1:
+            raise MeasurementError(f"the reset test printed {name} {len(found)} times, not once")
+        if not found[0].strip().isdigit():
+            raise MeasurementError(f"the reset test printed {name} = '{found[0]}'")
+        counts.append(int(found[0]))
+    return tuple(counts)
 
 
 # Waveform file
@@ -185,8 +190,12 @@ def code_in_effect(current, parameters, temp, sink):
     return code if abs(current / predicted[code] - 1) <= CODE_TOLERANCE else None
 
 
+def clock_edges(table, start, end, vddd):
+    return [time for time in crossings(table["time"], table["v(clk)"], vddd / 2, True) if start <= time < end]
+
+
 def clock_period(table, start, end, vddd):
-    edges = [time for time in crossings(table["time"], table["v(clk)"], vddd / 2, True) if start <= time < end]
+    edges = clock_edges(table, start, end, vddd)
     if len(edges) < 3:
         raise MeasurementError(f"CLK has fewer than three edges between {start * 1e6:g} and {end * 1e6:g} us")
     periods = sorted(later - earlier for earlier, later in zip(edges, edges[1:]))
@@ -206,9 +215,14 @@ def evaluate(table, schedule, vddd, parameters, temp):
     # Take every edge from the waveforms, not from the schedule
     wake = first_crossing(times, enable, half, True, schedule.reset_release, schedule.trim_awake)
     sleep = first_crossing(times, enable, half, False, schedule.trim_awake, schedule.rewake)
-    rewake = first_crossing(times, enable, half, True, schedule.clock_restart, schedule.stop)
+    rewake = None if sleep is None else first_crossing(times, enable, half, True, sleep, schedule.stop)
     if None in (wake, sleep, rewake):
         raise MeasurementError("EN does not rise, fall and rise again as scheduled")
+
+    # Refuse a CLK edge while EN is low, which would let a clear that waits for CLK pass
+    for start, end in ((0.0, wake), (sleep, rewake)):
+        if edges := clock_edges(table, start, end, vddd):
+            raise MeasurementError(f"CLK rises at {edges[0] * 1e6:g} us, while EN is low")
     for start, end in schedule.clock_windows():
         period = clock_period(table, start, end, vddd)
         if abs(period / CLOCK_PERIOD_S - 1) > TOLERANCE:
@@ -235,6 +249,21 @@ def evaluate(table, schedule, vddd, parameters, temp):
             check(f"ready after settling, {what}", rise > settled,
                   f"outputs within {TOLERANCE:.0%} {(settled - start) * 1e6:.3f} us and READY "
                   f"{(rise - start) * 1e6:.3f} us after EN")
+
+    # READY on the stated CLK edge after the later of EN and AWAKE
+    for start, end, what in wakes:
+        awake = first_crossing(times, table["v(awake)"], half, True, start - CLEAR_S, end)
+        rise = first_crossing(times, ready, half, True, start, end)
+        if awake is None or rise is None:
+            check(f"ready on CLK edge {READY_EDGE}, {what}", False,
+                  f"{'AWAKE' if awake is None else 'READY'} never rose")
+            continue
+        edges = clock_edges(table, max(start, awake), rise, vddd)
+        delay = rise - edges[-1] if edges else None
+        passed = len(edges) == READY_EDGE and delay <= CLOCK_PERIOD_S / 2
+        check(f"ready on CLK edge {READY_EDGE}, {what}", passed,
+              f"READY rose {len(edges)} rising CLK edges after the release"
+              + ("" if delay is None else f", {delay * 1e9:.1f} ns after the last"))
 
     # READY count on the first wake
     rise = first_crossing(times, ready, half, True, wake, schedule.trim_awake)

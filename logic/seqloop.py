@@ -32,8 +32,10 @@ SUPERVISOR_EDGE = 20e-9
 CELL_DELAY = 1e-9
 # two synchroniser stages and the 256-cycle count
 COUNT_CYCLES = 258
-CLOCK_LEAD = 0.2e-6
+CLOCK_LAG = 0.2e-6
 CLOCK_TAIL = 0.5e-6
+AWAKE_LOAD_F = 20e-15
+DIP_POINTS = 20
 
 TOP_FILES = ("spice/wattle_core.sp", "spice/wattle_bias.sp")
 LOADS = "benches/loads.inc"
@@ -41,10 +43,11 @@ RTL = "rtl/wattle_seq.sv"
 TOP_CELL = "wattle_bias"
 SEQUENCER = "wattle_seq"
 PORTS = ("VDD VSS VDDD VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 "
-         "ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3").split()
+         "ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 AWAKE").split()
 OUTPUTS = ("ISNK0", "ISNK1", "ISNK2", "ISNK3", "ISRC0", "ISRC1", "ISRC2", "ISRC3")
 CURRENTS = tuple(name.lower() for name in OUTPUTS)
-WAVES = ("v(vdd)", "v(en)", "v(rst_n)", "v(ready)") + CURRENTS
+WAVES = ("v(vdd)", "v(vddd)", "v(en)", "v(rst_n)", "v(awake)", "v(ready)") + CURRENTS
+LOGIC_INPUTS = ("CLK", "RST_N", "EN", "AWAKE")
 TRANSIENT_FILE = "seqloop_tran.txt"
 SWEEP_FILE = "seqloop_sweep.txt"
 
@@ -66,6 +69,12 @@ class Schedule:
     bottom_hold: float = 20e-6
     settle: float = 20e-6
 
+    # VDDD dip with VDD good and EN and RST_N high, after the brown-out's return
+    dip_v: float = 0.6
+    dip_edge: float = 1e-6
+    dip_hold: float = 5e-6
+    dip_settle: float = 10e-6
+
     @property
     def bottom(self):
         return self.brownout + self.edge
@@ -79,24 +88,42 @@ class Schedule:
         return self.rise + self.edge
 
     @property
-    def stop(self):
+    def dip(self):
         return self.back + self.settle
 
+    @property
+    def dip_bottom(self):
+        return self.dip + self.dip_edge
+
+    @property
+    def dip_rise(self):
+        return self.dip_bottom + self.dip_hold
+
+    @property
+    def dip_back(self):
+        return self.dip_rise + self.dip_edge
+
+    @property
+    def stop(self):
+        return self.dip_back + self.dip_settle
+
     def releases(self):
-        """Times at which the sequencer leaves its clear: the supervisor on both ramps up, and the wake."""
+        """Times from which the sequencer may leave its clear: the supervisor on both ramps up, the wake,
+        and VDDD back from its dip."""
         powerup = self.ramp * self.supervisor_v / self.vdd
         back = self.rise + self.edge * (self.supervisor_v - self.bottom_v) / (self.vdd - self.bottom_v)
-        return [powerup, self.wake, back]
+        return [powerup, self.wake, back, self.dip_back]
 
     def clock_windows(self):
-        """CLK runs from just before each release until READY is due, in whole cycles from a low phase."""
+        """CLK runs from a little after each release until READY is due, in whole cycles from a low phase."""
         # Stop CLK wherever the sequencer is held clear or READY is already high, because a clock cycle
         # costs about 23 time points of the whole macro. A late clock only delays READY, and a READY
-        # that never rises fails the run.
-        cycles = COUNT_CYCLES + math.ceil((CLOCK_LEAD + CLOCK_TAIL) / CLOCK_PERIOD)
+        # that never rises fails the run. No edge comes before the release, so that a clear that waits
+        # for CLK is seen.
+        cycles = COUNT_CYCLES + math.ceil(CLOCK_TAIL / CLOCK_PERIOD)
         windows = []
         for release in self.releases():
-            start = math.floor((release - CLOCK_LEAD) / CLOCK_PERIOD) * CLOCK_PERIOD
+            start = math.ceil((release + CLOCK_LAG) / CLOCK_PERIOD) * CLOCK_PERIOD
             windows.append((start, start + cycles * CLOCK_PERIOD))
         return windows
 
@@ -107,6 +134,17 @@ def supply_pwl(schedule):
     points = [(0, 0), (schedule.ramp, schedule.vdd), (schedule.brownout, schedule.vdd),
               (schedule.bottom, schedule.bottom_v), (schedule.rise, schedule.bottom_v),
               (schedule.back, schedule.vdd)]
+    return "PWL(" + " ".join(f"{number(time)} {number(level)}" for time, level in points) + ")"
+
+
+def logic_supply_pwl(schedule, vddd):
+    # Put a point every 50 ns on both ramps. The shifters' VDDD-good gates trip on the way down, and
+    # the longer steps that the solver took there stopped a slow-corner run with 'timestep too small'.
+    points = [(0, vddd)]
+    for start, end, high, low in ((schedule.dip, schedule.dip_bottom, vddd, schedule.dip_v),
+                                  (schedule.dip_rise, schedule.dip_back, schedule.dip_v, vddd)):
+        points += [(start + (end - start) * step / DIP_POINTS, high + (low - high) * step / DIP_POINTS)
+                   for step in range(DIP_POINTS + 1)]
     return "PWL(" + " ".join(f"{number(time)} {number(level)}" for time, level in points) + ")"
 
 
@@ -151,11 +189,12 @@ def common_lines(title, header, netlist, includes, loads):
 
 
 def transient_deck(header, netlist, includes, loads, program, schedule, vddd):
-    lines = common_lines(f"wattle-bias with its sequencer, power-up, sleep, wake and brown-out to "
-                         f"{number(schedule.bottom_v)} V", header, netlist, includes, loads)
+    lines = common_lines(f"wattle-bias with its sequencer, power-up, sleep, wake, brown-out to "
+                         f"{number(schedule.bottom_v)} V and VDDD dip to {number(schedule.dip_v)} V",
+                         header, netlist, includes, loads)
 
     lines += ["", "* supplies, the next stages on VDD", f"VDD VDD 0 {supply_pwl(schedule)}", "VLOAD VLOAD VDD 0",
-              "VDDD VDDD 0 {vddd}", "VSS VSS 0 0"]
+              f"VDDD VDDD 0 {logic_supply_pwl(schedule, vddd)}", "VSS VSS 0 0"]
 
     lines += ["", "* enable, shared by the macro and the sequencer", f"VENS en_src 0 {enable_pwl(schedule, vddd)}",
               "REN en_src EN 1k"]
@@ -175,11 +214,20 @@ def transient_deck(header, netlist, includes, loads, program, schedule, vddd):
     # ngspice lower-cases the model line, so the program is named relative to the run folder.
     if program != program.lower() or "/" in program:
         raise ValueError(f"the sequencer program '{program}' must be a lower-case name in the run folder")
+    lines += ["", "* AWAKE into the sequencer's pin and its wire", f"CAWAKE AWAKE 0 {number(AWAKE_LOAD_F)}"]
+
+    # Scale every input to the corner's VDDD, so that the bridge reads it against half of the dipping
+    # VDDD as the sequencer's own cells would. An AWAKE that follows VDDD down is still high.
+    seen = [f"{pin.lower()}_seen" for pin in LOGIC_INPUTS]
+    digital = [f"{pin.lower()}_d" for pin in LOGIC_INPUTS]
+    lines += ["", "* sequencer inputs against half of VDDD"]
+    lines += [f"B{pin} {node} 0 V = v({pin}) * {number(vddd)} / max(v(VDDD), 0.1)"
+              for pin, node in zip(LOGIC_INPUTS, seen)]
     lines += ["", "* sequencer in Icarus, ports in module order",
-              "ALOGIC [CLK RST_N EN] [clk_d rst_n_d en_d] logic_in",
+              f"ALOGIC [{' '.join(seen)}] [{' '.join(digital)}] logic_in",
               f".model logic_in adc_bridge(in_low={number(vddd / 2)} in_high={number(vddd / 2)} "
               "rise_delay=1e-11 fall_delay=1e-11)",
-              "ASEQ [clk_d rst_n_d en_d] [ready_d] sequencer",
+              f"ASEQ [{' '.join(digital)}] [ready_d] sequencer",
               f'.model sequencer d_cosim simulation="ivlng" sim_args=["{program}"] delay={number(CELL_DELAY)}',
               "AREADY [ready_d] [READY] logic_out",
               f".model logic_out dac_bridge(out_low=0 out_high={number(vddd)} out_undef={number(vddd)} "
@@ -189,7 +237,7 @@ def transient_deck(header, netlist, includes, loads, program, schedule, vddd):
     # KLU only picks the linear solver, and cuts the run time by a fifth on this netlist.
     lines += ["", ".option klu"]
 
-    saved = ["vdd", "en", "rst_n", "ready"]
+    saved = ["vdd", "vddd", "en", "rst_n", "awake", "ready"]
     saved += [f"v{kind}{index}#branch" for kind in "ks" for index in range(4)]
     saved += [f"@c{kind}{index}[i]" for kind in "ks" for index in range(4)]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved),
@@ -324,13 +372,27 @@ def measure(table, schedule, vddd):
     # fall together, and that overlap is the sleep margin, which no row judges.
     figures = {"ready_bad_us": total(intersect(intersect(ready, bad), enabled)) * 1e6}
 
+    # Time AWAKE from EN at the wake, because the count starts from the later of the two
+    en_rise = first_edge(enabled, schedule.sleep, schedule.brownout, True, "EN never rose at the wake")
+    awake = above(times, table["v(awake)"], vddd / 2)
+    awake_rise = first_edge(awake, schedule.sleep, schedule.brownout, True, "AWAKE never rose at the wake")
+    figures["awake_lag_ns"] = (awake_rise - en_rise) * 1e9
+
+    # A dip that leaves every output inside the tolerance has no sleep edge to judge, so it gives
+    # no margins, and READY then stays high by right.
+    dip_outside = clip(bad, schedule.dip, schedule.stop)
+    figures["dip_outside_us"] = total(dip_outside) * 1e6
+
     # Judge the cases in time order. A rise counts from the last output settling, a fall to the first
     # output leaving.
-    cases = (("powerup", True, 0.0, schedule.sleep, "the power-up"),
+    cases = [("powerup", True, 0.0, schedule.sleep, "the power-up"),
              ("sleep", False, schedule.sleep, schedule.wake, "the sleep"),
              ("wake", True, schedule.wake, schedule.brownout, "the wake"),
              ("brownout", False, schedule.brownout, schedule.rise, "the brown-out"),
-             ("return", True, schedule.rise, schedule.stop, "the brown-out's return"))
+             ("return", True, schedule.rise, schedule.dip, "the brown-out's return")]
+    if dip_outside:
+        cases += [("dip", False, schedule.dip, schedule.dip_back, "the VDDD dip"),
+                  ("dip_return", True, schedule.dip, schedule.stop, "the VDDD dip's return")]
     for name, rising, start, end, what in cases:
         if rising:
             rise = first_edge(ready, start, end, True, f"READY never rose after {what}")
@@ -415,7 +477,8 @@ def main(argv=None, environ=None, runner=subprocess.run, root=None):
 
         # Run the transient
         say(f"power-up over {schedule.ramp * 1e6:g} us, wake at {schedule.wake * 1e6:g} us, brown-out from "
-            f"{schedule.brownout * 1e6:g} us, stop at {schedule.stop * 1e6:g} us")
+            f"{schedule.brownout * 1e6:g} us, VDDD dip from {schedule.dip * 1e6:g} us, stop at "
+            f"{schedule.stop * 1e6:g} us")
         (folder / "seqloop_tran.sp").write_text(
             transient_deck(header, netlist, includes, loads, program.name, schedule, vddd))
         (folder / TRANSIENT_FILE).unlink(missing_ok=True)

@@ -11,7 +11,7 @@ from trim.bench import command_inputs
 
 TOP_FILES = ("spice/wattle_core.sp", "spice/wattle_bias.sp")
 PORTS = ("VDD VSS VDDD VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 "
-         "ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3")
+         "ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 AWAKE")
 SINKS = ("ISNK0", "ISNK1", "ISNK2", "ISNK3")
 SOURCES = ("ISRC0", "ISRC1", "ISRC2", "ISRC3")
 OUTPUTS = SINKS + SOURCES

@@ -4,11 +4,12 @@
 `include "disciplines.vams"
 
 module wattle_bias_model(VDD, VSS, VDDD, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4,
-                         ISNK0, ISNK1, ISNK2, ISNK3, ISRC0, ISRC1, ISRC2, ISRC3);
+                         ISNK0, ISNK1, ISNK2, ISNK3, ISRC0, ISRC1, ISRC2, ISRC3, AWAKE);
   inout VDD, VSS, ISNK0, ISNK1, ISNK2, ISNK3, ISRC0, ISRC1, ISRC2, ISRC3;
   input VDDD, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4;
+  output AWAKE;
   electrical VDD, VSS, VDDD, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4;
-  electrical ISNK0, ISNK1, ISNK2, ISNK3, ISRC0, ISRC1, ISRC2, ISRC3;
+  electrical ISNK0, ISNK1, ISNK2, ISNK3, ISRC0, ISRC1, ISRC2, ISRC3, AWAKE;
   electrical awake;
 
   // reference ladder
@@ -66,6 +67,9 @@ module wattle_bias_model(VDD, VSS, VDDD, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3, T
 
     // supply term
     supply = 1 + line * (V(VDD, VSS) - vdd_ref);
+
+    // enable read back on VDDD
+    V(AWAKE, VSS) <+ V(VDDD, VSS) * enable;
 
     // settle towards the enable level
     I(awake) <+ V(awake) - enable;

@@ -7,18 +7,20 @@ module wattle_seq #(
     input  logic CLK,
     input  logic RST_N,
     input  logic EN,
+    input  logic AWAKE,
     output logic READY
 );
     localparam int WIDTH = $clog2(COUNT);
 
-    // asleep or in reset: clear everything at once, with or without CLK
-    logic awake_n;
-    assign awake_n = RST_N & EN;
+    // Clear everything at once, with or without CLK. AWAKE is the core's own enable read back,
+    // so a core put to sleep by a VDDD dip clears the count although EN and RST_N stay high.
+    logic run;
+    assign run = RST_N & EN & AWAKE;
 
-    // EN into the CLK domain
+    // release into the CLK domain
     logic [1:0] sync;
-    always_ff @(posedge CLK or negedge awake_n) begin
-        if (!awake_n) sync <= 2'b00;
+    always_ff @(posedge CLK or negedge run) begin
+        if (!run) sync <= 2'b00;
         else sync <= {sync[0], 1'b1};
     end
 
@@ -26,8 +28,8 @@ module wattle_seq #(
     // their clear on the same edge as the asynchronous release.
     logic [WIDTH-1:0] count;
     logic counted;
-    always_ff @(posedge CLK or negedge awake_n) begin
-        if (!awake_n) begin
+    always_ff @(posedge CLK or negedge run) begin
+        if (!run) begin
             count <= '0;
             counted <= 1'b0;
         end else if (sync[1] && !counted) begin
@@ -36,7 +38,7 @@ module wattle_seq #(
         end
     end
 
-    // Gate READY with the clear as well, so that it falls one gate after EN or RST_N and not a
-    // flop's reset-to-output later, ahead of the outputs' fall.
-    assign READY = counted & awake_n;
+    // Gate READY with the clear as well, so that it falls one gate after EN, RST_N or AWAKE and
+    // not a flop's reset-to-output later, ahead of the outputs' fall.
+    assign READY = counted & run;
 endmodule

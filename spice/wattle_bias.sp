@@ -11,7 +11,7 @@ C2 ENB_H VSS 50f
 C3 KICK VSS 30f
 .ends wl_pwr_ctl
 
-.subckt wattle_bias VDD VSS VDDD VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3
+.subckt wattle_bias VDD VSS VDDD VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 AWAKE
 
 * level shifters, 1.2 V logic to VDD; the EN shifter arms every VDDD-good gate
 XLSEN EN ENI ENIB ENIB VDDD VDD VSS lvl_shift
@@ -23,6 +23,9 @@ XLST4 TRIM4 T4 T4B ENIB VDDD VDD VSS lvl_shift
 
 * enable buffers and kick
 XPWR ENI EN_H ENB_H KICK KICKB VDD VSS pwr_ctl
+
+* core enable read back for the sequencer
+XSENSE ENI EN_H AWAKE VDDD VDD VSS en_sense
 
 XCORE VREF EN_H ENB_H KICK T0 T1 T2 T3 T4 ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 VDD VSS wattle_core
 

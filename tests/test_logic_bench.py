@@ -19,34 +19,46 @@ TEMP = 27
 VDDD = 1.2
 STEP = 5e-9
 TAU = 0.35e-6
-COUNT = 258 * checks.CLOCK_PERIOD_S
+EDGE = checks.READY_EDGE
 
 
 def code_at(time):
     return [code for start, code in SCHEDULE.codes() if time >= start][-1]
 
 
-def awake(time, wakes):
-    """Time since the latest wake while awake, else None."""
-    since = [time - start for start, end in wakes if start <= time < end]
+def awake(time, wakes, lag=0.0):
+    """Time since the latest wake, taken lag later, while awake, else None."""
+    since = [time - start - lag for start, end in wakes if start + lag <= time < end]
     return since[0] if since else None
 
 
-def waves(ready_delay=COUNT, clear_delay=2e-9, late=None, codes=code_at, clock=checks.CLOCK_PERIOD_S):
+def waves(ready_edge=EDGE, ready_lag=STEP, clear_delay=2e-9, late=None, codes=code_at,
+          clock=checks.CLOCK_PERIOD_S, awake_lag=0.0, from_en=False, clock_asleep=False):
     """Waveforms of a sequencer and model that behave as designed, unless told otherwise."""
     wakes = [(SCHEDULE.wake, SCHEDULE.sleep), (SCHEDULE.rewake, math.inf)]
+    windows = SCHEDULE.clock_windows()
+    if clock_asleep:
+        windows = [windows[0], (SCHEDULE.rewake - 0.5e-6, SCHEDULE.stop)]
     late = dict(late or {})
     times = [index * STEP for index in range(round(SCHEDULE.stop / STEP) + 1)]
     table = {name: [] for name in checks.WAVES}
     table["time"] = times
     for time in times:
         table["v(en)"].append(VDDD if awake(time, wakes) is not None else 0.0)
-        on = [start <= time < end for start, end in SCHEDULE.clock_windows()]
+        table["v(awake)"].append(VDDD if awake(time, wakes, awake_lag) is not None else 0.0)
+        on = [start <= time < end for start, end in windows]
         phase = (time % clock) / clock
         table["v(clk)"].append(VDDD if any(on) and 0.25 <= phase < 0.75 else 0.0)
 
+    # READY rises ready_lag after the counted CLK edge from the release, and falls with EN
+    rises = []
+    for start, _ in wakes:
+        release = start if from_en else start + awake_lag
+        edges = [edge for edge in checks.crossings(times, table["v(clk)"], VDDD / 2, True) if edge > release]
+        rises.append(edges[ready_edge - 1] + ready_lag if len(edges) >= ready_edge else math.inf)
+    for time in times:
         since = awake(time, wakes)
-        high = since is not None and since >= ready_delay
+        high = since is not None and time >= rises[0 if time < SCHEDULE.sleep else 1]
         if since is None and SCHEDULE.sleep <= time < SCHEDULE.sleep + clear_delay:
             high = True
         table["v(ready)"].append(VDDD if high else 0.0)
@@ -65,17 +77,53 @@ def failed(table):
 
 # Known answers
 
+EDGE_CHECKS = [f"ready on CLK edge {EDGE}, first wake", f"ready on CLK edge {EDGE}, second wake"]
+
+
 def test_sequencer_as_designed_passes():
     results = checks.evaluate(waves(), SCHEDULE, VDDD, PARAMETERS, TEMP)
-    assert len(results) == 8
+    assert len(results) == 10
     assert [name for name, passed, _ in results if not passed] == []
     details = dict((name, detail) for name, _, detail in results)
-    assert details["count at least 5 us"] == "READY 5.160 us after EN at 50 MHz"
+    table = waves()
+    en = checks.first_crossing(table["time"], table["v(en)"], VDDD / 2, True, 0, SCHEDULE.sleep)
+    ready = checks.first_crossing(table["time"], table["v(ready)"], VDDD / 2, True, 0, SCHEDULE.sleep)
+    assert 5.2e-6 < ready - en < 5.3e-6
+    assert details["count at least 5 us"] == f"READY {(ready - en) * 1e6:.3f} us after EN at 50 MHz"
+    assert details[EDGE_CHECKS[0]] == f"READY rose {EDGE} rising CLK edges after the release, 5.0 ns after the last"
 
 
 def test_half_count_fails():
-    assert failed(waves(ready_delay=COUNT / 2)) == [
+    assert failed(waves(ready_edge=EDGE // 2)) == EDGE_CHECKS + [
         "count at least 5 us", "ready low until the count after a stopped-clock sleep"]
+
+
+@pytest.mark.parametrize("edge", [EDGE - 1, EDGE + 1])
+def test_count_one_edge_off_fails(edge):
+    assert failed(waves(ready_edge=edge)) == EDGE_CHECKS
+
+
+def test_ready_late_after_its_edge_fails():
+    assert failed(waves(ready_lag=15e-9)) == EDGE_CHECKS
+
+
+def test_count_taken_from_the_later_awake():
+    lag = SCHEDULE.clock_lag + 2 * checks.CLOCK_PERIOD_S
+    assert failed(waves(awake_lag=lag)) == []
+    assert failed(waves(awake_lag=lag, from_en=True)) == EDGE_CHECKS
+
+
+def test_awake_that_never_rises_fails():
+    table = waves()
+    table["v(awake)"] = [0.0] * len(table["time"])
+    results = {name: detail for name, passed, detail in checks.evaluate(table, SCHEDULE, VDDD, PARAMETERS, TEMP)
+               if not passed}
+    assert results == {name: "AWAKE never rose" for name in EDGE_CHECKS}
+
+
+def test_clock_while_asleep_fails():
+    with pytest.raises(checks.MeasurementError, match="while EN is low"):
+        failed(waves(clock_asleep=True))
 
 
 def test_ready_held_through_sleep_fails():
@@ -175,19 +223,32 @@ def test_bad_table_fails(name, message):
 
 # Reset test output
 
-def test_reset_count_read():
-    assert checks.read_reset((CASES / "logic_reset_pass.log").read_text()) == 0
-    assert checks.read_reset((CASES / "logic_reset_unknown.log").read_text()) == 1
+@pytest.mark.parametrize("name, counts", [
+    ("logic_reset_pass.log", (0, 0)), ("logic_reset_unknown.log", (1, 0)), ("logic_reset_wrong.log", (0, 1))])
+def test_reset_counts_read(name, counts):
+    assert checks.read_reset((CASES / name).read_text()) == counts
 
 
 @pytest.mark.parametrize("text, message", [
-    ("reset: 164 samples, READY unknown in 0\n", "0 times"),
-    ("unknown_outputs = 0\nunknown_outputs = 1\n", "2 times"),
-    ("unknown_outputs = x\n", "'x'"),
+    ("reset: 164 samples, READY unknown in 0\n", "unknown_outputs 0 times"),
+    ("unknown_outputs = 0\n", "wrong_outputs 0 times"),
+    ("unknown_outputs = 0\nunknown_outputs = 1\nwrong_outputs = 0\n", "2 times"),
+    ("unknown_outputs = x\nwrong_outputs = 0\n", "'x'"),
+    ("unknown_outputs = 0\nwrong_outputs = -1\n", "'-1'"),
 ])
 def test_bad_reset_output_fails(text, message):
     with pytest.raises(checks.MeasurementError, match=message):
         checks.read_reset(text)
+
+
+@pytest.mark.parametrize("name, unknown, passed", [
+    ("logic_reset_pass.log", 0, True), ("logic_reset_unknown.log", 1, True), ("logic_reset_wrong.log", 0, False)])
+def test_reset_test_turns_a_wrong_ready_into_a_failed_check(monkeypatch, tmp_path, name, unknown, passed):
+    logs = {"reset_iverilog": "", "reset_vvp": (CASES / name).read_text()}
+    monkeypatch.setattr(bench, "run_logged", lambda argv, folder, log, seconds: logs[log])
+    found, (check, check_passed, _) = bench.reset_test(tmp_path, lambda text: None)
+    assert found == unknown and check_passed == passed
+    assert check.startswith("reset test:")
 
 
 # Deck
@@ -197,6 +258,9 @@ def test_deck_drives_the_schedule():
                       "wattle_seq.vvp")
     assert text.startswith("* ")
     assert "N1 VDD VSS VDDD VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISNK0" in text
+    assert "ISRC3 AWAKE wattle_model" in text
+    assert "ALOGIC [CLK RST_N EN AWAKE] [clk_d rst_n_d en_d awake_d] logic_in" in text
+    assert "ASEQ [clk_d rst_n_d en_d awake_d] [ready_d] sequencer" in text
     assert 'sim_args=["wattle_seq.vvp"]' in text
     assert "pre_osdi wattle_bias.osdi" in text and "set num_threads=1" in text
     # TRIM1 is high at the asleep code 22 and low at the first code 16, with a 2 ns edge at 2 us

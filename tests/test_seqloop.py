@@ -36,18 +36,24 @@ KNOWN_FIGURES = {
     "ready_margin_wake_us": 90.16005 - 87.48,
     "ready_margin_brownout_us": 141.1 - 134.78005,
     "ready_margin_return_us": 290.38005 - 279.9,
+    "ready_margin_dip_us": 340.9501 - 340.90005,
+    "ready_margin_dip_return_us": 352.50005 - 347.985,
 }
+KNOWN_AWAKE = {"awake_lag_ns": 85.011e3 - 85.001e3, "dip_outside_us": 347.985 - 340.9501}
 
 
 def table_with(**columns):
-    """A transient table on three points a microsecond, flat at 5 uA unless a column is given."""
+    """A transient table on two points a microsecond, flat at 5 uA and asleep from 65 to 85 us unless
+    a column is given. AWAKE follows EN unless it is given."""
     times = [index * 0.5e-6 for index in range(int(SCHEDULE.stop / 0.5e-6) + 1)]
-    table = {"scale": times, "v(vdd)": [3.3] * len(times), "v(en)": [VDDD] * len(times),
+    enable = [0.0 if SCHEDULE.sleep <= time < SCHEDULE.wake else VDDD for time in times]
+    table = {"scale": times, "v(vdd)": [3.3] * len(times), "v(vddd)": [VDDD] * len(times), "v(en)": enable,
              "v(rst_n)": [VDDD] * len(times), "v(ready)": [0.0] * len(times)}
     for name in seqloop.CURRENTS:
         table[name] = [5e-6] * len(times)
     for name, shape in columns.items():
         table[name.replace("_", "(", 1) + ")" if name.startswith("v_") else name] = [shape(t) for t in times]
+    table.setdefault("v(awake)", list(table["v(en)"]))
     return table
 
 
@@ -66,7 +72,7 @@ def test_known_file_reads_every_vector():
     table = seqloop.read_table(KNOWN, seqloop.WAVES)
     print(f"{len(table['scale'])} points")
     assert set(table) == {"scale", *seqloop.WAVES}
-    assert table["scale"][0] == 0 and table["scale"][-1] == pytest.approx(340e-6)
+    assert table["scale"][0] == 0 and table["scale"][-1] == pytest.approx(357e-6)
     assert all(len(column) == len(table["scale"]) for column in table.values())
 
 
@@ -86,7 +92,8 @@ def test_garbled_file_fails():
     lambda rows: [rows[0]] + [rows[1].replace("0.00000000e+00", "nan", 1)] + rows[2:],
     lambda rows: [rows[0]] + [rows[1].replace("0.00000000e+00", "value", 1)] + rows[2:],
     lambda rows: [rows[0].replace("isrc3", "isrc4")] + rows[1:],
-], ids=["no points", "empty", "not a number", "text", "vector missing"])
+    lambda rows: [rows[0].replace("v(awake)", "v(asleep)")] + rows[1:],
+], ids=["no points", "empty", "not a number", "text", "vector missing", "awake missing"])
 def test_spoiled_file_fails(tmp_path, spoil):
     rows = KNOWN.read_text().splitlines()
     path = write(tmp_path / "seqloop_tran.txt", spoil(rows))
@@ -141,8 +148,8 @@ def test_average_of_a_ramp():
 def test_known_transient_gives_its_figures():
     figures, reference = seqloop.measure(seqloop.read_table(KNOWN, seqloop.WAVES), SCHEDULE, VDDD)
     print(figures)
-    assert list(figures) == list(KNOWN_FIGURES)
-    for name, value in KNOWN_FIGURES.items():
+    assert sorted(figures) == sorted({**KNOWN_FIGURES, **KNOWN_AWAKE})
+    for name, value in {**KNOWN_FIGURES, **KNOWN_AWAKE}.items():
         assert figures[name] == pytest.approx(value, abs=1e-6), name
     assert all(value == pytest.approx(5e-6) for value in reference.values())
 
@@ -260,6 +267,71 @@ def test_outputs_that_never_start_fail():
         seqloop.measure(table_with(**columns), SCHEDULE, VDDD)
 
 
+# VDDD dip and AWAKE
+
+def known_with(name, change):
+    """The known transient with one column changed at every point that change(time) returns a value for."""
+    table = seqloop.read_table(KNOWN, seqloop.WAVES)
+    moved = [change(time) for time in table["scale"]]
+    table[name] = [value if new is None else new for value, new in zip(table[name], moved)]
+    return table
+
+
+def test_ready_that_falls_after_the_outputs_in_the_dip_counts_in_ready_bad():
+    # READY held at 1.2 V up to the 341 us point falls linearly to the 346 us point, so it crosses at 343.5 us
+    table = known_with("v(ready)", lambda time: VDDD if 340.9e-6 < time <= 341.0e-6 else None)
+    figures, _ = seqloop.measure(table, SCHEDULE, VDDD)
+    print(figures)
+    assert figures["ready_bad_us"] == pytest.approx(343.5 - 340.9501, abs=1e-6)
+    assert figures["ready_margin_dip_us"] == pytest.approx(340.9501 - 343.5, abs=1e-6)
+
+
+def test_ready_held_through_the_dip_fails():
+    table = known_with("v(ready)", lambda time: VDDD if time > 340.9e-6 else None)
+    with pytest.raises(seqloop.MeasurementError, match="READY never fell in the VDDD dip"):
+        seqloop.measure(table, SCHEDULE, VDDD)
+
+
+def test_dip_that_leaves_the_core_awake_gives_no_dip_margin():
+    table = seqloop.read_table(KNOWN, seqloop.WAVES)
+    for name in ("v(ready)", "v(awake)", *seqloop.CURRENTS):
+        table[name] = [table[name][index] if time < 340e-6 else table[name][-1]
+                       for index, time in enumerate(table["scale"])]
+    figures, _ = seqloop.measure(table, SCHEDULE, VDDD)
+    print(figures)
+    assert figures["dip_outside_us"] == 0 and figures["ready_bad_us"] == 0
+    assert "ready_margin_dip_us" not in figures and "ready_margin_dip_return_us" not in figures
+
+
+@pytest.mark.parametrize("first_output, second_output", [("isnk1", "isrc2"), ("isrc2", "isnk1")])
+def test_first_output_to_leave_sets_the_dip_margin(first_output, second_output):
+    # The first output falls to 4 uA at 340.95 us, so it leaves 1 % 0.0499 of the way from 340.9001 us.
+    table = known_with(first_output, lambda time: 4e-6 if time == pytest.approx(340.95e-6, abs=1e-12) else None)
+    figures, _ = seqloop.measure(table, SCHEDULE, VDDD)
+    print(figures)
+    assert figures["ready_margin_dip_us"] == pytest.approx(340.9001 + 0.05 * 0.0499 - 340.90005, abs=1e-6)
+    assert figures["dip_outside_us"] == pytest.approx(347.985 - 340.9001 - 0.05 * 0.0499, abs=1e-6)
+
+
+def shaped(**columns):
+    ready = ready_shape(**{key: value * 1e-6 for key, value in TIMES_US.items()})
+    outputs = output_shape(**{key: value * 1e-6 for key, value in ON_US.items()})
+    return table_with(v_ready=ready, **{name: outputs for name in seqloop.CURRENTS}, **columns)
+
+
+def test_awake_lag_counts_from_en():
+    # both steps fall between points of the half-microsecond grid, 1.5 us apart
+    table = shaped(v_en=lambda time: 0.0 if 65.2e-6 <= time < 85.2e-6 else VDDD,
+                   v_awake=lambda time: 0.0 if 65.2e-6 <= time < 86.7e-6 else VDDD)
+    figures, _ = seqloop.measure(table, SCHEDULE, VDDD)
+    assert figures["awake_lag_ns"] == pytest.approx(1500)
+
+
+def test_awake_that_never_rises_fails():
+    with pytest.raises(seqloop.MeasurementError, match="AWAKE never rose at the wake"):
+        seqloop.measure(shaped(v_awake=lambda time: 0.0), SCHEDULE, VDDD)
+
+
 def test_short_transient_fails():
     table = seqloop.read_table(KNOWN, seqloop.WAVES)
     keep = sum(1 for time in table["scale"] if time <= 300e-6)
@@ -304,12 +376,19 @@ def test_clock_windows_cover_every_count_at_50_mhz():
     windows = SCHEDULE.clock_windows()
     releases = SCHEDULE.releases()
     print([(start * 1e6, end * 1e6) for start, end in windows])
-    assert releases == pytest.approx([50e-6 * 2.5 / 3.3, 85e-6, 220e-6 + 100e-6 * 1.5 / 2.3])
+    assert releases == pytest.approx([50e-6 * 2.5 / 3.3, 85e-6, 220e-6 + 100e-6 * 1.5 / 2.3, 347e-6])
     for (start, end), release in zip(windows, releases):
-        assert start < release
-        assert end - release >= seqloop.COUNT_CYCLES * 20e-9
+        assert release + seqloop.CLOCK_LAG <= start < release + seqloop.CLOCK_LAG + 20e-9
+        assert end - start > seqloop.COUNT_CYCLES * 20e-9 + seqloop.CLOCK_TAIL - 1e-12
         assert round(start / 20e-9, 6) == round(start / 20e-9)
     assert all(end < later for (_, end), (later, _) in zip(windows, windows[1:]))
+    assert windows[-1][1] < SCHEDULE.stop
+
+
+def test_no_clock_while_en_is_low_or_vddd_dips():
+    windows = SCHEDULE.clock_windows()
+    quiet = [(SCHEDULE.sleep, SCHEDULE.wake), (SCHEDULE.dip, SCHEDULE.dip_back)]
+    assert not [window for window in windows for start, end in quiet if window[0] < end and window[1] > start]
 
 
 def test_transient_deck_holds_the_bench_conditions():
@@ -327,11 +406,27 @@ def test_transient_deck_holds_the_bench_conditions():
         assert f"VTR{bit} trim_src{bit} 0 {level}" in lines
         assert f"RTR{bit} trim_src{bit} TRIM{bit} 1k" in lines
     assert "VDD VDD 0 PWL(0 0 5e-05 3.3 0.0001 3.3 0.0002 1 0.00022 1 0.00032 3.3)" in lines
+    supply = re.findall(r"(?m)^VDDD VDDD 0 PWL\((.*)\)$", text)
+    values = [float(value) for value in supply[0].split()]
+    points = list(zip(values[::2], values[1::2]))
+    assert points[:2] == [(0, 1.2), (340e-6, 1.2)] and points[-1] == pytest.approx((347e-6, 1.2))
+    assert (341e-6, 0.6) in points and (346e-6, 0.6) in points and len(points) == 43
+    for time, level in points[1:]:
+        expected = 1.2 - 0.6 * min(1, (time - 340e-6) / 1e-6) + 0.6 * max(0, (time - 346e-6) / 1e-6)
+        assert level == pytest.approx(expected, abs=1e-9)
+    assert all(later - earlier <= 50e-9 * 1.001 for (earlier, _), (later, _) in zip(points[1:21], points[2:22]))
     assert "in_low=2.5 in_high=2.5" in text
     assert 'sim_args=["wattle_seq.vvp"]' in text
+    assert "X1 VDD VSS VDDD VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 AWAKE " \
+        "wattle_bias" in lines
+    assert "CAWAKE AWAKE 0 2e-14" in lines
+    for pin in ("CLK", "RST_N", "EN", "AWAKE"):
+        assert f"B{pin} {pin.lower()}_seen 0 V = v({pin}) * 1.2 / max(v(VDDD), 0.1)" in lines
+    assert "ALOGIC [clk_seen rst_n_seen en_seen awake_seen] [clk_d rst_n_d en_d awake_d] logic_in" in lines
+    assert "ASEQ [clk_d rst_n_d en_d awake_d] [ready_d] sequencer" in lines
     pulses = re.findall(r"(?m)^VCLK\d \S+ \S+ PULSE\(0 1.2 (\S+) 1e-09 1e-09 9e-09 2e-08 (\d+)\)$", text)
-    assert len(pulses) == 3
-    assert [int(count) for _, count in pulses] == [seqloop.COUNT_CYCLES + 35] * 3
+    assert len(pulses) == 4
+    assert [int(count) for _, count in pulses] == [seqloop.COUNT_CYCLES + 25] * 4
 
 
 def test_transient_deck_reads_pin_currents():

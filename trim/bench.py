@@ -19,7 +19,7 @@ NGSPICE_SECONDS = 600
 TOP_FILES = ("spice/wattle_core.sp", "spice/wattle_bias.sp")
 TOP_CELL = "wattle_bias"
 PORTS = ("VDD VSS VDDD VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 "
-         "ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3").split()
+         "ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 AWAKE").split()
 SINKS = ("ISNK0", "ISNK1", "ISNK2", "ISNK3")
 SOURCES = ("ISRC0", "ISRC1", "ISRC2", "ISRC3")
 OUTPUTS = tuple(name.lower() for name in SINKS + SOURCES)

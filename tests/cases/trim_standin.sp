@@ -3,7 +3,10 @@
 * The ISNK0 branch sets the current with resistors from the trim pins, so a
 * set bit lifts its node and lowers the current. The other outputs copy it
 * with small gain errors, which gives the worst-of-eight a clear winner.
-.subckt wattle_bias VDD VSS VDDD VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3
+.subckt wattle_bias VDD VSS VDDD VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 AWAKE
+
+* AWAKE held high
+Rawake VDDD AWAKE 1k
 
 * reference branch
 Vsense ISNK0 sense 0
