@@ -17,7 +17,7 @@ RENH en_src EN_H 10k
 VENB enb_src 0 0
 RENB enb_src ENB_H 10k
 
-XDIST VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VDD 0 dist
+XDIST VBP VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VDD 0 dist
 
 .include benches/hold_half.inc
 

@@ -24,7 +24,7 @@ XBM VBA EN_H ENB_H KICK VDD 0 bm_bias
 XAMP VREF INN G VBA EN_H ENB_H VDD 0 vi_amp
 XLAD G VR VBP T0 T1 T2 T3 T4 EN_H ENB_H VDD 0 vi_ladder
 XCAS VBP VBN VBPC VBNC KICK EN_H ENB_H VDD 0 casc_bias
-XDIST VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VDD 0 dist
+XDIST VBP VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VDD 0 dist
 XWBM VBA KICK 0 wl_bm_bias
 XWAMP VREF VR G 0 wl_vi_amp
 XWLAD VBP T0 T1 T2 T3 T4 0 wl_vi_ladder

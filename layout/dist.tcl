@@ -1,11 +1,13 @@
 # dist: cascoded mirror array
 
 # unit fingers (um)
-set pmirror_w 14
+# Each half of a series mirror device is two parallel fingers of half its width,
+# so that both fingers can sit at mirror positions about the row's centre.
+set pmirror_w 7
 set pmirror_l 3.5
-set pcasc_w 10
+set pcasc_w 5
 set pcasc_l 1
-set nmirror_w 8
+set nmirror_w 4
 set nmirror_l 8
 set ncasc_w 5
 set ncasc_l 1
@@ -24,6 +26,10 @@ set rail_clear 1.2
 # mirror-symmetric order of the left half, centre last
 set porder {S0 S1 S2 S3 C R}
 set norder {S0 S1 S2 S3 R}
+
+# Remove the old placement first, so that a failed run leaves none beside an old GDS
+file delete dist.placement
+set placement {}
 
 proc snap {value} {
     return [expr {round($value * 200) / 200.0}]
@@ -56,6 +62,7 @@ set tracks [dict create]
 set uplinks {}
 proc track {net y height xs} {
     global tracks
+    if {[dict exists $tracks $y]} {error "tracks [lindex [dict get $tracks $y] 0] and $net share the height $y"}
     dict set tracks $y [list $net $height $xs]
 }
 
@@ -99,15 +106,23 @@ proc reach {fingers l} {
     return [expr {([llength $fingers] - 1) / 2.0 * [pitch $l] + $l / 2.0 + 0.34}]
 }
 
-# Draw a row of fingers centred on x 0, each {drain gate source}.
+# centre of a row whose gate line is centred at the given height
+proc row_centre {line w side} {
+    set direction [expr {$side eq "top" ? -1 : 1}]
+    return [expr {$line + $direction * ($::line_width / 2.0 + 0.19 + $w / 2.0)}]
+}
+
+# Draw a row of fingers centred on x 0, each {drain gate source instance group half},
+# drain on the left, and add its fingers to the placement.
 # A finger off the row's gate net, such as a dummy, takes its gate contact on
 # the far side and its own link, so the gate line passes under it.
-proc row {kind w l side yc fingers targets gate_net} {
+proc row {name kind w l side yc fingers targets gate_net} {
+    global placement
     set pitch [pitch $l]
     set first [expr {-([llength $fingers] - 1) / 2.0 * $pitch}]
     set index 0
-    foreach nets $fingers {
-        lassign $nets drain gate source
+    foreach finger $fingers {
+        lassign $finger drain gate source instance group half
         set xc [expr {$first + $index * $pitch}]
         set xd [expr {$xc - $l / 2.0 - 0.19}]
         set xs [expr {$xc + $l / 2.0 + 0.19}]
@@ -122,18 +137,16 @@ proc row {kind w l side yc fingers targets gate_net} {
             set target [dict get $targets $net]
             link $x [strip_end $w $yc [toward $yc $target]] $target
         }
+        lappend placement [format "%s %d %s %s %s ds %.3f %.3f" $name $index $instance $group $half [snap $xc] [snap $yc]]
         incr index
     }
 
     # gate line across every pad, clear of the terminal strips
     set reach_x [reach $fingers $l]
-    if {$side eq "top"} {
-        set y [expr {$yc + $w / 2.0 + 0.19 + $::line_width / 2.0}]
-    } else {
-        set y [expr {$yc - $w / 2.0 - 0.19 - $::line_width / 2.0}]
-    }
-    track $gate_net [snap $y] $::line_width [list -$reach_x $reach_x]
-    return [snap $y]
+    set direction [expr {$side eq "top" ? 1 : -1}]
+    set y [snap [expr {$yc + $direction * ($w / 2.0 + 0.19 + $::line_width / 2.0)}]]
+    track $gate_net $y $::line_width [list -$reach_x $reach_x]
+    return $y
 }
 
 # Stack a zone of tracks upward from start
@@ -173,32 +186,55 @@ proc port_label {net layer x y {port 1}} {
 # Draw a park switch with its drain and source dropped to the given heights
 proc park {kind x y drain_target source_target gate_net} {
     device $kind $::park_w $::park_l top $x $y
-    set bottom [strip_end $::park_w $y -1]
-    link [expr {$x - $::park_l / 2.0 - 0.19}] $bottom $drain_target
-    link [expr {$x + $::park_l / 2.0 + 0.19}] $bottom $source_target
+    link [expr {$x - $::park_l / 2.0 - 0.19}] [strip_end $::park_w $y [toward $y $drain_target]] $drain_target
+    link [expr {$x + $::park_l / 2.0 + 0.19}] [strip_end $::park_w $y [toward $y $source_target]] $source_target
     set pad [pad_centre $::park_w $y top]
     paint_box metal2 [expr {$x - 0.15}] $pad [expr {$x + 0.15}] [expr {$pad + 0.6}]
     port_label $gate_net metal2 $x [expr {$pad + 0.45}]
 }
 
-# Mirror the left half of a group order into the row, with its end dummies
-proc mirror_row {order copies left_nets right_nets dummy} {
-    set half {}
-    foreach group $order {
-        for {set copy 0} {$copy < $copies} {incr copy} {lappend half $group}
+# Mirror the left half of a group order into the row, between its end dummies
+proc mirror_row {order fingers dummies} {
+    set half [lmap group $order {dict get $fingers $group}]
+    return [list [lindex $dummies 0] {*}$half {*}[lreverse $half] [lindex $dummies 1]]
+}
+
+# Give every edge of a top-gated row's gate net a VDD neighbour on its own plane.
+# Magic puts the fringe that reaches past its 8 um side halo on the substrate unless a conductor
+# on the same plane faces the edge within the halo. The NWell and lower plates do not stop it.
+proc shield_row {fingers l w yc rail_y left right} {
+    set last [expr {([llength $fingers] - 1) / 2.0 * [pitch $l]}]
+    set first [expr {-$last}]
+    set top [expr {$yc + $w / 2.0}]
+    set bottom [expr {$yc - $w / 2.0}]
+
+    # band on the rail, clear of the far-side gate pads (M2.e)
+    foreach layer {metal1 metal2} {
+        paint_box $layer $left [expr {$rail_y + 0.3}] $right [expr {$bottom - 0.65}]
     }
-    set fingers [list $dummy]
-    foreach group $half {lappend fingers [dict get $left_nets $group]}
-    foreach group [lreverse $half] {lappend fingers [dict get $right_nets $group]}
-    lappend fingers $dummy
-    return $fingers
+
+    # poly guards past both ends of the gates, Metal1 guard past the pads
+    set poly_left [expr {$first - $l / 2.0}]
+    set poly_right [expr {$last + $l / 2.0}]
+    paint_box poly $poly_left [expr {$top + 0.62}] $poly_right [expr {$top + 0.92}]
+    paint_box poly $poly_left [expr {$bottom - 0.92}] $poly_right [expr {$bottom - 0.62}]
+    paint_box metal1 [expr {$poly_left - 0.34}] [expr {$top + 0.575}] [expr {$poly_right + 0.34}] [expr {$top + 0.875}]
+
+    # tie the guards to the end dummies' gates and outer strips
+    foreach xc [list $first $last] side {-1 1} {
+        paint_box poly [expr {$xc - $l / 2.0}] [expr {$top + 0.1}] [expr {$xc + $l / 2.0}] [expr {$top + 0.62}]
+        paint_box poly [expr {$xc - $l / 2.0}] [expr {$bottom - 0.62}] [expr {$xc + $l / 2.0}] [expr {$bottom - 0.3}]
+        set inner [expr {$xc + $side * ($l / 2.0 + 0.04)}]
+        set outer [expr {$xc + $side * ($l / 2.0 + 0.34)}]
+        paint_box metal1 [expr {min($inner, $outer)}] [expr {$top - 0.2}] [expr {max($inner, $outer)}] [expr {$top + 0.6}]
+    }
 }
 
 cellname create dist
 load dist
 box values 0 0 0 0
 
-# nets of each group
+# nets of each group; the PMOS reference alone has its gates on VBP
 set pdrain [dict create S0 ISRC0 S1 ISRC1 S2 ISRC2 S3 ISRC3 R VBP C VBN]
 set ptop [dict create S0 ps0 S1 ps1 S2 ps2 S3 ps3 R pr C pc]
 set ndrain [dict create S0 ISNK0 S1 ISNK1 S2 ISNK2 S3 ISNK3 R VBN]
@@ -207,39 +243,51 @@ foreach name {pa pb pcas na nb ncas} {
     set $name [dict create]
 }
 dict for {group net} $ptop {
-    dict set pa $group [list $net VBP ${net}m]
-    dict set pb $group [list ${net}m VBP VDD]
-    dict set pcas $group [list [dict get $pdrain $group] VBPC $net]
+    set gate [expr {$group eq "R" ? "VBP" : "VBPF"}]
+    dict set pa $group [list $net $gate ${net}m XMP1${group}A $group A]
+    dict set pb $group [list ${net}m $gate VDD XMP1${group}B $group B]
+    dict set pcas $group [list [dict get $pdrain $group] VBPC $net XMP2$group $group -]
 }
 dict for {group net} $ntop {
-    dict set na $group [list $net VBN ${net}m]
-    dict set nb $group [list ${net}m VBN VSS]
-    dict set ncas $group [list [dict get $ndrain $group] VBNC $net]
+    dict set na $group [list $net VBN ${net}m XMN1${group}A $group A]
+    dict set nb $group [list ${net}m VBN VSS XMN1${group}B $group B]
+    dict set ncas $group [list [dict get $ndrain $group] VBNC $net XMN2$group $group -]
 }
 set ptops [lmap group $porder {dict get $ptop $group}]
 set ntops [lmap group $norder {dict get $ntop $group}]
 set pmids [lmap net $ptops {string cat $net m}]
 set nmids [lmap net $ntops {string cat $net m}]
 
+# end dummies, tied to the row's rail
+proc dummies {net args} {
+    return [lmap instance $args {list $net $net $net $instance dummy -}]
+}
+
 # rows and their half widths
-set pcasc_row [mirror_row $porder 2 $pcas $pcas {VDD VDD VDD}]
-set pmirror_row [mirror_row $porder 1 $pa $pb {VDD VDD VDD}]
-set nmirror_row [mirror_row $norder 1 $na $nb {VSS VSS VSS}]
-set ncasc_row [mirror_row $norder 1 $ncas $ncas {VSS VSS VSS}]
+set pcasc_row [mirror_row $porder $pcas [dummies VDD XMP2D0 XMP2D1]]
+set pmirror_a_row [mirror_row $porder $pa [dummies VDD XMPD0 XMPD1]]
+set pmirror_b_row [mirror_row $porder $pb [dummies VDD XMPD2 XMPD3]]
+set nmirror_a_row [mirror_row $norder $na [dummies VSS XMND0 XMND1]]
+set nmirror_b_row [mirror_row $norder $nb [dummies VSS XMND2 XMND3]]
+set ncasc_row [mirror_row $norder $ncas [dummies VSS XMN2D0 XMN2D1]]
 set pcasc_reach [reach $pcasc_row $pcasc_l]
-set pmirror_reach [reach $pmirror_row $pmirror_l]
-set nmirror_reach [reach $nmirror_row $nmirror_l]
+set pmirror_reach [reach $pmirror_a_row $pmirror_l]
+set nmirror_reach [reach $nmirror_a_row $nmirror_l]
 set ncasc_reach [reach $ncasc_row $ncasc_l]
 
 # side columns
-set half_width [snap [expr {$nmirror_reach + 1.0}]]
+# VBN comes down past the right end dummies of the NMOS mirror, over no channel.
+# The rail joins run 1.7 um outside it, so that VBN couples little to VDD.
+set x_vbn [snap [expr {$nmirror_reach + 0.8}]]
+set half_width [snap [expr {$nmirror_reach + 3.0}]]
+set x_vbpf [snap [expr {$pmirror_reach + 1.0}]]
 set x_vbp [snap [expr {-$pmirror_reach - 2.0}]]
 set x_ppark [expr {$x_vbp - 3.5}]
 set well_left [expr {$x_ppark - 2.5}]
-set well_right [expr {$pmirror_reach + 2.0}]
-set x_npark [snap [expr {-$ncasc_reach - 5.0}]]
+set well_right [expr {$pmirror_reach + 3.0}]
+set x_npark [snap [expr {$ncasc_reach + 5.0}]]
 
-# heights, bottom up
+# heights, bottom up: NMOS cascodes, the A and B halves of the NMOS mirror
 set y_pads 0.5
 set y_vss_low 2.0
 set nout [zone [expr {$y_vss_low + $rail_clear}] $track_pitch {VBN ISNK3 ISNK2 ISNK1 ISNK0}]
@@ -247,19 +295,28 @@ set y_ncasc [expr {[dict get $nout ISNK0] + $row_clear + $ncasc_w / 2.0}]
 set y_nline [expr {$y_ncasc + $ncasc_w / 2.0 + 0.19 + $line_width}]
 set nlow [zone [expr {$y_nline + 0.4 + $track_width / 2.0}] $track_pitch $ntops]
 set nhigh [zone [expr {[dict get $nlow nr] + $track_pitch}] $track_pitch $ntops]
-set y_nmirror [expr {[dict get $nhigh nr] + $row_clear + $nmirror_w / 2.0}]
-set y_nline [expr {$y_nmirror + $nmirror_w / 2.0 + 0.19 + $line_width}]
+set y_nmirror_a [expr {[dict get $nhigh nr] + $row_clear + $nmirror_w / 2.0}]
+set y_nline [expr {$y_nmirror_a + $nmirror_w / 2.0 + 0.19 + $line_width}]
 set nmid [zone [expr {$y_nline + 0.4 + $track_width / 2.0}] $track_pitch $nmids]
-set y_vss_high [snap [expr {[dict get $nmid nrm] + $rail_clear}]]
+set y_nmirror_b [expr {[dict get $nmid nrm] + $row_clear + $nmirror_w / 2.0}]
+set y_nline [expr {$y_nmirror_b + $nmirror_w / 2.0 + 0.19 + $line_width}]
+set y_vss_high [snap [expr {$y_nline + $rail_clear}]]
+
+# then the B and A halves of the PMOS mirror, each on a tap with its gate line above it, and the PMOS cascodes.
+# A tap between the halves keeps the A fingers within LU.a of a well tie.
+# A VDD track runs first above each VBPF line, and VBP last in the midpoint zone.
 set y_well [expr {$y_vss_high + 1.85}]
 set y_vdd_low [snap [expr {$y_well + 1.2}]]
-set pmid [zone [expr {$y_vdd_low + $rail_clear}] $track_pitch [lreverse $pmids]]
-set y_pline [expr {[dict get $pmid ps0m] + 0.15 + 0.4 + $line_width}]
-set y_pmirror [expr {$y_pline + 0.19 + $pmirror_w / 2.0}]
-set plow [zone [expr {$y_pmirror + $pmirror_w / 2.0 + $row_clear}] $track_pitch $ptops]
+set y_pmirror_b [expr {$y_vdd_low + $rail_clear + 0.4 + $pmirror_w / 2.0}]
+set y_pline [expr {$y_pmirror_b + $pmirror_w / 2.0 + 0.19 + $line_width}]
+set pmid [zone [expr {$y_pline + 0.4 + $track_width / 2.0}] $track_pitch [list VDD {*}$pmids VBP]]
+set y_vdd_mid [snap [expr {[dict get $pmid VBP] + $rail_clear}]]
+set y_pmirror_a [expr {$y_vdd_mid + $rail_clear + 0.4 + $pmirror_w / 2.0}]
+set y_pline [expr {$y_pmirror_a + $pmirror_w / 2.0 + 0.19 + $line_width}]
+set plow [zone [expr {$y_pline + 0.4 + $track_width / 2.0}] $track_pitch [list VDD {*}$ptops]]
 set phigh [zone [expr {[dict get $plow pr] + $track_pitch}] $track_pitch $ptops]
-set y_pline [expr {[dict get $phigh pr] + 0.15 + 0.4 + $line_width}]
-set y_pcasc [expr {$y_pline + 0.19 + $pcasc_w / 2.0}]
+set y_pline [expr {[dict get $phigh pr] + $track_width / 2.0 + 0.4 + $line_width / 2.0}]
+set y_pcasc [row_centre $y_pline $pcasc_w bottom]
 set pout [zone [expr {$y_pcasc + $pcasc_w / 2.0 + $row_clear}] $track_pitch {ISRC0 ISRC1 ISRC2 ISRC3 VBN VBP}]
 set y_vdd_high [snap [expr {[dict get $pout VBP] + $rail_clear}]]
 set y_top [expr {$y_vdd_high + 2.2}]
@@ -269,24 +326,28 @@ rail VSS $y_vss_low -$half_width $half_width -$half_width $half_width hvpsd hvps
 rail VSS $y_vss_high -$half_width $half_width -$half_width $half_width hvpsd hvpsc
 paint_box nwell $well_left $y_well $well_right [expr {$y_vdd_high + 1.2}]
 rail VDD $y_vdd_low -$half_width $half_width [expr {$well_left + 1}] [expr {$well_right - 1}] hvnsd hvnsc
+rail VDD $y_vdd_mid -$half_width $half_width [expr {$well_left + 1}] [expr {$well_right - 1}] hvnsd hvnsc
 rail VDD $y_vdd_high -$half_width $half_width [expr {$well_left + 1}] [expr {$well_right - 1}] hvnsd hvnsc
 
 # PMOS cascodes
-puts "dist: drawing the four rows"
+puts "dist: drawing the six rows"
 set targets [dict merge $pout $phigh [dict create VDD $y_vdd_high]]
-set line_vbpc [row sg13_hv_pmos $pcasc_w $pcasc_l bottom $y_pcasc $pcasc_row $targets VBPC]
+set line_vbpc [row pcasc sg13_hv_pmos $pcasc_w $pcasc_l bottom $y_pcasc $pcasc_row $targets VBPC]
 
-# PMOS mirror
-set targets [dict merge $plow $pmid [dict create VDD $y_vdd_low]]
-set line_vbp [row sg13_hv_pmos $pmirror_w $pmirror_l bottom $y_pmirror $pmirror_row $targets VBP]
+# PMOS mirror, A halves over B halves
+set targets [dict merge $plow $pmid [dict create VDD $y_vdd_mid]]
+set line_pa [row pmirror_a sg13_hv_pmos $pmirror_w $pmirror_l top $y_pmirror_a $pmirror_a_row $targets VBPF]
+set targets [dict merge $pmid [dict create VDD $y_vdd_low]]
+set line_pb [row pmirror_b sg13_hv_pmos $pmirror_w $pmirror_l top $y_pmirror_b $pmirror_b_row $targets VBPF]
 
-# NMOS mirror
+# NMOS mirror, B halves over A halves
 set targets [dict merge $nhigh $nmid [dict create VSS $y_vss_high]]
-set line_vbn [row sg13_hv_nmos $nmirror_w $nmirror_l top $y_nmirror $nmirror_row $targets VBN]
+set line_nb [row nmirror_b sg13_hv_nmos $nmirror_w $nmirror_l top $y_nmirror_b $nmirror_b_row $targets VBN]
+set line_na [row nmirror_a sg13_hv_nmos $nmirror_w $nmirror_l top $y_nmirror_a $nmirror_a_row $targets VBN]
 
 # NMOS cascodes
 set targets [dict merge $nlow $nout [dict create VSS $y_vss_low]]
-set line_vbnc [row sg13_hv_nmos $ncasc_w $ncasc_l top $y_ncasc $ncasc_row $targets VBNC]
+set line_vbnc [row ncasc sg13_hv_nmos $ncasc_w $ncasc_l top $y_ncasc $ncasc_row $targets VBNC]
 
 # cascode sources to mirror drains, right of the cascode rows
 set x [snap [expr {$pcasc_reach + 1.0}]]
@@ -300,22 +361,53 @@ foreach net $ntops {
     set x [expr {$x + $track_pitch}]
 }
 
-# VBP from the reference cascode to its gate line, VBN through both halves.
-# VBN crosses the NMOS mirror over the middle of a finger, where no link runs.
-link $x_vbp [dict get $pout VBP] $line_vbp
-set x_vbn [expr {([llength $nmirror_row] / 2 - 1.5) * [pitch $nmirror_l]}]
-link $x_vbn [dict get $pout VBN] $line_vbn
-link $x_vbn $line_vbn [dict get $nout VBN]
+# VBP, VBPF and VBN gate lines joined
+link $x_vbp [dict get $pout VBP] [dict get $pmid VBP]
+link $x_vbpf $line_pa $line_pb
+link $x_vbn [dict get $pout VBN] $line_nb
+link $x_vbn $line_nb $line_na
+link $x_vbn $line_na [dict get $nout VBN]
 
 # rails joined at both ends
-foreach x [list [expr {-$half_width + 1}] [expr {$half_width - 1}]] {
+foreach x [list [expr {-$half_width + 0.5}] [expr {$half_width - 0.5}]] {
     link $x $y_vss_low $y_vss_high
     link $x $y_vdd_low $y_vdd_high
+    link $x $y_vdd_low $y_vdd_mid
+}
+
+# VBPF shields
+set band_left [expr {-$pmirror_reach - 1.0}]
+set band_right [expr {$x_vbpf + 0.6}]
+shield_row $pmirror_a_row $pmirror_l $pmirror_w $y_pmirror_a $y_vdd_mid $band_left $band_right
+shield_row $pmirror_b_row $pmirror_l $pmirror_w $y_pmirror_b $y_vdd_low $band_left $band_right
+
+# VDD ring round the VBPF link, landed on the middle rail and on the VDD tracks over the lines,
+# with Metal2 stubs past the line ends
+set ring_left [expr {$x_vbpf - 0.7}]
+set ring_right [expr {$x_vbpf + 0.8}]
+set ring_bottom [expr {$line_pb - 0.65}]
+set ring_top [expr {[dict get $plow VDD] + 0.35}]
+foreach x [list $ring_left $ring_right] {
+    paint_box metal3 [expr {$x - 0.1}] $ring_bottom [expr {$x + 0.1}] $ring_top
+    foreach y [list $y_vdd_mid [dict get $plow VDD] [dict get $pmid VDD]] {
+        paint_box via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+foreach heights [list $plow $pmid] {
+    grow [dict get $heights VDD] -$pmirror_reach
+    grow [dict get $heights VDD] $ring_right
+}
+foreach y [list $ring_bottom [expr {$ring_top - 0.2}]] {
+    paint_box metal3 [expr {$ring_left - 0.1}] $y [expr {$ring_right + 0.1}] [expr {$y + 0.2}]
+}
+foreach y [list $line_pa $line_pb] {
+    paint_box metal2 [expr {$ring_right - 0.2}] [expr {$y - 0.2}] [expr {$ring_right + 0.2}] [expr {$y + 0.2}]
+    paint_box via2 [expr {$ring_right - 0.1}] [expr {$y - 0.1}] [expr {$ring_right + 0.1}] [expr {$y + 0.1}]
 }
 
 # park switches
 puts "dist: park switches and pads"
-park sg13_hv_pmos $x_ppark [expr {$y_pmirror - 3.0}] $line_vbp $y_vdd_low EN_H
+park sg13_hv_pmos $x_ppark $y_pmirror_b [dict get $pmid VBP] $y_vdd_low EN_H
 park sg13_hv_nmos $x_npark $y_ncasc [dict get $nout VBN] $y_vss_low ENB_H
 
 # output pads over the middle cascode fingers
@@ -356,7 +448,7 @@ foreach entry $uplinks {
 }
 
 # every track named, the gate lines and rails as ports
-set ports {VBP VBN VBPC VBNC VDD VSS}
+set ports {VBP VBPF VBN VBPC VBNC VDD VSS}
 set named {}
 dict for {y entry} $tracks {
     lassign $entry net height xs
@@ -367,6 +459,10 @@ dict for {y entry} $tracks {
 }
 
 select top cell
-puts "dist: writing dist.gds"
+puts "dist: writing dist.gds and dist.placement, [llength $placement] fingers in matched rows"
 gds write dist
+set file [open dist.placement w]
+puts $file "# row index instance group half orient x_um y_um"
+puts $file [join $placement \n]
+close $file
 quit -noprompt

@@ -1,33 +1,33 @@
 * dist: cascoded mirror array
 
-.subckt dist VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VDD VSS
+.subckt dist VBP VBPF VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VDD VSS
 
 * PMOS reference, M1 gate on M2 drain, fed by the V-to-I pass device
 XMP1RA pr VBP prm VDD sg13_hv_pmos w=14u l=3.5u ; two in series, 98 um2 at twice the V_ov of one 28u/3.5u
 XMP1RB prm VBP VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP2R VBP VBPC pr VDD sg13_hv_pmos w=40u l=1u ng=4 ; weak inversion, V_DSsat near 0.12 V
+XMP2R VBP VBPC pr VDD sg13_hv_pmos w=10u l=1u ng=2 ; moderate inversion, small drain so the outputs see little of VDD
 
-* PMOS sources
-XMP1S0A ps0 VBP ps0m VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP1S0B ps0m VBP VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP2S0 ISRC0 VBPC ps0 VDD sg13_hv_pmos w=40u l=1u ng=4 ; as XMP2R
-XMP1S1A ps1 VBP ps1m VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP1S1B ps1m VBP VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP2S1 ISRC1 VBPC ps1 VDD sg13_hv_pmos w=40u l=1u ng=4 ; as XMP2R
-XMP1S2A ps2 VBP ps2m VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP1S2B ps2m VBP VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP2S2 ISRC2 VBPC ps2 VDD sg13_hv_pmos w=40u l=1u ng=4 ; as XMP2R
-XMP1S3A ps3 VBP ps3m VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP1S3B ps3m VBP VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP2S3 ISRC3 VBPC ps3 VDD sg13_hv_pmos w=40u l=1u ng=4 ; as XMP2R
+* PMOS sources, gates on the filtered line
+XMP1S0A ps0 VBPF ps0m VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
+XMP1S0B ps0m VBPF VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
+XMP2S0 ISRC0 VBPC ps0 VDD sg13_hv_pmos w=10u l=1u ng=2 ; as XMP2R
+XMP1S1A ps1 VBPF ps1m VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
+XMP1S1B ps1m VBPF VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
+XMP2S1 ISRC1 VBPC ps1 VDD sg13_hv_pmos w=10u l=1u ng=2 ; as XMP2R
+XMP1S2A ps2 VBPF ps2m VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
+XMP1S2B ps2m VBPF VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
+XMP2S2 ISRC2 VBPC ps2 VDD sg13_hv_pmos w=10u l=1u ng=2 ; as XMP2R
+XMP1S3A ps3 VBPF ps3m VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
+XMP1S3B ps3m VBPF VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
+XMP2S3 ISRC3 VBPC ps3 VDD sg13_hv_pmos w=10u l=1u ng=2 ; as XMP2R
 
-* PMOS copy into the NMOS reference
-XMP1CA pc VBP pcm VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP1CB pcm VBP VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP2C VBN VBPC pc VDD sg13_hv_pmos w=40u l=1u ng=4 ; as XMP2R
+* PMOS copy into the NMOS reference, on the filtered line
+XMP1CA pc VBPF pcm VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
+XMP1CB pcm VBPF VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
+XMP2C VBN VBPC pc VDD sg13_hv_pmos w=10u l=1u ng=2 ; as XMP2R
 
 * NMOS reference, M1 gate on M2 drain
-XMN2R VBN VBNC nr VSS sg13_hv_nmos w=10u l=1u ng=2 ; weak inversion, V_DSsat near 0.1 V
+XMN2R VBN VBNC nr VSS sg13_hv_nmos w=10u l=1u ng=2 ; weak inversion, V_DSsat near 0.14 V
 XMN1RA nr VBN nrm VSS sg13_hv_nmos w=8u l=8u ; two in series, 128 um2 at twice the V_ov of one 16u/8u
 XMN1RB nrm VBN VSS VSS sg13_hv_nmos w=8u l=8u ; as XMN1RA
 
@@ -46,12 +46,16 @@ XMN1S3A ns3 VBN ns3m VSS sg13_hv_nmos w=8u l=8u ; as XMN1RA
 XMN1S3B ns3m VBN VSS VSS sg13_hv_nmos w=8u l=8u ; as XMN1RA
 
 * row end dummies, off and off the gate lines
-XMPD0 VDD VDD VDD VDD sg13_hv_pmos w=14u l=3.5u ; same as the mirror device beside it
-XMPD1 VDD VDD VDD VDD sg13_hv_pmos w=14u l=3.5u ; same as the mirror device beside it
-XMND0 VSS VSS VSS VSS sg13_hv_nmos w=8u l=8u ; same as the mirror device beside it
-XMND1 VSS VSS VSS VSS sg13_hv_nmos w=8u l=8u ; same as the mirror device beside it
-XMP2D0 VDD VDD VDD VDD sg13_hv_pmos w=10u l=1u ; one finger of the PMOS cascodes
-XMP2D1 VDD VDD VDD VDD sg13_hv_pmos w=10u l=1u ; one finger of the PMOS cascodes
+XMPD0 VDD VDD VDD VDD sg13_hv_pmos w=7u l=3.5u ; one finger of the PMOS mirror halves
+XMPD1 VDD VDD VDD VDD sg13_hv_pmos w=7u l=3.5u ; one finger of the PMOS mirror halves
+XMPD2 VDD VDD VDD VDD sg13_hv_pmos w=7u l=3.5u ; one finger of the PMOS mirror halves
+XMPD3 VDD VDD VDD VDD sg13_hv_pmos w=7u l=3.5u ; one finger of the PMOS mirror halves
+XMND0 VSS VSS VSS VSS sg13_hv_nmos w=4u l=8u ; one finger of the NMOS mirror halves
+XMND1 VSS VSS VSS VSS sg13_hv_nmos w=4u l=8u ; one finger of the NMOS mirror halves
+XMND2 VSS VSS VSS VSS sg13_hv_nmos w=4u l=8u ; one finger of the NMOS mirror halves
+XMND3 VSS VSS VSS VSS sg13_hv_nmos w=4u l=8u ; one finger of the NMOS mirror halves
+XMP2D0 VDD VDD VDD VDD sg13_hv_pmos w=5u l=1u ; one finger of the PMOS cascodes
+XMP2D1 VDD VDD VDD VDD sg13_hv_pmos w=5u l=1u ; one finger of the PMOS cascodes
 XMN2D0 VSS VSS VSS VSS sg13_hv_nmos w=5u l=1u ; one finger of the NMOS cascodes
 XMN2D1 VSS VSS VSS VSS sg13_hv_nmos w=5u l=1u ; one finger of the NMOS cascodes
 

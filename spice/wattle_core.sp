@@ -28,9 +28,11 @@ XBM VBA EN_H ENB_H KICK VDD VSS bm_bias
 XAMP VREF VR G VBA EN_H ENB_H VDD VSS vi_amp
 XLAD G VR VBP T0 T1 T2 T3 T4 EN_H ENB_H VDD VSS vi_ladder
 
-* cascode bias and mirror array, the pass device drains into VBP
+* cascode bias and mirror array; the pass device drains into VBP
+* The source gate line VBPF is drawn apart from VBP for a supply filter that is not fitted yet,
+* so it is tied to VBP here.
 XCAS VBP VBN VBPC VBNC KICK EN_H ENB_H VDD VSS casc_bias
-XDIST VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VDD VSS dist
+XDIST VBP VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VDD VSS dist
 
 * wire loads
 XWBM VBA KICK VSS wl_bm_bias

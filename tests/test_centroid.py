@@ -12,17 +12,22 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from layoutcheck.centroid import Finger, find_groups  # noqa: E402
-from layoutcheck.kit import magicrc  # noqa: E402
+from layoutcheck.centroid import Finger, Instance, orientation, read_placement, read_schematic  # noqa: E402
+from layoutcheck.kit import CheckError, magicrc  # noqa: E402
 
-ROW_SCRIPT = ROOT / "tests/cases/layoutcheck_row.tcl"
+CASES = ROOT / "tests/cases"
+ROW_SCRIPT = CASES / "centroid_row.tcl"
+SCHEMATIC = CASES / "centroid_row.sp"
+GOOD = CASES / "centroid_good.placement"
 
 
-def draw_row(folder, order):
-    """Draw a row of one-finger nmos devices, D for a dummy, A or B for an output."""
+def draw(folder, placement):
+    """Draw the row that a placement file states, with the test schematic's nets."""
     assert shutil.which("magic"), "magic is not on the PATH"
-    gds = folder / "row.gds"
-    environment = {**os.environ, "ROW_ORDER": order, "ROW_GDS": str(gds)}
+    gds = folder / f"{Path(placement).stem}.gds"
+    environment = {**os.environ, "CENTROID_DRAW": str(placement), "CENTROID_SCHEMATIC": str(SCHEMATIC),
+                   "CENTROID_GDS": str(gds)}
+    print(f"drawing {placement} into {gds}")
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(ROW_SCRIPT)],
                             cwd=folder, env=environment, stdin=subprocess.DEVNULL, capture_output=True,
                             text=True, timeout=120)
@@ -30,77 +35,154 @@ def draw_row(folder, order):
     return gds
 
 
-def run_centroid(*arguments, env=None):
-    result = subprocess.run([sys.executable, "-m", "layoutcheck.centroid", *map(str, arguments)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=300, env=env)
+def run_centroid(gds, placement=GOOD, *arguments, schematic=SCHEMATIC, env=None):
+    command = [sys.executable, "-m", "layoutcheck.centroid", str(gds), *map(str, arguments)]
+    if placement is not None:
+        command += ["--placement", str(placement)]
+    if schematic is not None:
+        command += ["--schematic", str(schematic)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300, env=env)
     print(result.stdout, result.stderr)
     return result
 
 
+def edited(folder, name, keep):
+    """A copy of the good placement with only the lines that keep accepts."""
+    lines = [line for line in GOOD.read_text().splitlines(keepends=True) if keep(line)]
+    path = folder / name
+    path.write_text("".join(lines))
+    return path
+
+
 @pytest.fixture
-def mirrored_row(tmp_path):
-    return draw_row(tmp_path, "D A B B A D")
+def good_row(tmp_path):
+    return draw(tmp_path, GOOD)
 
 
-def test_mirrored_row_passes(mirrored_row):
-    result = run_centroid(mirrored_row)
+def test_good_placement_passes(good_row):
+    result = run_centroid(good_row)
     assert result.returncode == 0
-    assert "row sg13_hv_nmos w 1 l 0.5" in result.stdout
-    assert "6 fingers, 2 dummies, pitch 1.600 um, ends dummy/dummy" in result.stdout
-    assert "group OUTA: 2 fingers, offset +0.000 um (+0.00 pitch), ok" in result.stdout
-    assert "group OUTB: 2 fingers, offset +0.000 um (+0.00 pitch), ok" in result.stdout
+    assert "14 MOS fingers in the layout, 14 placed in 1 row" in result.stdout
+    assert "row stack at y 0.000 um: 14 fingers, pitch 1.600 um, centre +10.400 um, ends dummy/dummy" in result.stdout
+    for half in ("S0 A", "S0 B", "S1 A", "S1 B", "R A", "R B"):
+        assert f"  {half}: 2 fingers, offset +0.000 um (+0.000 pitch), ok" in result.stdout
+    assert "widths: 8 instances drawn in the rows, 0 violations" in result.stdout
+    assert "centroid: 0 violations" in result.stdout
 
 
-def test_swapped_row_fails(tmp_path):
-    result = run_centroid(draw_row(tmp_path, "D A A B B D"), "row")
+def test_swap_of_b_halves_fails(tmp_path):
+    result = run_centroid(draw(tmp_path, CASES / "centroid_swap.placement"))
     assert result.returncode == 1
-    assert "group OUTA: 2 fingers, offset -1.600 um (-1.00 pitch), violation" in result.stdout
-    assert "group OUTB: 2 fingers, offset +1.600 um (+1.00 pitch), violation" in result.stdout
+    assert ("finger 2 (XM0B): the layout finger there has gate VG, n1m left and VSS right, "
+            "which are XM1B's") in result.stdout
+    assert "finger 4 (XM1B): the layout finger there has gate VG, n0m left and VSS right" in result.stdout
+    assert "S1 B: 2 fingers, offset -1.600 um (-1.000 pitch), violation" in result.stdout
+    assert "S0 B: 2 fingers, offset +1.600 um (+1.000 pitch), violation" in result.stdout
+    assert "S0 A: 2 fingers, offset +0.000 um (+0.000 pitch), ok" in result.stdout
+    assert "centroid: 4 violations" in result.stdout
+
+
+def test_reversed_finger_fails(tmp_path):
+    result = run_centroid(draw(tmp_path, CASES / "centroid_reversed.placement"))
+    assert result.returncode == 1
+    assert "finger 10 (XM1A) is drawn sd, reversed from the placed ds" in result.stdout
+    assert "S1 A: 2 fingers, offset +0.000 um (+0.000 pitch), ok" in result.stdout
+    assert "centroid: 1 violation" in result.stdout
 
 
 def test_missing_end_dummy_fails(tmp_path):
-    result = run_centroid(draw_row(tmp_path, "A B B A D"))
+    placement = CASES / "centroid_no_dummy.placement"
+    result = run_centroid(draw(tmp_path, placement), placement)
     assert result.returncode == 1
-    assert "no dummy at the left end" in result.stdout
+    assert "ends active/dummy" in result.stdout
+    assert "no dummy at the left end, the finger there is XM0A" in result.stdout
     assert "no dummy at the right end" not in result.stdout
 
 
-def test_single_finger_is_skipped(tmp_path):
-    result = run_centroid(draw_row(tmp_path, "D A D"))
-    assert result.returncode == 0
-    assert "skipped, a single group of 1 finger" in result.stdout
+def test_finger_missing_from_layout_fails(tmp_path):
+    drawing = edited(tmp_path, "drawing.placement", lambda line: not line.startswith("stack 5 "))
+    result = run_centroid(draw(tmp_path, drawing))
+    assert result.returncode == 1
+    assert "finger 5 (XMRA): the layout has no channel centred at x 8.000, y 0.000 um" in result.stdout
+    assert "R A: 1 finger, offset +2.400 um (+1.500 pitch), violation" in result.stdout
 
 
-def test_groups_follow_series_stacks():
+def test_finger_missing_from_placement_fails(good_row, tmp_path):
+    placement = edited(tmp_path, "short.placement", lambda line: not line.startswith("stack 13 "))
+    result = run_centroid(good_row, placement)
+    assert result.returncode == 1
+    assert "the layout finger at x 20.800 um (gate VSS, VSS left and VSS right) is in the row but not in the placement" \
+        in result.stdout
+    assert "no dummy at the right end" in result.stdout
+
+
+def test_schematic_sizes_and_continuations():
+    instances = read_schematic(SCHEMATIC, "centroid_row")
+    assert len(instances) == 8
+    stacked = instances["XM1A"]
+    assert (stacked.drain, stacked.gate, stacked.source, stacked.model) == ("OUT1", "VG", "n1m", "sg13_hv_nmos")
+    assert stacked.width == pytest.approx(2) and stacked.length == pytest.approx(0.5)
+    assert instances["XMD0"].tied_off() and not instances["XM1B"].tied_off()
+
+
+def test_orientation_from_the_nets_beside_the_channel():
     box = (0, 0, 0.5, 1)
+    stack = Instance("XM0A", "OUT0", "VG", "n0m", "sg13_hv_nmos", 2, 0.5, 1)
+    dummy = Instance("XMD0", "VSS", "VSS", "VSS", "sg13_hv_nmos", 1, 0.5, 1)
 
-    def finger(drain, gate, source):
-        return Finger("sg13_hv_nmos", 1, 0.5, box, gate, [drain, source])
+    def finger(left, right):
+        return Finger("sg13_hv_nmos", 1, 0.5, box, "VG", [left, right], left, right)
 
-    # Two stacked outputs on one gate line, bottom fingers on VSS
-    fingers = [
-        finger("MIDA", "VG", "VSS"), finger("OUTA", "VG", "MIDA"),
-        finger("MIDB", "VG", "VSS"), finger("OUTB", "VG", "MIDB"),
-        finger("OUTB", "VG", "MIDB"), finger("MIDB", "VG", "VSS"),
-        finger("OUTA", "VG", "MIDA"), finger("MIDA", "VG", "VSS"),
-    ]
-    groups = {name: len(members) for name, members in find_groups(fingers)}
-    assert groups == {"MIDA+OUTA": 4, "MIDB+OUTB": 4}
-
-
-def test_dummies_are_tied_off():
-    box = (0, 0, 0.5, 1)
-    assert Finger("sg13_hv_pmos", 1, 0.5, box, "VDD", ["VDD", "VDD"]).is_dummy()
-    assert Finger("sg13_hv_nmos", 1, 0.5, box, "VSS", ["VSS", "sub!"]).is_dummy()
-    assert Finger("sg13_hv_nmos", 1, 0.5, box, "NB", ["NB", "NB"]).is_dummy()
-    assert not Finger("sg13_hv_nmos", 1, 0.5, box, "VBN", ["VSS", "VSS"]).is_dummy()
+    assert orientation(finger("OUT0", "n0m"), stack) == "ds"
+    assert orientation(finger("n0m", "OUT0"), stack) == "sd"
+    assert orientation(finger("n0m", "?"), stack) is None
+    assert orientation(finger("VSS", "VSS"), dummy) == "any"
 
 
 # Every case below must refuse to judge
-def test_missing_file(tmp_path):
-    result = run_centroid(tmp_path / "missing.gds")
+def test_missing_layout():
+    result = run_centroid(ROOT / "build/missing/missing.gds")
     assert result.returncode == 2
     assert "does not exist" in result.stderr
+
+
+def test_missing_placement(tmp_path, good_row):
+    result = run_centroid(good_row, tmp_path / "missing.placement")
+    assert result.returncode == 2
+    assert "there is no placement file" in result.stderr
+
+    # Beside the GDS is where the check looks by default
+    result = run_centroid(good_row, None)
+    assert result.returncode == 2
+    assert f"there is no placement file {good_row.with_suffix('.placement')}" in result.stderr
+
+
+def test_missing_schematic(good_row):
+    result = run_centroid(good_row, schematic=None)
+    assert result.returncode == 2
+    assert "cannot read the schematic" in result.stderr
+
+
+@pytest.mark.parametrize("line, message", [
+    ("stack 0 XMD0 dummy - ds 0.000\n", "has 7 fields"),
+    ("stack 0 XMD0 dummy - up 0.000 0.000\n", "orientation up is none of sd, ds"),
+    ("stack 0 XMD0 dummy C ds 0.000 0.000\n", "half C is none of A, B, -"),
+    ("stack 0 XMD0 dummy - ds zero 0.000\n", "could not convert"),
+])
+def test_garbled_placement(tmp_path, line, message):
+    path = tmp_path / "garbled.placement"
+    path.write_text(line)
+    with pytest.raises(CheckError, match=message):
+        read_placement(path)
+
+
+def test_placement_out_of_order(tmp_path, good_row):
+    text = GOOD.read_text().replace("stack 1 XM0A S0 A ds 1.600", "stack 1 XM0A S0 A ds 30.000")
+    path = tmp_path / "order.placement"
+    path.write_text(text)
+    result = run_centroid(good_row, path)
+    assert result.returncode == 2
+    assert "row stack of the placement is not in order of x at index 2" in result.stderr
 
 
 def test_garbled_file(tmp_path):
@@ -112,16 +194,16 @@ def test_garbled_file(tmp_path):
     assert "cannot read" in result.stderr
 
 
-def test_truncated_file(tmp_path, mirrored_row):
+def test_truncated_file(tmp_path, good_row):
     gds = tmp_path / "truncated.gds"
-    gds.write_bytes(mirrored_row.read_bytes()[:2000])
+    gds.write_bytes(good_row.read_bytes()[:2000])
     result = run_centroid(gds)
     assert result.returncode == 2
     assert "cannot read" in result.stderr
 
 
-def test_missing_cell(mirrored_row):
-    result = run_centroid(mirrored_row, "dist")
+def test_missing_cell(good_row):
+    result = run_centroid(good_row, GOOD, "dist")
     assert result.returncode == 2
     assert "has no cell dist" in result.stderr
 
@@ -139,14 +221,14 @@ def test_no_device(tmp_path):
     assert "has no MOS device" in result.stderr
 
 
-def test_magic_missing(tmp_path, mirrored_row):
+def test_magic_missing(tmp_path, good_row):
     (tmp_path / "bin").mkdir()
-    result = run_centroid(mirrored_row, env={**os.environ, "PATH": str(tmp_path / "bin")})
+    result = run_centroid(good_row, env={**os.environ, "PATH": str(tmp_path / "bin")})
     assert result.returncode == 2
     assert "magic is not on the PATH" in result.stderr
 
 
-def test_wrong_kit(tmp_path, mirrored_row):
-    result = run_centroid(mirrored_row, env={**os.environ, "PDK_ROOT": str(tmp_path / "nokit")})
+def test_wrong_kit(tmp_path, good_row):
+    result = run_centroid(good_row, env={**os.environ, "PDK_ROOT": str(tmp_path / "nokit")})
     assert result.returncode == 2
     assert "kit is not under" in result.stderr
