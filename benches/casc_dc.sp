@@ -31,11 +31,11 @@ XMN1HB nhm VBN 0 0 sg13_hv_nmos w=8u l=8u
 VSNKH snk_half 0 {vdd/2}
 
 * cascoded sources, one at 0.8 V below VDD and one at half supply
-XMP2L src_low VBPC pl VDD sg13_hv_pmos w=40u l=1u ng=4
+XMP2L src_low VBPC pl VDD sg13_hv_pmos w=10u l=1u ng=2
 XMP1LA pl VBP plm VDD sg13_hv_pmos w=14u l=3.5u
 XMP1LB plm VBP VDD VDD sg13_hv_pmos w=14u l=3.5u
 VSRCL src_low 0 {vdd-0.8}
-XMP2H src_half VBPC ph VDD sg13_hv_pmos w=40u l=1u ng=4
+XMP2H src_half VBPC ph VDD sg13_hv_pmos w=10u l=1u ng=2
 XMP1HA ph VBP phm VDD sg13_hv_pmos w=14u l=3.5u
 XMP1HB phm VBP VDD VDD sg13_hv_pmos w=14u l=3.5u
 VSRCH src_half 0 {vdd/2}

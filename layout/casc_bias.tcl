@@ -1,82 +1,97 @@
 # casc_bias layout
 
-# Device sizes, w and l (um)
+# Finger sizes, w and l (um)
+# Each half of a series pair is two parallel fingers of half its width, so that
+# both fingers can sit at mirror positions about their row's centre.
 array set size {
-    MPS   {7 3.5}
-    MPD   {1.75 3.5}
-    MNS   {4 8}
-    MND   {1 8}
-    MENN  {4 0.5}
-    MENP  {8 0.5}
-    MSU1  {2 1}
-    MSU2  {0.5 40}
-    MSU34 {1 2}
-    MSU4  {0.5 0.5}
-    MOFF  {2 0.5}
+    NC    {2.2 8}
+    NS    {2 8}
+    PC    {3.85 3.5}
+    PS    {3.5 3.5}
+    CASC  {5 1}
+    KN    {1 1}
+    KP    {1 2}
+    OFF   {2 0.5}
 }
 set res_w 0.5
 set res_l 7.35
-set res_units 26
+set res_units 56
 
 # Grid (um)
 set finger_gap 0.42
+set row_gap 1.9
 set strap_pitch 0.6
 set strap_half 0.13
 set strap_clear 0.5
 set trunk_pitch 0.6
 set rows_left 1.2
+set loose_gap 6
 
-# Rows from left to right, each finger as {name type size left gate right}
-set row_n1 {
-    {DMNS1 nmos MNS VSS VSS VSS}
-    {MNSA nmos MNS VBPC VBN nsm}
-    {MNSB nmos MNS nsm VBN VSS}
-    {DMNS2 nmos MNS VSS VSS VSS}
-}
-set row_n2 {
-    {DMND1 nmos MND VSS VSS VSS}
-    {MNDA nmos MND VBNC VBNC ndm}
-    {MNDB nmos MND ndm VBNC nm}
-    {DMND2 nmos MND VSS VSS VSS}
-    {MSUK nmos MSU34 VBPC KICK VSS}
-}
-set row_n3 {
-    {MENN nmos MENN nm12 EN_H VSS}
-    {MSU1 nmos MSU1 su VBN VSS}
-    {MSU3 nmos MSU34 VBPC su VSS}
-    {MSU4 nmos MSU4 su ENB_H VSS}
-    {MOFFP nmos MOFF VBPC ENB_H VSS}
-}
-set row_p1 {
-    {DMPS1 pmos MPS VDD VDD VDD}
-    {MPSA pmos MPS VBNC VBP psm}
-    {MPSB pmos MPS psm VBP VDD}
-    {DMPS2 pmos MPS VDD VDD VDD}
-    {DMPD1 pmos MPD VDD VDD VDD}
-    {MPDA pmos MPD VBPC VBPC pdm}
-    {MPDB pmos MPD pdm VBPC pm}
-    {DMPD2 pmos MPD VDD VDD VDD}
-    {MENP pmos MENP pm0 ENB_H VDD}
-    {MOFFN pmos MOFF VBNC EN_H VDD}
-}
-set row_p2 {
-    {MSU2 pmos MSU2 su ENB_H VDD}
+# Split a series pair into A B B A, the right two fingers mirrored
+proc pair {instance_a instance_b type key top gate middle rail group} {
+    set a0 [list $instance_a $type $key $top $gate $middle 0 $group A]
+    set b0 [list $instance_b $type $key $middle $gate $rail 0 $group B]
+    set b1 [list $instance_b $type $key $middle $gate $rail 1 $group B]
+    set a1 [list $instance_a $type $key $top $gate $middle 1 $group A]
+    return [list $a0 $b0 $b1 $a1]
 }
 
-# Straps between rows, bottom up: gate nets of the row below, then terminal nets of the row above
+# Make a row-end dummy tied to its rail
+proc dummy {instance type key rail} {
+    return [list $instance $type $key $rail $rail $rail 0 dummy -]
+}
+
+# End a row of fingers with a dummy on each side
+proc matched {type key rail dummies fingers} {
+    lassign $dummies left right
+    return [list [dummy $left $type $key $rail] {*}$fingers [dummy $right $type $key $rail]]
+}
+
+# Rows, each finger as {instance type size drain gate source flip group half}.
+# flip 0 puts the drain on the left (ds), 1 the source (sd). A finger of group -
+# is no part of a matched row and stays out of the placement.
+set row(ncopy) [matched nmos NC VSS {XDNC1 XDNC2} [pair XMN1CA XMN1CB nmos NC nm VBN nmm VSS ncopy]]
+set row(nsense) [matched nmos NS VSS {XDNS1 XDNS2} [pair XMNSA XMNSB nmos NS nsp VBN nsm VSS nsense]]
+set row(ndiode) [matched nmos NS VSS {XDND1 XDND2} [pair XMNDA XMNDB nmos NS psn psn ndm VSS ndiode]]
+set row(nfeed) [matched nmos NS VSS {XDNF1 XDNF2} [pair XMNFA XMNFB nmos NS VBPC psn nfm VSS nfeed]]
+set row(ncasc) [matched nmos CASC VSS {XDN2C1 XDN2C2} [list {XMN2C nmos CASC VBNC VBNC nc0 0 ncasc -}]]
+set row(nloose) {
+    {XMNK nmos KN nm KICK VSS 0 - -}
+    {XMSUK nmos KP VBPC KICK VSS 0 - -}
+    {XMOFFP nmos OFF VBPC ENB_H VSS 0 - -}
+}
+set row(pcasc) [matched pmos CASC VDD {XDP2C1 XDP2C2} [list {XMP2C pmos CASC VBPC VBPC pc0 0 pcasc -}]]
+set row(ploose) {
+    {XMOFFN pmos OFF VBNC EN_H VDD 0 - -}
+}
+set row(pcopy) [matched pmos PC VDD {XDPC1 XDPC2} [pair XMP1CA XMP1CB pmos PC pm VBP pmm VDD pcopy]]
+set row(psense) [matched pmos PS VDD {XDPS1 XDPS2} [pair XMPSA XMPSB pmos PS psn VBP psm VDD psense]]
+set row(pdiode) [matched pmos PS VDD {XDPD1 XDPD2} [pair XMPDA XMPDB pmos PS nsp nsp pdm VDD pdiode]]
+set row(pfeed) [matched pmos PS VDD {XDPF1 XDPF2} [pair XMPFA XMPFB pmos PS VBNC nsp pfm VDD pfeed]]
+
+# Channels between the bands, bottom up: gate nets of the band below, then
+# terminal nets of the band above. A supply in a channel's taps list is drawn on
+# a tap strip, so that every device stays near a substrate or well tie.
 set channels {
-    {{} {VSS VBPC}}
-    {{VBN} {VSS VBPC nm VBNC}}
-    {{VBNC KICK} {nm nm12 VSS su VBPC}}
-    {{EN_H VBN su ENB_H} {pm0 pm VBNC VDD VBPC}}
-    {{VBP VBPC ENB_H EN_H} {su VDD}}
-    {{ENB_H} {VDD}}
+    {{} {VSS nm nmm}}
+    {{VBN} {nsp VSS nsm}}
+    {{VBN} {VSS psn ndm}}
+    {{psn} {VBPC VSS nfm}}
+    {{psn} {VSS VBNC nc0 nm VBPC}}
+    {{VBNC KICK ENB_H} {nc0 nm}}
+    {{pm pc0} {VBPC VBNC VDD}}
+    {{VBPC EN_H} {VDD pm psn pmm psm}}
+    {{VBP} {nsp VBNC VDD pdm pfm}}
+    {{nsp} {VDD}}
 }
+set taps {0 VSS 2 VSS 4 VSS 7 VDD 9 VDD}
 
-# Nets joined by a bar between neighbouring fingers, not by straps
-set bridged {nsm ndm psm pdm}
 set ports {VBP VBN VBPC VBNC KICK EN_H ENB_H VDD VSS}
-set inner {nm nm12 pm0 pm su}
+set inner {nm nmm nc0 nsp nsm psn ndm nfm pm pmm pc0 psm pdm pfm}
+
+# Remove the old placement first, so that a failed run leaves none beside an old GDS
+file delete casc_bias.placement
+set placement {}
 
 proc snap {value} {
     return [expr {round($value * 200) / 200.0}]
@@ -111,28 +126,36 @@ cellname create casc_bias
 load casc_bias
 box values 0 0 0 0
 set stubs {}
+set generated 0
 
-# Place one row of fingers with their Activ bottoms at y, return the top of their gates
-proc place_row {row x y below above} {
-    global size finger_gap bridged
+# Place one row of fingers with their Activ bottoms at y, return the top of their gates and the row's right end
+proc place_row {name x y below above} {
+    global row size finger_gap placement generated
     set top $y
-    set previous {}
-    foreach finger $row {
-        lassign $finger name type key left gate right
+    set index 0
+    foreach finger $row($name) {
+        lassign $finger instance type key drain gate source flip group half
         lassign $size($key) w l
+        if {$flip} {set left $source; set right $drain} else {set left $drain; set right $source}
 
         # Draw the finger; the generator box is the poly (nmos) or the NWell (pmos)
         if {$type eq "nmos"} {set margin_x 0; set margin_y 0.18} else {set margin_x 0.62; set margin_y 0.62}
+        set cell F[incr generated]
         box values 0 0 0 0
         box position [snap [expr {$x - $margin_x}]]um [snap [expr {$y - $margin_y}]]um
-        magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf 1 guard 0 topc 1 botc 0
-        select cell $name
+        magic::gencell sg13g2::sg13_hv_$type $cell w $w l $l nf 1 guard 0 topc 1 botc 0
+        select cell $cell
         lassign [box values] x1 y1 x2 y2
         set xc [snap [expr {($x1 + $x2) / 2.0}]]
         if {abs($x1 - ($x - $margin_x)) > 0.003 || abs($y1 - ($y - $margin_y)) > 0.003} {
-            error "finger $name landed at $x1 $y1"
+            error "finger $instance landed at $x1 $y1"
         }
         select clear
+        if {$group ne "-"} {
+            lappend placement [format "%s %d %s %s %s %s %.3f %.3f" $name $index $instance $group $half \
+                [expr {$flip ? "sd" : "ds"}] $xc [snap [expr {$y + $w / 2.0}]]]
+        }
+        incr index
 
         # Terminal bars of the generator cell
         set bar [expr {$l / 2.0 + 0.19}]
@@ -143,33 +166,39 @@ proc place_row {row x y below above} {
         set xl [expr {$xc - $bar}]
         set xr [expr {$xc + $bar}]
 
-        # Tie the gate to the left bar on dummies and diodes
+        # Tie the gate to its bar on dummies and diodes
         if {$gate eq $left} {
             rect metal2 [expr {$xl - 0.1}] [expr {$bar_top - 0.25}] [expr {$xc - $l / 2.0 + 0.31}] $gate_top
+        } elseif {$gate eq $right} {
+            rect metal2 [expr {$xc + $l / 2.0 - 0.31}] [expr {$bar_top - 0.25}] [expr {$xr + 0.1}] $gate_top
         }
         set dummy [expr {$left eq $gate && $gate eq $right}]
         if {!$dummy} {stub $above up $gate $xc $gate_top}
 
-        # Join a mid node to the neighbour's bar, or drop the bar to its strap
-        if {[lsearch -exact $bridged $left] >= 0} {
-            lassign $previous other_net other_x
-            if {$other_net ne $left} {error "$name: $left has no neighbour"}
-            set middle [expr {($bar_bottom + $bar_top) / 2.0}]
-            rect metal2 [expr {$other_x - 0.1}] [expr {$middle - 0.15}] [expr {$xl + 0.1}] [expr {$middle + 0.15}]
-            tag $left metal2 [expr {($other_x + $xl) / 2.0}] $middle
-        } else {
-            stub $below down $left $xl $bar_bottom
-        }
-        if {[lsearch -exact $bridged $right] < 0} {
-            stub $below down $right $xr $bar_bottom
-        }
-        set previous [list $right $xr]
+        # Drop both bars to their straps
+        stub $below down $left $xl $bar_bottom
+        stub $below down $right $xr $bar_bottom
         set x [expr {$x + $l + 0.68 + $finger_gap}]
     }
     return [list $top [expr {$x - $finger_gap}]]
 }
 
-# Strap heights of one channel, from the top of the row below
+# Place the rows of one band side by side from the left, return the band's top and right end
+proc place_band {names y below above {x ""}} {
+    global rows_left row_gap loose_gap
+    if {$x eq ""} {set x $rows_left}
+    set top $y
+    set right $x
+    foreach name $names {
+        if {[string match *loose $name]} {set x [expr {$x + $loose_gap - $row_gap}]}
+        lassign [place_row $name $x $y $below $above] row_top right
+        if {$row_top > $top} {set top $row_top}
+        set x [expr {$right + $row_gap}]
+    }
+    return [list $top $right]
+}
+
+# Strap heights of one channel, from the top of the band below
 proc channel_straps {index start} {
     global channels strap_pitch strap_y
     lassign [lindex $channels $index] low high
@@ -183,26 +212,26 @@ proc channel_straps {index start} {
 
 # Bottom tap strip and first channel
 set y 0.15
-channel_straps 0 $y
-set y [expr {$strap_y(0,VBPC) + $strap_clear}]
+set y [expr {[channel_straps 0 $y] + $strap_clear}]
+set rights {}
 
-# Source row of the PMOS cascode bias
-lassign [place_row $row_n1 $rows_left $y 0 1] top right_n1
-set y [channel_straps 1 [expr {$top + $strap_clear}]]
-set y [expr {$y + $strap_clear}]
+# NMOS bands: the VBNC replica's mirror rows, then its cascode copy and the loose switches
+set channel 0
+foreach names {ncopy nsense ndiode nfeed {ncasc nloose}} {
+    lassign [place_band $names $y $channel [expr {$channel + 1}]] top right
+    lappend rights $right
+    incr channel
+    set y [expr {[channel_straps $channel [expr {$top + $strap_clear}]] + $strap_clear}]
+}
 
-# NMOS replica diode row
-lassign [place_row $row_n2 $rows_left $y 1 2] top right_n2
-set y [channel_straps 2 [expr {$top + $strap_clear}]]
-set y [expr {$y + $strap_clear}]
-
-# Margin resistor array, its guard ring's Activ at the row's bottom
+# Margin resistor array, its guard ring's Activ at the band's bottom
 box values 0 0 0 0
 box position [snap $rows_left]um [snap $y]um
 magic::gencell sg13g2::rppd RM w $res_w l $res_l nx $res_units bar 0 guard 1
 select cell RM
 lassign [box values] ring_left ring_bottom ring_right ring_top
 select clear
+lappend rights $ring_right
 set rx [expr {($ring_left + $ring_right) / 2.0}]
 set ry [expr {($ring_bottom + $ring_top) / 2.0}]
 set unit_pitch [expr {$res_w + 0.48}]
@@ -238,37 +267,36 @@ foreach index [list 0 [expr {$res_units - 1}]] {
     }
 }
 
-# NMOS margin string, units 1 to 12, both ends at the bottom
-for {set index 1} {$index < 12} {incr index} {
+# NMOS margin string, units 1 to 30, both ends at the bottom
+for {set index 1} {$index < 30} {incr index} {
     join_units $index [expr {$index % 2 ? 1 : -1}]
 }
-stub 2 down nm [unit_x 1] [expr {$ry - $pad_far}]
-stub 2 down nm12 [unit_x 12] [expr {$ry - $pad_far}]
+stub 5 down nc0 [unit_x 1] [expr {$ry - $pad_far}]
+stub 5 down nm [unit_x 30] [expr {$ry - $pad_far}]
 
-# PMOS margin string, units 13 to 24, both ends at the top
-for {set index 13} {$index < 24} {incr index} {
+# PMOS margin string, units 31 to 54, both ends at the top
+for {set index 31} {$index < 54} {incr index} {
     join_units $index [expr {$index % 2 ? -1 : 1}]
 }
-stub 3 up pm0 [unit_x 13] [expr {$ry + $pad_far}]
-stub 3 up pm [unit_x 24] [expr {$ry + $pad_far}]
+stub 6 up pm [unit_x 31] [expr {$ry + $pad_far}]
+stub 6 up pc0 [unit_x 54] [expr {$ry + $pad_far}]
 
-# Start-up, enables and park switch beside the array
-lassign [place_row $row_n3 [expr {$ring_right + 0.8}] $y 2 3] top right_n3
-if {$ring_top > $top} {set top $ring_top}
-set band_top $top
-set y [channel_straps 3 [expr {$top + $strap_clear}]]
-set y [expr {$y + $strap_clear}]
+set band_top $ring_top
+set y [expr {[channel_straps 6 [expr {$ring_top + $strap_clear}]] + $strap_clear}]
 set well_bottom [expr {$y - 1.2}]
 
-# PMOS rows in one NWell
-lassign [place_row $row_p1 $rows_left $y 3 4] top right_p1
-set y [channel_straps 4 [expr {$top + $strap_clear}]]
-set y [expr {$y + $strap_clear}]
-lassign [place_row $row_p2 $rows_left $y 4 5] top right_p2
-channel_straps 5 [expr {$top + $strap_clear}]
+# PMOS bands in one NWell: the VBPC cascode copy and the park switch, then the mirror rows two a band
+set channel 6
+foreach names {{pcasc ploose} {pcopy psense} {pdiode pfeed}} {
+    lassign [place_band $names $y $channel [expr {$channel + 1}]] top right
+    lappend rights $right
+    incr channel
+    set y [channel_straps $channel [expr {$top + $strap_clear}]]
+    if {$channel < 9} {set y [expr {$y + $strap_clear}]}
+}
 
 # Nets with terminals in more than one channel get a Metal2 trunk on the right
-set right [expr {max($right_n1, $right_n2, $right_n3, $right_p1, $right_p2) + 0.62}]
+set right [expr {[tcl::mathfunc::max {*}$rights] + 0.62}]
 foreach item $stubs {
     lassign $item channel side net x
     lappend reach($channel,$net) $x
@@ -286,16 +314,28 @@ foreach net $trunks {
 set spine_right [expr {$right + 0.5 + $index * $trunk_pitch + 0.3}]
 set block_right [expr {$spine_right + 0.3}]
 
-# Draw the stubs down or up to their straps
-foreach item $stubs {
+# Draw the stubs down or up to their straps, after checking that no two nets' stubs touch
+proc stub_span {item} {
+    global strap_y
     lassign $item channel side net x y
     if {![info exists strap_y($channel,$net)]} {error "channel $channel has no strap for $net"}
     set ys $strap_y($channel,$net)
-    if {$side eq "down"} {
-        rect metal2 [expr {$x - 0.1}] [expr {$ys - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    } else {
-        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$ys + 0.15}]
+    if {$side eq "down"} {return [list [expr {$ys - 0.15}] [expr {$y + 0.1}]]}
+    return [list [expr {$y - 0.1}] [expr {$ys + 0.15}]]
+}
+foreach item $stubs {
+    lassign $item channel side net x
+    lassign [stub_span $item] low high
+    foreach other $stubs {
+        lassign $other other_channel other_side other_net other_x
+        if {$other_channel != $channel || $other_net eq $net || abs($other_x - $x) >= 0.42} continue
+        lassign [stub_span $other] other_low other_high
+        if {$other_low < $high + 0.21 && $low < $other_high + 0.21} {
+            error "channel $channel: the stubs of $net and $other_net meet near x $x"
+        }
     }
+    rect metal2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+    set ys $strap_y($channel,$net)
     rect via1 [expr {$x - $strap_half}] [expr {$ys - $strap_half}] [expr {$x + $strap_half}] [expr {$ys + $strap_half}]
 }
 
@@ -303,14 +343,14 @@ foreach item $stubs {
 set ys $strap_y(0,VSS)
 tap p 0 [expr {$ys - 0.15}] $right [expr {$ys + 0.15}]
 tag VSS metal1 0.2 $ys
-set top_strap $strap_y(5,VDD)
+set top_strap $strap_y(9,VDD)
 tap n 0 [expr {$top_strap - 0.15}] $block_right [expr {$top_strap + 0.15}]
 tag VDD metal1 0.2 $top_strap
 
 # Draw the straps, out to the VSS tap on the left, the VDD spine or a trunk on the right
 foreach key [lsort -dictionary [array names reach]] {
     lassign [split $key ,] channel net
-    if {$key in {0,VSS 5,VDD}} continue
+    if {$key in {0,VSS 9,VDD}} continue
     set ys $strap_y($key)
     set x1 [expr {[tcl::mathfunc::min {*}$reach($key)] - 0.3}]
     set x2 [expr {[tcl::mathfunc::max {*}$reach($key)] + 0.3}]
@@ -328,6 +368,17 @@ foreach key [lsort -dictionary [array names reach]] {
     }
 }
 
+# Tap strips under the supply straps of the inner channels
+foreach {channel net} $taps {
+    if {$channel in {0 9}} continue
+    set ys $strap_y($channel,$net)
+    if {$net eq "VSS"} {
+        tap p 0.6 [expr {$ys - 0.15}] [expr {$right - 0.6}] [expr {$ys + 0.15}]
+    } else {
+        tap n 0.6 [expr {$ys - 0.15}] [expr {$right - 0.6}] [expr {$ys + 0.15}]
+    }
+}
+
 # Draw the trunks
 foreach net $trunks {
     set ys $trunk_ys($net)
@@ -340,12 +391,17 @@ tap p 0 0 0.3 [expr {$band_top - 0.2}]
 rect metal1 0 [expr {$ry - 0.15}] [expr {$ring_left + 0.2}] [expr {$ry + 0.15}]
 
 # VDD spine on the right, down to the lowest VDD strap
-set vdd_low [expr {min($strap_y(3,VDD), $strap_y(4,VDD))}]
+set vdd_low [tcl::mathfunc::min {*}[lmap channel {6 7 8} {set strap_y($channel,VDD)}]]
 rect metal1 $spine_right [expr {$vdd_low - $strap_half}] $block_right $top_strap
 
-# One NWell over the PMOS rows and the VDD tap
+# One NWell over the PMOS bands and the VDD tap
 rect nwell -0.4 $well_bottom [expr {$block_right + 0.4}] [expr {$top_strap + 0.8}]
 
+puts "casc_bias: writing casc_bias.gds and casc_bias.placement, [llength $placement] fingers in matched rows"
 select top cell
 gds write casc_bias.gds
+set file [open casc_bias.placement w]
+puts $file "# row index instance group half orient x_um y_um"
+puts $file [join $placement \n]
+close $file
 quit -noprompt

@@ -2,67 +2,119 @@
 
 .subckt casc_bias VBP VBN VBPC VBNC KICK EN_H ENB_H VDD VSS
 
-* NMOS cascode gate: V_T + 2 V_ov of the sink M1, plus I R_m
-XMPSA VBNC VBP psm VDD sg13_hv_pmos w=7u l=3.5u ; half the PMOS mirror M1, 2.5 uA
-XMPSB psm VBP VDD VDD sg13_hv_pmos w=7u l=3.5u ; as XMPSA
-XMNDA VBNC VBNC ndm VSS sg13_hv_nmos w=1u l=8u ; four times the sink M1 density, V_GS = V_T + 2 V_ov
-XMNDB ndm VBNC nm VSS sg13_hv_nmos w=1u l=8u ; as XMNDA
-XMPSD1 VDD VDD VDD VDD sg13_hv_pmos w=7u l=3.5u ; row end dummy
-XMPSD2 VDD VDD VDD VDD sg13_hv_pmos w=7u l=3.5u ; row end dummy
-XMNDD1 VSS VSS VSS VSS sg13_hv_nmos w=1u l=8u ; row end dummy
-XMNDD2 VSS VSS VSS VSS sg13_hv_nmos w=1u l=8u ; row end dummy
-* 12 units of the ladder's 3.87 kOhm give the 116 mV margin as a resistor ratio
-XRMN1 nm nm1 VSS rppd w=0.5u l=7.35u b=0
-XRMN2 nm1 nm2 VSS rppd w=0.5u l=7.35u b=0
-XRMN3 nm2 nm3 VSS rppd w=0.5u l=7.35u b=0
-XRMN4 nm3 nm4 VSS rppd w=0.5u l=7.35u b=0
-XRMN5 nm4 nm5 VSS rppd w=0.5u l=7.35u b=0
-XRMN6 nm5 nm6 VSS rppd w=0.5u l=7.35u b=0
-XRMN7 nm6 nm7 VSS rppd w=0.5u l=7.35u b=0
-XRMN8 nm7 nm8 VSS rppd w=0.5u l=7.35u b=0
-XRMN9 nm8 nm9 VSS rppd w=0.5u l=7.35u b=0
-XRMN10 nm9 nm10 VSS rppd w=0.5u l=7.35u b=0
-XRMN11 nm10 nm11 VSS rppd w=0.5u l=7.35u b=0
-XRMN12 nm11 nm12 VSS rppd w=0.5u l=7.35u b=0
-* open the replica asleep, when VBNC is parked at VDD
-XMENN nm12 EN_H VSS VSS sg13_hv_nmos w=4u l=0.5u ; about 1 % of the 46 kOhm margin resistor
+* NMOS cascode gate: sink M2 copy, margin resistor, triode copy of the sink M1
+XMN2C VBNC VBNC nc0 VSS sg13_hv_nmos w=5u l=1u ; one finger of the sink M2 at 2.5 uA, its own density
+* 30 units of the ladder's 3.87 kOhm give V_m of 290 mV as a resistor ratio times VREF
+XRN1 nc0 nc1 VSS rppd w=0.5u l=7.35u b=0
+XRN2 nc1 nc2 VSS rppd w=0.5u l=7.35u b=0
+XRN3 nc2 nc3 VSS rppd w=0.5u l=7.35u b=0
+XRN4 nc3 nc4 VSS rppd w=0.5u l=7.35u b=0
+XRN5 nc4 nc5 VSS rppd w=0.5u l=7.35u b=0
+XRN6 nc5 nc6 VSS rppd w=0.5u l=7.35u b=0
+XRN7 nc6 nc7 VSS rppd w=0.5u l=7.35u b=0
+XRN8 nc7 nc8 VSS rppd w=0.5u l=7.35u b=0
+XRN9 nc8 nc9 VSS rppd w=0.5u l=7.35u b=0
+XRN10 nc9 nc10 VSS rppd w=0.5u l=7.35u b=0
+XRN11 nc10 nc11 VSS rppd w=0.5u l=7.35u b=0
+XRN12 nc11 nc12 VSS rppd w=0.5u l=7.35u b=0
+XRN13 nc12 nc13 VSS rppd w=0.5u l=7.35u b=0
+XRN14 nc13 nc14 VSS rppd w=0.5u l=7.35u b=0
+XRN15 nc14 nc15 VSS rppd w=0.5u l=7.35u b=0
+XRN16 nc15 nc16 VSS rppd w=0.5u l=7.35u b=0
+XRN17 nc16 nc17 VSS rppd w=0.5u l=7.35u b=0
+XRN18 nc17 nc18 VSS rppd w=0.5u l=7.35u b=0
+XRN19 nc18 nc19 VSS rppd w=0.5u l=7.35u b=0
+XRN20 nc19 nc20 VSS rppd w=0.5u l=7.35u b=0
+XRN21 nc20 nc21 VSS rppd w=0.5u l=7.35u b=0
+XRN22 nc21 nc22 VSS rppd w=0.5u l=7.35u b=0
+XRN23 nc22 nc23 VSS rppd w=0.5u l=7.35u b=0
+XRN24 nc23 nc24 VSS rppd w=0.5u l=7.35u b=0
+XRN25 nc24 nc25 VSS rppd w=0.5u l=7.35u b=0
+XRN26 nc25 nc26 VSS rppd w=0.5u l=7.35u b=0
+XRN27 nc26 nc27 VSS rppd w=0.5u l=7.35u b=0
+XRN28 nc27 nc28 VSS rppd w=0.5u l=7.35u b=0
+XRN29 nc28 nc29 VSS rppd w=0.5u l=7.35u b=0
+XRN30 nc29 nm VSS rppd w=0.5u l=7.35u b=0
+XMN1CA nm VBN nmm VSS sg13_hv_nmos w=4.4u l=8u ng=2 ; 0.91 of the sink M1 density, so it works in triode
+XMN1CB nmm VBN VSS VSS sg13_hv_nmos w=4.4u l=8u ng=2 ; as XMN1CA
+
+* its 2.5 uA, taken from VBN so that the replica and its feed rise together at a wake
+XMNSA nsp VBN nsm VSS sg13_hv_nmos w=4u l=8u ng=2 ; half the sink M1
+XMNSB nsm VBN VSS VSS sg13_hv_nmos w=4u l=8u ng=2 ; as XMNSA
+XMPDA nsp nsp pdm VDD sg13_hv_pmos w=7u l=3.5u ng=2 ; half the source M1
+XMPDB pdm nsp VDD VDD sg13_hv_pmos w=7u l=3.5u ng=2 ; as XMPDA
+XMPFA VBNC nsp pfm VDD sg13_hv_pmos w=7u l=3.5u ng=2 ; as XMPDA
+XMPFB pfm nsp VDD VDD sg13_hv_pmos w=7u l=3.5u ng=2 ; as XMPDA
+
+* Pull VBNC down to about V_GS2 during the kick, because the replica alone brings it down
+* from its parked VDD at only a tenth of its current.
+XMNK nm KICK VSS VSS sg13_hv_nmos w=1u l=1u ; a few kOhm on, small beside the 116 kOhm margin resistor
 
 * PMOS cascode gate, the mirror image
-XMNSA VBPC VBN nsm VSS sg13_hv_nmos w=4u l=8u ; half the NMOS mirror M1, 2.5 uA
-XMNSB nsm VBN VSS VSS sg13_hv_nmos w=4u l=8u ; as XMNSA
-XMPDA VBPC VBPC pdm VDD sg13_hv_pmos w=1.75u l=3.5u ; four times the source M1 density
-XMPDB pdm VBPC pm VDD sg13_hv_pmos w=1.75u l=3.5u ; as XMPDA
-XMNSD1 VSS VSS VSS VSS sg13_hv_nmos w=4u l=8u ; row end dummy
-XMNSD2 VSS VSS VSS VSS sg13_hv_nmos w=4u l=8u ; row end dummy
-XMPDD1 VDD VDD VDD VDD sg13_hv_pmos w=1.75u l=3.5u ; row end dummy
-XMPDD2 VDD VDD VDD VDD sg13_hv_pmos w=1.75u l=3.5u ; row end dummy
-* open the replica asleep, when VBPC is parked at VSS
-XMENP pm0 ENB_H VDD VDD sg13_hv_pmos w=8u l=0.5u ; about 1 % of the margin resistor
-XRMP1 pm0 pm1 VSS rppd w=0.5u l=7.35u b=0
-XRMP2 pm1 pm2 VSS rppd w=0.5u l=7.35u b=0
-XRMP3 pm2 pm3 VSS rppd w=0.5u l=7.35u b=0
-XRMP4 pm3 pm4 VSS rppd w=0.5u l=7.35u b=0
-XRMP5 pm4 pm5 VSS rppd w=0.5u l=7.35u b=0
-XRMP6 pm5 pm6 VSS rppd w=0.5u l=7.35u b=0
-XRMP7 pm6 pm7 VSS rppd w=0.5u l=7.35u b=0
-XRMP8 pm7 pm8 VSS rppd w=0.5u l=7.35u b=0
-XRMP9 pm8 pm9 VSS rppd w=0.5u l=7.35u b=0
-XRMP10 pm9 pm10 VSS rppd w=0.5u l=7.35u b=0
-XRMP11 pm10 pm11 VSS rppd w=0.5u l=7.35u b=0
-XRMP12 pm11 pm VSS rppd w=0.5u l=7.35u b=0
+XMP2C VBPC VBPC pc0 VDD sg13_hv_pmos w=5u l=1u ; one finger of the source M2 at 2.5 uA
+* 24 units, V_m of 232 mV
+XRP1 pc0 pc1 VSS rppd w=0.5u l=7.35u b=0
+XRP2 pc1 pc2 VSS rppd w=0.5u l=7.35u b=0
+XRP3 pc2 pc3 VSS rppd w=0.5u l=7.35u b=0
+XRP4 pc3 pc4 VSS rppd w=0.5u l=7.35u b=0
+XRP5 pc4 pc5 VSS rppd w=0.5u l=7.35u b=0
+XRP6 pc5 pc6 VSS rppd w=0.5u l=7.35u b=0
+XRP7 pc6 pc7 VSS rppd w=0.5u l=7.35u b=0
+XRP8 pc7 pc8 VSS rppd w=0.5u l=7.35u b=0
+XRP9 pc8 pc9 VSS rppd w=0.5u l=7.35u b=0
+XRP10 pc9 pc10 VSS rppd w=0.5u l=7.35u b=0
+XRP11 pc10 pc11 VSS rppd w=0.5u l=7.35u b=0
+XRP12 pc11 pc12 VSS rppd w=0.5u l=7.35u b=0
+XRP13 pc12 pc13 VSS rppd w=0.5u l=7.35u b=0
+XRP14 pc13 pc14 VSS rppd w=0.5u l=7.35u b=0
+XRP15 pc14 pc15 VSS rppd w=0.5u l=7.35u b=0
+XRP16 pc15 pc16 VSS rppd w=0.5u l=7.35u b=0
+XRP17 pc16 pc17 VSS rppd w=0.5u l=7.35u b=0
+XRP18 pc17 pc18 VSS rppd w=0.5u l=7.35u b=0
+XRP19 pc18 pc19 VSS rppd w=0.5u l=7.35u b=0
+XRP20 pc19 pc20 VSS rppd w=0.5u l=7.35u b=0
+XRP21 pc20 pc21 VSS rppd w=0.5u l=7.35u b=0
+XRP22 pc21 pc22 VSS rppd w=0.5u l=7.35u b=0
+XRP23 pc22 pc23 VSS rppd w=0.5u l=7.35u b=0
+XRP24 pc23 pm VSS rppd w=0.5u l=7.35u b=0
+XMP1CA pm VBP pmm VDD sg13_hv_pmos w=7.7u l=3.5u ng=2 ; 0.91 of the source M1 density
+XMP1CB pmm VBP VDD VDD sg13_hv_pmos w=7.7u l=3.5u ng=2 ; as XMP1CA
 
-* end units of the resistor array, shorted to VSS
+* its 2.5 uA, taken from VBP
+XMPSA psn VBP psm VDD sg13_hv_pmos w=7u l=3.5u ng=2 ; half the source M1
+XMPSB psm VBP VDD VDD sg13_hv_pmos w=7u l=3.5u ng=2 ; as XMPSA
+XMNDA psn psn ndm VSS sg13_hv_nmos w=4u l=8u ng=2 ; half the sink M1
+XMNDB ndm psn VSS VSS sg13_hv_nmos w=4u l=8u ng=2 ; as XMNDA
+XMNFA VBPC psn nfm VSS sg13_hv_nmos w=4u l=8u ng=2 ; as XMNDA
+XMNFB nfm psn VSS VSS sg13_hv_nmos w=4u l=8u ng=2 ; as XMNDA
+
+* kick on VBPC
+XMSUK VBPC KICK VSS VSS sg13_hv_nmos w=1u l=2u ; KICK's load, holds VBPC at VSS through the kick
+
+* row end dummies
 * LVS drops shorted dummies on both sides, so these only keep the schematic true to the drawing.
+XDNC1 VSS VSS VSS VSS sg13_hv_nmos w=2.2u l=8u ; one finger of XMN1CA
+XDNC2 VSS VSS VSS VSS sg13_hv_nmos w=2.2u l=8u ; as XDNC1
+XDNS1 VSS VSS VSS VSS sg13_hv_nmos w=2u l=8u ; one finger of XMNSA
+XDNS2 VSS VSS VSS VSS sg13_hv_nmos w=2u l=8u ; as XDNS1
+XDND1 VSS VSS VSS VSS sg13_hv_nmos w=2u l=8u ; as XDNS1
+XDND2 VSS VSS VSS VSS sg13_hv_nmos w=2u l=8u ; as XDNS1
+XDNF1 VSS VSS VSS VSS sg13_hv_nmos w=2u l=8u ; as XDNS1
+XDNF2 VSS VSS VSS VSS sg13_hv_nmos w=2u l=8u ; as XDNS1
+XDN2C1 VSS VSS VSS VSS sg13_hv_nmos w=5u l=1u ; as XMN2C
+XDN2C2 VSS VSS VSS VSS sg13_hv_nmos w=5u l=1u ; as XMN2C
+XDPC1 VDD VDD VDD VDD sg13_hv_pmos w=3.85u l=3.5u ; one finger of XMP1CA
+XDPC2 VDD VDD VDD VDD sg13_hv_pmos w=3.85u l=3.5u ; as XDPC1
+XDPS1 VDD VDD VDD VDD sg13_hv_pmos w=3.5u l=3.5u ; one finger of XMPSA
+XDPS2 VDD VDD VDD VDD sg13_hv_pmos w=3.5u l=3.5u ; as XDPS1
+XDPD1 VDD VDD VDD VDD sg13_hv_pmos w=3.5u l=3.5u ; as XDPS1
+XDPD2 VDD VDD VDD VDD sg13_hv_pmos w=3.5u l=3.5u ; as XDPS1
+XDPF1 VDD VDD VDD VDD sg13_hv_pmos w=3.5u l=3.5u ; as XDPS1
+XDPF2 VDD VDD VDD VDD sg13_hv_pmos w=3.5u l=3.5u ; as XDPS1
+XDP2C1 VDD VDD VDD VDD sg13_hv_pmos w=5u l=1u ; as XMP2C
+XDP2C2 VDD VDD VDD VDD sg13_hv_pmos w=5u l=1u ; as XMP2C
 XRD1 VSS VSS VSS rppd w=0.5u l=7.35u b=0
 XRD2 VSS VSS VSS rppd w=0.5u l=7.35u b=0
-
-* start-up: while VBN is dead, pull VBPC down
-* This keeps a dead VBN with VBPC near VDD from holding as a solution of the enabled core.
-XMSU1 su VBN VSS VSS sg13_hv_nmos w=2u l=1u ; sinks far more than XMSU2 once VBN is up
-XMSU2 su ENB_H VDD VDD sg13_hv_pmos w=0.5u l=40u ; keeps the awake cost near 0.1 uA
-XMSU3 VBPC su VSS VSS sg13_hv_nmos w=1u l=2u ; outpulls the PMOS replica diode while VBN is dead
-XMSU4 su ENB_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; only discharges a gate
-XMSUK VBPC KICK VSS VSS sg13_hv_nmos w=1u l=2u ; as XMSU3, for the kick
 
 * park the cascode gates on their conducting rails asleep
 XMOFFN VBNC EN_H VDD VDD sg13_hv_pmos w=2u l=0.5u ; clears the cascode gate line well within a sleep

@@ -1,0 +1,1 @@
+# Set margin of the wide-swing cascodes
