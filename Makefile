@@ -11,7 +11,7 @@ SIM = $(SIGNOFF) sim $(CONFIG)
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 
-.PHONY: all deps test pytest signoff layout layout-check pictures model records plots trim mc300 knee crossings ladder review review-r1 review-r4 review-r5 review-r7 review-blocks
+.PHONY: all deps test pytest signoff layout layout-check pictures model records plots trim mc300 knee crossings ladder review review-r1 review-r4 review-r5 review-r7 review-r23 review-blocks
 
 # whole macro at typical, every output's current
 all: layout
@@ -136,15 +136,20 @@ ladder:
 # design-review cases that no row covers, each in its own run folder
 REVIEW = $(SIGNOFF) sim $(CONFIG) --out build/review/$@
 
-review: review-r1 review-r4 review-r5 review-r7 review-blocks
+review: review-r1 review-r4 review-r5 review-r7 review-r23 review-blocks
 
 review-r1: layout
 	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(REVIEW) r1_nodeset --corner $$corner; done
+	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(REVIEW) zero_state --corner $$corner; done
+	for corner in $(SLOW) $(FAST); do for tramp in 2u 200u; do $(REVIEW) late_vdd --corner $$corner --at tramp=$$tramp; done; done
 	$(REVIEW) r1_brownout --corner $(TYPICAL)
 
 review-r4: layout
 	for corner in $(SLOW) $(FAST); do $(REVIEW) r4_vddd_step --corner $$corner --at vdd=3.6; done
 	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(REVIEW) r4_vdd_ramp --corner $$corner; done
+
+review-r23: layout
+	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(REVIEW) trim_step --corner $$corner; done
 
 review-r5: layout
 	$(REVIEW) lvl_shift_cross --corner $(SLOW) --at vdd=3.6

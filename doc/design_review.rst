@@ -22,9 +22,10 @@ and dist extracted for R10 to R13, S1 and S2.
      - high
      - After a sleep with VBPC parked at VDD, no current reaches IREF, VBN stays at 0 and the
        enabled core sits at zero current.
-     - Sleep parks VBPC at VSS and VBNC at VDD, the conducting rails. casc_bias has a start-up
-       that senses a dead VBN and pulls VBPC down, in DC, and KICK pulls VBPC down during the
-       kick. bm_bias has its own DC start-up, preset asleep so that it fires at every wake.
+     - Sleep parks VBPC at VSS and VBNC at VDD, the conducting rails. casc_bias had a start-up
+       that sensed a dead VBN and pulled VBPC down, in DC; since the third round VBPC's column
+       is fed from VBP instead, so a dead VBN cannot hold VBPC up (R15), and KICK pulls VBPC
+       and VBNC's column down during the kick. bm_bias has its own DC start-up, preset asleep so that it fires at every wake.
        KICK reaches bm_bias but is not connected inside, because a kick on VBA dipped I_R by
        4.5 to 9 % when it ended.
      - ``wake`` row at every corner. ``make review-r1``: the operating point seeded with VBPC
@@ -35,8 +36,8 @@ and dist extracted for R10 to R13, S1 and S2.
      - high
      - An output stack closed at slow and cold runs out of headroom at the fast corner, where
        V_Dsat is about 1.5 times larger and the untrimmed current is 5.5 uA.
-     - The stack was sized at the fast corner: wide cascodes in weak inversion and a margin of
-       116 mV from a resistor ratio.
+     - The stack was sized at the fast corner. Since the third round the cascode gates sit a
+       set margin of 127 to 160 mV above V_Dsat1 (R14).
      - ``compliance`` row at every corner.
    * - R3
      - high
@@ -48,7 +49,8 @@ and dist extracted for R10 to R13, S1 and S2.
        KICK from the schematic and the layout. It is not caught, because the parked cascode
        gates still wake the extracted core in 2.35 us at slow_2p7V_m40C (1.69 us intact), and
        the seeded operating point of R1 still reaches full current. It stays a listed miss in
-       ``signoff/pending``.
+       ``signoff/pending``. Since the third round it cuts the kick from the redesigned
+       casc_bias and aims at the 2 us row ``wake_2us`` (P3).
    * - R4
      - medium
      - With VDDD at 0 V both shifter inputs are low and the latch holds its state, so the macro
@@ -173,6 +175,141 @@ and dist extracted for R10 to R13, S1 and S2.
        low through the next wake until the count, and rises 5.16 us after EN. The planted
        fault ``ready_no_async_clear`` (READY cleared only on a CLK edge) is caught by the
        ``logic_bench`` row.
+
+Third round: the built circuit
+------------------------------
+
+Once every locked row was met with casc_bias and dist extracted, the built circuit, its layouts,
+logic and model were read again, and the revision that followed was read once more before any
+change (P1 to P4). The findings on the core and the logic are below. R22 (the model beyond its
+fitting point) is not fixed yet and is listed for the next revision. Figures come from
+``signoff run signoff/wattle.toml`` of 2026-12-25 on this tree unless a line names another run,
+with casc_bias and dist extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - R14
+     - high
+     - The realised margin V_DS1 - V_Dsat1 was 0.38 V (slow) to 0.49 V (fast) where 116 mV
+       was stated, and XMN2R left saturation at fast, because the replica was a diode at four
+       times the mirror density while the outputs' M2 run in weak inversion.
+     - Each cascode gate is set by one column of casc_bias: a copy of M2 at M2's own density
+       as a diode, the margin resistor (30 or 24 rppd units), and a series copy of M1 at 0.91
+       of the mirror's density, which works in triode. Each column is fed from its own mirror
+       line, so the column and its feed rise together at a wake.
+     - ``margin_sinks``, ``margin_sources`` (80 to 200 mV), ``saturation_xmn2r`` and
+       ``saturation_xmp2r`` (0 mV or more) at every corner, from the ``margin`` bench. Worst sink margin 154, 159 and 141 mV, worst source 146, 160 and 127 mV (typical, slow, fast); XMN2R 371, 479 and 251 mV and XMP2R 448, 572 and 303 mV above V_DSsat.
+   * - R15
+     - medium
+     - The DC start-up MSU1 to MSU4 drew 0.8 to 1.2 uA, and a nodeset that reached full
+       current with and without it proved nothing, because a nodeset is only a first guess.
+     - MSU1 to MSU4 are removed. VBPC's column is fed from VBP, so a dead VBN no longer holds
+       VBPC up. The kick devices XMSUK and XMNK stay.
+     - ``zero_state`` (a transient released from an ``.ic`` that holds VBPC at VDD and VBN at
+       0) and ``late_vdd`` (VDD ramped in 2 and 200 us after VDDD and EN are up), run by
+       ``make review-r1``. The released zero state reaches full current at every corner (lowest output after 2 ms 4.99, 4.59 and 5.45 uA); the late ramps end at 4.59 and 4.46 uA (slow, 2 and 200 us) and 5.45 and 5.39 uA (fast). Active current is 30.6 uA at typical.
+   * - P3
+     - high
+     - Without the kick the wake at slow is about 2.3 us, over the specification's stretch
+       row of 2 us, and a stretch row's miss catches no planted fault.
+     - The kick stays, and the 2 us wake is the project's own row ``wake_2us``.
+     - The planted fault ``cut_casc_start`` cuts XMSUK and XMNK from the schematic and the
+       layout. It is missed: without the kick the core wakes in 1.90, 1.90 and 1.95 us (1.65, 1.81 and 1.54 us intact), inside the 2 us row. It was caught only while a gate-line filter was fitted (see R16), and it is listed in ``signoff/pending``.
+   * - P1
+     - high
+     - A 0.3 V knee needs 2.6 times the sink W/L and 5.6 pF on VBN.
+     - No knee target below V_Dsat1 + 50 mV. The series M1 stays.
+     - ``make knee``: sinks 0.39, 0.34 and 0.46 V, sources 0.34, 0.29 and 0.41 V (typical, slow, fast), each within V_Dsat1 + 50 mV.
+   * - P2
+     - medium-high
+     - A copy of M1 at the outputs' own density has no defined V_DS, and a small mismatch
+       moves it by 0.4 V.
+     - The M1 copy runs at 0.91 of the mirror density, in triode.
+     - The ``margin`` bench at 30 samples at slow: the margins stay between 135 and 176 mV and both reference cascodes at 466 mV or more. ``make mc300`` with the redrawn dist: pair sigma 0.469 % (sinks) and 0.390 % (sources).
+   * - R16
+     - medium-high
+     - The output changed by 1.0 %/V of VDD at 100 kHz and 8 to 9 %/V at 1 MHz (typical),
+       because VBP has about 80 fF to VSS and its diode's 1/gm is about 33 kOhm.
+     - Every PMOS cascode is 10u/1u in two fingers instead of 40u in four, which cuts each
+       source's drain capacitance to the VDD well from 12 to 3 fF, and dist draws the source
+       gate line VBPF apart from VBP, with VDD guard lines on the same metal that keep its
+       capacitance to VSS at 0.014 fF. A filter from VBP to VBPF (a long PMOS whose gate rides
+       on VDD, bypassed from every wake on its own timer) was tried in three forms, recorded
+       in ``doc/failures/vbp-filter-*.md``. None is fitted, so VBPF is tied to VBP.
+     - ``psrr_100k`` (0.5 %/V) and ``psrr_1meg`` (2 %/V) at every corner, from the ``psrr``
+       bench. Not met: 0.91, 1.02 and 0.82 %/V at 100 kHz and 7.5, 8.7 and 6.7 %/V at 1 MHz (typical, slow, fast). The filter met the 100 kHz row (0.34, 0.40 and 0.31 %/V) but missed 1 MHz (2.9, 3.2 and 2.7 %/V) and broke the power-up of the ``ready_guard`` bench, and a 20 us bypass broke its brown-out return at fast, so the filter is not fitted and both rows stand in ``signoff/pending``. The smaller PMOS cascodes and the guarded VBPF line stay.
+   * - P4
+     - high
+     - A filter bypassed only during KICK leaves the wake at about 14 us.
+     - The tried filter had its own timer of 2.3 to 2.9 us from EN, with a release step under
+       0.6 mV and VBPF parked at VDD asleep; it kept the wake at 1.60 to 1.87 us.
+     - ``wake`` and ``wake_2us`` rows. The filter is not fitted. Wake 1.65, 1.81 and 1.54 us.
+   * - R17
+     - medium-high
+     - Every A half sat left of its row and every B half right, so S0's effective centre was
+       1.4 pitches (sinks) and 1.9 pitches (sources) off the reference's.
+     - Each series half is two parallel fingers, the A halves and the B halves in rows of their
+       own, each group's two fingers mirrored about the row's centre, with a dummy at each row
+       end. VBN comes down a column past the right-hand end dummies.
+     - ``make layout-check``: every half of every group at 0.000 pitch off its row's centre,
+       in dist and casc_bias.
+   * - R18
+     - high
+     - The centroid check passed a swap of two outputs' B halves and a reversed finger, and took
+       stacked halves as equal.
+     - Each drawn block's script writes the placement it intends, and the check compares every
+       extracted finger with it (instance by its nets, orientation, place, length and width),
+       centres each half of each group apart within a twentieth of a pitch, and needs a
+       tied-off dummy at each row end.
+     - ``tests/test_centroid.py``: the known placement passes; the swap of S0B with S1B, a
+       reversed finger, a missing end dummy and a missing finger fail; a missing layout,
+       placement or schematic stops the check.
+   * - R19
+     - high
+     - A VDDD dip to 0.6 V with VDD good put the core asleep through the shifters' VDDD-good
+       gate, while READY stayed high.
+     - ``en_sense`` reads the core's enable back on VDDD (AWAKE), with no static current, and
+       the sequencer holds READY low and clears its count while AWAKE is low.
+     - ``ready_guard`` row, whose bench now dips VDDD to 0.6 V and back. 0 us at every corner; READY falls 26 and 3 ns before the first output leaves 1 % (typical, slow), and at fast the dip does not put the core asleep.
+   * - R20
+     - high
+     - The benches restarted CLK before EN rose, the reset test only sampled where READY was 0
+       by construction, and a count one short or a one-stage synchroniser passed.
+     - CLK starts after EN in both benches, the reset test starts from unknown flops and
+       requires READY low up to edge 257 and high from edge 258, and the logic bench checks
+       the exact edge.
+     - Planted faults ``ready_count_short``, ``ready_one_stage_sync``, ``ready_no_count_reset``
+       and ``ready_no_async_clear`` (``logic_bench``) and ``ready_sync_clear``
+       (``logic_reset``), all caught. A zero-delay RTL run cannot show metastability, so the
+       one-stage synchroniser is caught by its lost cycle only.
+   * - R21
+     - medium
+     - EN and RST_N to READY were false paths, with no load, driving cell or clock uncertainty,
+       a hold buffer sat inside the synchroniser, and the die was 150 x 150 um.
+     - A maximum delay of 1 ns from EN, RST_N and AWAKE to READY, driven by sg13g2_buf_2 into
+       30 fF, clock uncertainty of 0.3 ns (setup) and 0.1 ns (hold), no cell allowed between
+       the synchroniser flops, and a die of 43.2 x 41.6 um with a grid of its own.
+     - ``flow_setup``, ``flow_hold``, ``flow_violations`` and the project's own
+       ``flow_synchroniser`` row. No violation, no cell in the synchroniser, setup slack 0.307 ns (the path to READY, 0.69 ns long at slow), hold slack 0.026 ns.
+   * - R23
+     - low
+     - The VBN link ran over S0B's channel, and a TRIM change while awake left outputs outside
+       1 % with READY high.
+     - VBN is routed past the end dummies. The datasheet states that TRIM is to be written
+       while EN is low, and how long a change made while awake takes to settle.
+     - The redrawn dist; ``benches/review/trim_step.sp`` (``make review-r23``). A step from code 16 to 17 settles within 1 % in 0.20, 0.19 and 0.22 us.
+   * - R22
+     - medium
+     - The model matches the transistors only at its fitting point.
+     - Not fixed in this revision. It is the next revision's work.
+     - none yet
 
 Port added to the shifter
 -------------------------

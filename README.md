@@ -3,8 +3,9 @@
 wattle-bias is a bias-current macro for an IHP SG13G2 power-management chip. It gives four 5 uA
 sinks and four 5 uA sources from one trimmed reference, on sg13_hv devices, over a supply of 2.7
 to 3.6 V and -40 to 105 C. A 5-bit code on the TRIM pins sets the reference once, at 27 C. The
-macro sleeps between bursts with every current off, wakes in about 1.6 us, and a small sequencer
-on the 1.2 V logic supply raises READY a fixed 258 clock cycles after the wake. A Verilog-A
+macro sleeps between bursts with every current off, wakes in about 1.7 us, and a small sequencer
+on the 1.2 V logic supply raises READY a fixed 258 clock cycles after the core reports itself
+awake. A Verilog-A
 model of the macro is provided for chip-level simulation, and `doc/datasheet.md` is the
 datasheet.
 
@@ -15,11 +16,14 @@ SIGNOFF OPEN.
 
 The reference current is VREF (1.2 V) forced across a trimmed rppd resistor by an op-amp and an
 NMOS pass device. A PMOS reference mirrors it into the four sources and, through an NMOS
-reference, into the four sinks. Every output is a wide-swing cascode, whose cascode gate sits at
-V_GS2 + V_Dsat1 plus a margin of 116 mV made by a copy of the reference current in an rppd
-resistor, so the margin is a resistor ratio times VREF. Each mirror device is two devices in
-series (sinks 2 x 8u/8u, sources 2 x 14u/3.5u), which doubles its overdrive at the same gate
-area and halves the threshold part of the output-to-output error.
+reference, into the four sinks. Every output is a wide-swing cascode. Each cascode gate is set by
+a column in casc_bias: a copy of the cascode M2 at its own density as a diode, a margin resistor
+of rppd units carrying a copy of the reference current, and a copy of the mirror device M1 at
+0.91 of its density, which runs in triode. The gate then sits at V_GS2 plus a set fraction of
+V_Dsat1 plus a resistor ratio times VREF, and the realised margin V_DS1 - V_Dsat1 of every output
+is 127 to 160 mV over the three corners. Each mirror device is two devices in series (sinks
+2 x 8u/8u, sources 2 x 14u/3.5u), which doubles its overdrive at the same gate area and halves
+the threshold part of the output-to-output error.
 
 ## Block diagram
 
@@ -34,49 +38,77 @@ area and halves the threshold part of the output-to-output error.
           dist: PMOS reference (VBP) ─VBP─► 4 cascoded PMOS sources  ISRC0..3
                 PMOS copy ─► NMOS reference ─VBN─► 4 cascoded NMOS sinks  ISNK0..3
           casc_bias: VBP, VBN ─► VBPC, VBNC (cascode gates with the set margin)
- CLK, RST_N, EN ─► wattle_seq (VDDD standard cells) ─► READY
+ EN_H ─► en_sense ─► AWAKE (VDDD)
+ CLK, RST_N, EN, AWAKE ─► wattle_seq (VDDD standard cells) ─► READY
 ```
 
 ## Results
 
-The figures below come from `signoff run signoff/wattle.toml` on 2026-12-25, which printed 19 of
-19 rows met. casc_bias and dist are simulated from their extracted layouts (capacitance only) and
-the other analog blocks as schematics. Sign-off prints such a row as "met on the schematic",
-because part of the netlist is still a schematic. The corners are typical (tt, 3.3 V, 27 C),
-slow (ss, wcs resistors, 2.7 V, -40 C) and fast (ff, bcs resistors, 3.6 V, 105 C). Accuracy is
-the worst over -40, 27 and 105 C and 2.7, 3.3 and 3.6 V at each process corner, with the code
-that the production trim picked at 27 C and 3.3 V.
+The figures below come from `signoff run signoff/wattle.toml` on 2026-12-25 on this tree (run
+by `make test`). casc_bias and dist are simulated from their extracted layouts (capacitance
+only) and the other analog blocks as schematics. Sign-off prints such a row as "met on the
+schematic", because part of the netlist is still a schematic. The corners are typical (tt,
+3.3 V, 27 C), slow (ss, wcs resistors, 2.7 V, -40 C) and fast (ff, bcs resistors, 3.6 V,
+105 C). Accuracy is the worst over -40, 27 and 105 C and 2.7, 3.3 and 3.6 V at each process
+corner, with the code that the production trim picked at 27 C and 3.3 V. Every row of the
+specification is met. Of the project's own rows, the two supply-rejection rows are missed and
+listed in `signoff/pending`, so the run ends with SIGNOFF OPEN.
 
 | Row | Limit | Typical | Slow | Fast | Netlist |
 |---|---|---|---|---|---|
 | Untrimmed error at code 16 (%) | 5 typical, 15 every corner | 0.15 | 8.25 | 9.17 | core extracted |
 | Trimmed accuracy (%) | 5 | 1.42 | 1.61 | 1.83 | core extracted |
-| Regulation, 0.8 to 2.5 V from the rail (%) | 2 | 0.036 | 0.019 | 0.090 | core extracted |
-| Compliance at 0.8 V from the rail (%) | 1 | 0.031 | 0.009 | 0.087 | core extracted |
-| Sink pair sigma, 30 samples (%) | 1 | 0.41 | 0.47 | 0.35 | core extracted |
-| Source pair sigma, 30 samples (%) | 1 | 0.33 | 0.39 | 0.28 | core extracted |
-| Wake from EN to 1 % (us) | 5 (stretch 2) | 1.60 | 1.69 | 1.55 | core extracted |
-| Power-down VDD current (nA) | 100 | 0.71 | 0.58 | 5.41 | core extracted |
-| Active VDD current, outputs excluded (uA) | 60 | 26.7 | | | core extracted |
+| Regulation, 0.8 to 2.5 V from the rail (%) | 2 | 0.030 | 0.032 | 0.032 | core extracted |
+| Compliance at 0.8 V from the rail (%) | 1 | 0.014 | 0.010 | 0.020 | core extracted |
+| Sink pair sigma, 30 samples (%) | 1 | 0.38 | 0.43 | 0.33 | core extracted |
+| Source pair sigma, 30 samples (%) | 1 | 0.36 | 0.42 | 0.31 | core extracted |
+| Wake from EN to 1 % (us) | 5 (stretch 2) | 1.65 | 1.81 | 1.54 | core extracted |
+| Power-down VDD current (nA) | 100 | 0.80 | 0.64 | 4.96 | core extracted |
+| Active VDD current, outputs excluded (uA) | 60 | 30.6 | | | core extracted |
 | Phase margin at codes 0 and 31 (deg) | 60 | 81.0, 80.6 | 82.8, 82.4 | 78.3, 77.8 | core extracted |
 | Lowest output after a 2 us and a 200 us ramp (uA) | 4 | 4.99 | 4.59 | 5.46 | core extracted |
-| Line regulation, 2.7 to 3.6 V (%/V) | 0.3 (stretch) | 0.020 | 0.012 | 0.031 | core extracted |
-| Model against transistors at 1.5 V from the rail (%) | 1 | 0.0022 | 0.0005 | 0.0144 | model, core extracted |
-| READY high with an output outside 1 % (us) | 0 (own row) | 0 | 0 | 0 | core extracted, RTL |
+| Line regulation, 2.7 to 3.6 V (%/V) | 0.3 (stretch) | 0.021 | 0.013 | 0.032 | core extracted |
+| Model against transistors at 1.5 V from the rail (%) | 1 | 0.0007 | 0.0008 | 0.0015 | model, core extracted |
 | Failed checks of the logic bench | 0 | 0 | | | RTL, model |
 | Unknown outputs after reset | 0 | 0 | | | RTL |
 | Routing and antenna violations | 0 | 0 | | | routed |
-| Worst setup and hold slack, 5 % derate (ns) | 0 | 15.15, 0.248 | | | routed |
+| Worst setup and hold slack, 5 % derate (ns) | 0 | 0.307, 0.026 | | | routed |
+
+The rows of the project's own:
+
+| Row | Limit | Typical | Slow | Fast | Netlist |
+|---|---|---|---|---|---|
+| READY high with an output outside 1 % (us) | 0 | 0 | 0 | 0 | core extracted, RTL |
+| Margin V_DS1 - V_Dsat1, worst sink (mV) | 80 to 200 | 154 | 159 | 141 | core extracted |
+| Margin V_DS1 - V_Dsat1, worst source (mV) | 80 to 200 | 146 | 160 | 127 | core extracted |
+| XMN2R V_DS - V_DSsat (mV) | 0 min | 371 | 479 | 251 | core extracted |
+| XMP2R V_DS - V_DSsat (mV) | 0 min | 448 | 572 | 303 | core extracted |
+| Wake from EN to 1 % (us) | 2 | 1.65 | 1.81 | 1.54 | core extracted |
+| Output change per volt of VDD at 100 kHz (%/V) | 0.5 | 0.91 | 1.02 | 0.82 | core extracted, missed |
+| Output change per volt of VDD at 1 MHz (%/V) | 2 | 7.5 | 8.7 | 6.7 | core extracted, missed |
+| Cells between the synchroniser flops | 0 | 0 | | | routed |
 
 The logic rows are judged once. Their setup and hold slacks are the worst of the slow and fast
-Liberty corners of the stock flow. Of the three planted faults, `dist_sink_width` (caught by the
-model row) and `ready_no_async_clear` (caught by the logic bench) are caught, and
-`cut_casc_start` is missed and listed in `signoff/pending`, so the run ends with SIGNOFF OPEN.
+Liberty corners of the stock flow, and the setup slack is that of the 1 ns path from EN, RST_N
+and AWAKE to READY. Of the seven planted faults, six are caught: `dist_sink_width` by the model
+row, `ready_no_async_clear`, `ready_count_short`, `ready_one_stage_sync` and
+`ready_no_count_reset` by the logic bench, and `ready_sync_clear` by the reset test.
+`cut_casc_start` (the kick cut from casc_bias) is missed, because the core still wakes in 1.95 us
+at worst without it, and it is listed in `signoff/pending`.
+
+The margin is V_DS1 - V_Dsat1 of each output's series mirror stack, where V_Dsat1 is the lower
+half's V_DS plus the upper half's operating-point V_DSsat from the kit's model, taken the same
+way at every corner (`margin/bench.py`). Over 30 samples at slow the margins stay between
+135 and 176 mV, and both reference cascodes keep at least 466 mV.
+
+The output change per volt of VDD rises 20 dB a decade above about 10 kHz, because VBP has
+about 80 fF to VSS, mostly in the pass device and its wire, against the 33 kOhm of its diode.
+A filter of the source gate line that met the 100 kHz row was tried and could not follow a slow
+power-up (`doc/failures/vbp-filter-ramp.md`), so it is not fitted. dist keeps the source gate
+line VBPF apart from VBP, with VDD guard lines, for the next attempt.
 
 The extraction holds capacitance only, so the DC rows (untrimmed error, accuracy, regulation,
-compliance, matching, start-up level) read the same on the schematic. The transient rows move
-with the wiring: the same benches with `--schematic` give a wake of 1.54, 1.62 and 1.49 us and a
-power-down current of 0.52, 0.42 and 5.36 nA (typical, slow, fast).
+compliance, matching, margins, start-up level) read the same on the schematic.
 
 The matching rows cover random mismatch only. Neither the extraction nor the mismatch run knows
 where a finger sits, so the common centroid is checked on the GDS by the project's own script
@@ -92,33 +124,36 @@ its half-supply value (`make knee`).
 |---|---|---|---|---|
 | one 16u/8u (sink), one 28u/3.5u (source), schematic | 0.805 | 0.677 | 0.25 at slow | 0.17 at slow |
 | two 8u/8u, two 14u/3.5u in series, schematic | 0.446 | 0.413 | 0.40 / 0.35 / 0.46 | 0.32 / 0.27 / 0.38 |
-| the same, core extracted | 0.484 | 0.365 | 0.40 / 0.35 / 0.46 | 0.32 / 0.27 / 0.38 |
+| the same, core extracted, halves side by side | 0.484 | 0.365 | 0.40 / 0.35 / 0.46 | 0.32 / 0.27 / 0.38 |
+| the same, core extracted, each half in common centroid, new casc_bias | 0.469 | 0.390 | 0.39 / 0.34 / 0.46 | 0.34 / 0.29 / 0.41 |
 
 The draws change when the extraction splits devices into fingers, which moves a sigma by about
-10 %, so both runs are kept. The knee stays within 0.5 V of the rail at every corner and at the
-crossings, leaving more than 0.3 V to the 0.8 V compliance point.
+10 %, so each run is kept. The knee stays within V_Dsat1 + 50 mV of the rail at every corner
+(sinks 0.438, 0.396 and 0.500 V, sources 0.364, 0.315 and 0.424 V), leaving more than 0.3 V to
+the 0.8 V compliance point.
 
 ### Wake
 
 The wake bench (`signoff sim signoff/wattle.toml wake --corner NAME`, core extracted) also
 prints the inrush of the EN edge and the dip of ISRC0 during the wake. The inrush is the peak VDD
 current and the charge drawn in the first 20 ns after EN rises. The dip is the deepest fall of
-ISRC0 below its running peak after EN rises, over its final value. It comes before the output
-settles within 1 %, so the wake figure includes it.
+ISRC0 below its running peak after EN rises, over its final value.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Inrush peak (mA) | 1.16 | 0.74 | 1.40 |
-| Inrush charge (pC) | 2.43 | 1.79 | 2.84 |
-| ISRC0 dip (%) | 17.1 | 6.8 | 16.0 |
+| Inrush peak (mA) | 0.99 | 0.61 | 1.17 |
+| Inrush charge (pC) | 2.13 | 1.54 | 2.55 |
+| ISRC0 dip (%) | 0.02 | 0.06 | 0.02 |
+| VDDD current asleep (nA) | 0.18 | 0.015 | 17.3 |
 
 ### Crossings
 
 `make crossings` runs the shortest bench of every block, and the whole-macro rows, at the
 crossings that the three corners leave out: slow transistors with bcs resistors, fast
 transistors with wcs resistors, slow and cold at 3.6 V and fast and hot at 2.7 V. Its report is
-`doc/crossings.md`. Every row held there, with a wake of 1.80 us at worst (fast transistors, wcs
-resistors) and a sink knee of 0.46 V at worst.
+`doc/crossings.md`. That report was made on the tree before the redesign of casc_bias and the
+redraw of dist, and has not been run again on this one. Every row held there, with a wake of
+1.80 us at worst (fast transistors, wcs resistors) and a sink knee of 0.46 V at worst.
 
 ## Blocks
 
@@ -134,8 +169,9 @@ them from their extracted layout. The sequencer is synthesisable SystemVerilog.
 | bm_bias | self-biased beta multiplier, 2 uA a branch, with a DC start-up |
 | vi_amp | two-stage Miller op-amp with a PMOS input pair |
 | vi_ladder | NMOS pass device and the 77-unit rppd ladder with its five trim switches |
-| casc_bias | wide-swing cascode gate bias with a DC start-up |
-| dist | mirror references, four sources, four sinks and the row dummies, in common centroid |
+| casc_bias | wide-swing cascode gate bias: M2 copy, margin resistor and triode M1 copy for each gate, and the kick |
+| dist | mirror references, four sources, four sinks and the row dummies, each series half in common centroid |
+| en_sense | readback of the core's enable on VDDD (AWAKE), no static current |
 | wattle_seq | READY sequencer on VDDD standard cells (`rtl/wattle_seq.sv`) |
 
 ## Pins
@@ -152,6 +188,7 @@ them from their extracted layout. The sequencer is synthesisable SystemVerilog.
 | CLK | input | 1.2 V logic clock of the sequencer, 50 MHz at most |
 | RST_N | input | 1.2 V logic, low to clear the sequencer (see Sequencer) |
 | READY | output | 1.2 V logic, high once every output has settled after a wake |
+| AWAKE | output | 1.2 V logic, high while the core is enabled; wired to the sequencer's AWAKE input |
 
 Code 16 gives 240 kOhm and 5 uA at the typical corner. A higher code gives a lower current. The
 production trim (`make trim`, recorded in `doc/records/trim.txt`) picks code 16 at typical, 10
@@ -160,39 +197,54 @@ so a new code takes effect at once, asleep or awake, with or without CLK.
 
 ## Sequencer
 
-wattle_seq holds READY low while EN or RST_N is low. EN enters the CLK domain through a two-flop
-synchroniser that clears with it, and a counter then raises READY 256 cycles later, 258 rising
-CLK edges after EN rises. The clears are asynchronous, so READY falls with EN even while CLK is
-stopped, and READY is also gated by the clear, so it falls within 0.94 ns of EN or RST_N
-(routed, slow Liberty corner, 5 % derate).
+wattle_seq holds READY low while EN, RST_N or AWAKE is low. AWAKE is the core's own enable
+(EN_H) read back on VDDD by `en_sense`, so READY also falls when the core is put asleep by a dip
+of VDDD that the flops survive. EN enters the CLK domain through a two-flop synchroniser, and a
+counter then raises READY 256 cycles later, on the 258th rising CLK edge after the later of EN
+and AWAKE. AWAKE follows EN by 12 to 14 ns, so at 50 MHz READY rises on the 258th or 259th edge
+after EN. The clears are asynchronous, so READY falls even while CLK is stopped, and READY is
+also gated by the clear. EN, RST_N and AWAKE reach READY within 0.69 ns (routed, slow Liberty
+corner, 5 % derate, driven by sg13g2_buf_2 into 30 fF), against a maximum delay of 1 ns in the
+constraints.
 
 | Requirement | Value |
 |---|---|
-| CLK frequency | 50 MHz at most; READY then rises 5.16 us after EN, and later at a slower CLK |
+| CLK frequency | 50 MHz at most; READY then rises 5.16 to 5.18 us after EN, and later at a slower CLK |
 | RST_N | low from power-up and while VDD is below 2.5 V |
 | EN, RST_N | asynchronous to CLK |
+| AWAKE | wired to the macro's AWAKE output |
+| READY load | 30 fF at most for the 1 ns fall |
 
-READY counts time and does not sense the core, so it can only be trusted while VDD is in range.
-The chip's supply supervisor must therefore hold RST_N low from power-up and while VDD is below
+READY counts time and does not sense VDD, so it can only be trusted while VDD is in range. The
+chip's supply supervisor must therefore hold RST_N low from power-up and while VDD is below
 2.5 V. Every output stays within 1 % of its value down to 2.29, 2.35 and 2.23 V (typical, slow,
 fast), so the threshold leaves at least 0.15 V of margin. The `ready_guard` row runs the
 sequencer in Icarus, through ngspice's d_cosim, beside the transistors at every corner through
-a power-up with EN high, a sleep and wake with CLK stopped and a brown-out to 1.0 V. It counts
-the time READY is high with EN high while any output is outside 1 %, which was 0 at every
-corner. At the sleep edge READY and the outputs fall together, READY up to 1 ns later, so logic
-that lowers EN must take that as the end of READY.
+a power-up with EN high, a sleep and wake with CLK stopped, a brown-out to 1.0 V and a dip of
+VDDD to 0.6 V with VDD good. It counts the time READY is high with EN high while any output is
+outside 1 %, which was 0 at every corner. At the sleep edge READY and the outputs fall together,
+READY up to 1 ns later, so logic that lowers EN must take that as the end of READY.
+
+READY does not cover a change of TRIM while awake. Write TRIM while EN is low; a one-step change
+made while awake (code 16 to 17) takes 0.20, 0.19 and 0.22 us (typical, slow, fast, core
+extracted) to bring every output back within 1 %
+(`make review-r23`).
 
 The sequencer goes through the kit's stock OpenROAD flow with `flow/config.mk` (CORNERS = slow
-fast, 5 % derate, 50 MHz, a hold margin of 0.25 ns). It routes to 65 cells, 14 of them hold
-delays, with no routing or antenna violation, a setup slack of 15.15 ns and a hold slack of
-0.248 ns at worst. Its reset test holds RST_N and EN low in Icarus and finds READY known, and
-its bench around the model (`logic/bench.py`) checks the cases of the design review (S1, S2,
+fast, 5 % derate, 50 MHz, clock uncertainty of 0.3 ns for setup and 0.1 ns for hold, a hold
+margin of 0.1 ns) on a die of 43.2 x 41.6 um with a power grid of its own (`flow/pdn.tcl`). It
+routes to 61 cells (1009 um2) with no routing or antenna violation and no cell between the two
+synchroniser flops (`flow/keep_sync.tcl`). The worst setup slack is 0.307 ns, on the 1 ns
+path to READY, and the worst hold slack 0.026 ns. Its reset test starts from unknown flops in
+Icarus, requires READY low up to the 257th edge and high from the 258th, and fails on any
+unknown output. Its bench around the model (`logic/bench.py`) starts CLK only after EN has risen,
+checks the exact edge on which READY rises, and checks the cases of the design review (S1, S2,
 R6).
 
 ## Model
 
 `model/wattle_bias.va` is a Verilog-A model of the whole macro with the pins of `wattle_bias`,
-compiled with OpenVAF by `make model`. Each output's current is the reference current of the
+AWAKE included (VDDD times its enable), compiled with OpenVAF by `make model`. Each output's current is the reference current of the
 trimmed ladder at temperature, times the mirror ratio, the early-voltage and knee terms of the
 output's distance from its rail, a supply term and a first-order wake. The model bench takes
 every parameter from block runs at the same corner and compares the model with the transistors
@@ -209,17 +261,22 @@ rows at fixed pitches and are joined with straight metal. `make layout` writes t
 `build/gds/`, and `layout/extblock.py` then adds the EXTBlock layer that Magic leaves out over
 the rppd bodies.
 
-In dist, the mirror devices of each polarity form one row of unit fingers (14 for the PMOS, 12
-for the NMOS), and the cascodes form a row beside each. Every output, the reference and the PMOS
-copy place their fingers at mirror positions about the row's centre, and a rail-tied dummy ends
-each side of each row. The gate lines run the length of each row in Metal2. In casc_bias the
-replica pairs sit in short rows with dummies at their ends, and the 24 margin units form one
-rppd array with a dummy unit at each end.
+In dist, each half of every series mirror stack is two parallel fingers of half width. The A
+halves (drain side) and the B halves (source side) of each polarity sit in rows of their own,
+and the cascodes in a row beside them. In every row each output's, the reference's and the PMOS
+copy's two fingers sit at mirror positions about the row's centre, so each half of each stack
+centres on the row, and a rail-tied dummy ends each side of each row. The gate lines run the
+length of each row in Metal2, with VDD guard lines beside the source gate line VBPF. VBN comes
+down a column past the right-hand end dummies and crosses no channel. In casc_bias every series
+pair is drawn A B B A, two fingers a half, with a dummy at each row end, and the 54 margin units
+form one rppd array with a dummy unit at each end. Each script also writes the placement that it
+intends beside its GDS (`build/gds/BLOCK.placement`).
 
 | Block | Size (um) | Area (um2) |
 |---|---|---|
-| casc_bias | 47.8 x 45.7 | 2222 |
-| dist | 110.5 x 83.3 | 9208 |
+| casc_bias | 64.8 x 69.8 | 4524 |
+| dist | 114.5 x 85.3 | 9769 |
+| wattle_seq (routed die, 1009 um2 of cells) | 43.2 x 41.6 | 1796 |
 
 `signoff/casc_bias.toml` and `signoff/dist.toml` sign off each drawn block on its own: zero
 DRC errors, an LVS match, extraction, and one DC row on the block (`casc_dc`, the sink and source
@@ -228,9 +285,11 @@ reference). `make layout-check` runs two checks of the project's own on both GDS
 
 - `layoutcheck.rules` measures LU.b (every N+ area outside an NWell within 20 um of a substrate
   tie) and the space beside wide lines on Metal1 to Metal5 and TopMetal2.
-- `layoutcheck.centroid` extracts the GDS with Magic, groups the fingers of each matched row by
-  output and requires each output's centre within half a finger pitch of the row's centre and a
-  dummy at each row end.
+- `layoutcheck.centroid` extracts the GDS with Magic and compares every finger with the
+  script's placement file (instance by its nets, orientation, place, length and width). It then
+  centres the A and the B fingers of each group apart and requires each within a twentieth of
+  the row's pitch of the row's centre, and a tied-off dummy at each row end. A missing GDS,
+  placement or schematic stops it.
 
 The pictures are drawn by `make pictures` from the built GDS:
 
@@ -291,6 +350,7 @@ only while the macro is awake (`doc/design_review.rst`).
 | `crossings/` | the crossings configuration and its report writer |
 | `benches/` | the ngspice testbenches of the rows, and `benches/review/` for the review cases |
 | `trim/` | the production trim search, run as a sign-off command bench |
+| `margin/` | the margin bench, which finds each output's mirror halves and cascode in the netlist |
 | `model/` | the Verilog-A model, its parameter extraction, agreement bench and records |
 | `rtl/` | the sequencer |
 | `logic/` | the sequencer's reset test, its bench around the model and the bench beside the transistors |

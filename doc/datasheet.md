@@ -16,7 +16,8 @@ Every figure below says where it comes from:
 | RTL, routed | the sequencer in Icarus, or its netlist routed by the stock OpenROAD flow |
 
 Unless a line says otherwise, a figure comes from `signoff run signoff/wattle.toml` of
-2026-12-25, which met every row (19 of 19). The corners are typical (tt, 3.3 V, 27 C), slow (ss,
+2026-12-25 on this tree, which met every row of the specification and missed the project's own
+two supply-rejection rows (see Supply rejection). The corners are typical (tt, 3.3 V, 27 C), slow (ss,
 wcs resistors, 2.7 V, -40 C) and fast (ff, bcs resistors, 3.6 V, 105 C).
 
 ## Pins
@@ -33,6 +34,7 @@ wcs resistors, 2.7 V, -40 C) and fast (ff, bcs resistors, 3.6 V, 105 C).
 | CLK | input | sequencer clock |
 | RST_N | input | sequencer clear, low active |
 | READY | output | high once the outputs have settled after a wake |
+| AWAKE | output | high while the core is enabled, 1.2 V logic; connect to the sequencer's AWAKE input |
 
 ## Operating conditions
 
@@ -46,6 +48,7 @@ wcs resistors, 2.7 V, -40 C) and fast (ff, bcs resistors, 3.6 V, 105 C).
 | Source voltage below VDD | 0.8 | | 2.5 | V |
 | CLK frequency | | | 50 | MHz |
 | VDD below which RST_N must be low | | 2.5 | | V |
+| READY load | | | 30 | fF |
 
 RST_N must also be low from power-up until VDDD and VDD are in range. EN, RST_N and the TRIM pins
 are asynchronous to CLK.
@@ -58,32 +61,45 @@ Figures per corner, typical / slow / fast.
 |---|---|---|---|---|---|---|
 | Untrimmed error (%) | code 16, outputs at half supply | 5 typical, 15 | 0.15 | 8.25 | 9.17 | extracted |
 | Trimmed accuracy (%) | corner's trim code, worst of -40, 27, 105 C and 2.7, 3.3, 3.6 V | 5 | 1.42 | 1.61 | 1.83 | extracted |
-| Regulation (%) | span from 0.8 to 2.5 V from the rail, over the half-supply value | 2 | 0.036 | 0.019 | 0.090 | extracted |
-| Compliance (%) | at 0.8 V from the rail, against half supply | 1 | 0.031 | 0.009 | 0.087 | extracted |
-| Sink pair sigma (%) | ISNK0 - ISNK3, 30 fixed-seed samples | 1 | 0.41 | 0.47 | 0.35 | extracted |
-| Source pair sigma (%) | ISRC0 - ISRC3, 30 fixed-seed samples | 1 | 0.33 | 0.39 | 0.28 | extracted |
-| Wake time (us) | EN high to every output within 1 % | 5 (stretch 2) | 1.60 | 1.69 | 1.55 | extracted |
-| Power-down current (nA) | VDD current asleep | 100 | 0.71 | 0.58 | 5.41 | extracted |
-| Active current (uA) | VDD current awake, outputs excluded | 60, typical | 26.7 | | | extracted |
+| Regulation (%) | span from 0.8 to 2.5 V from the rail, over the half-supply value | 2 | 0.030 | 0.032 | 0.032 | extracted |
+| Compliance (%) | at 0.8 V from the rail, against half supply | 1 | 0.014 | 0.010 | 0.020 | extracted |
+| Sink pair sigma (%) | ISNK0 - ISNK3, 30 fixed-seed samples | 1 | 0.38 | 0.43 | 0.33 | extracted |
+| Source pair sigma (%) | ISRC0 - ISRC3, 30 fixed-seed samples | 1 | 0.36 | 0.42 | 0.31 | extracted |
+| Wake time (us) | EN high to every output within 1 % | 5 (own row 2) | 1.65 | 1.81 | 1.54 | extracted |
+| Power-down current (nA) | VDD current asleep | 100 | 0.80 | 0.64 | 4.96 | extracted |
+| VDDD current asleep (nA) | shifters and readback | | 0.18 | 0.015 | 17.3 | extracted |
+| Active current (uA) | VDD current awake, outputs excluded | 60, typical | 30.6 | | | extracted |
 | Phase margin (deg) | V-to-I loop at codes 0 and 31 | 60 | 81.0, 80.6 | 82.8, 82.4 | 78.3, 77.8 | extracted |
 | Start-up (uA) | lowest output after a 2 us and a 200 us VDD ramp | 4 | 4.99 | 4.59 | 5.46 | extracted |
-| Line regulation (%/V) | 2.7 to 3.6 V, outputs 1.2 V from the rail | 0.3 (stretch) | 0.020 | 0.012 | 0.031 | extracted |
-| Model error (%) | model against transistors at 1.5 V from the rail, worst output | 1 | 0.0022 | 0.0005 | 0.0144 | model, extracted |
+| Line regulation (%/V) | 2.7 to 3.6 V, outputs 1.2 V from the rail | 0.3 (stretch) | 0.021 | 0.013 | 0.032 | extracted |
+| Supply rejection at 100 kHz (%/V) | worst output, outputs at half supply | 0.5 (own row, missed) | 0.91 | 1.02 | 0.82 | extracted |
+| Supply rejection at 1 MHz (%/V) | the same | 2 (own row, missed) | 7.5 | 8.7 | 6.7 | extracted |
+| Cascode margin, sinks (mV) | V_DS1 - V_Dsat1, worst output | 80 to 200 (own row) | 154 | 159 | 141 | extracted |
+| Cascode margin, sources (mV) | the same | 80 to 200 (own row) | 146 | 160 | 127 | extracted |
+| Model error (%) | model against transistors at 1.5 V from the rail, worst output | 1 | 0.0007 | 0.0008 | 0.0015 | model, extracted |
 | READY ahead of the outputs (us) | time READY is high with EN high and an output outside 1 % | 0 | 0 | 0 | 0 | extracted, RTL |
 | Logic bench failures | self-checking bench around the model | 0 | 0 | | | RTL, model |
 | Unknown outputs after reset | Icarus reset test | 0 | 0 | | | RTL |
 | Routing and antenna violations | stock flow | 0 | 0 | | | routed |
-| Setup slack (ns) | worst of the slow and fast Liberty, 5 % derate, 50 MHz | 0 min | 15.15 | | | routed |
-| Hold slack (ns) | worst of the slow and fast Liberty, 5 % derate | 0 min | 0.248 | | | routed |
+| Setup slack (ns) | worst of the slow and fast Liberty, 5 % derate, 50 MHz, 1 ns path to READY | 0 min | 0.307 | | | routed |
+| Hold slack (ns) | worst of the slow and fast Liberty, 5 % derate | 0 min | 0.026 | | | routed |
 
 The matching figures cover random mismatch only. Neither the extraction nor the mismatch run
 knows where a finger sits, so the common centroid of dist is checked on its GDS by the project's
 own script (`make layout-check`), and gradients are not simulated. On 300 samples at slow
-(`make mc300`, extracted) the pair sigma is 0.484 % for the sinks and 0.365 % for the sources.
+(`make mc300`, extracted) the pair sigma is 0.469 % for the sinks and 0.390 % for the
+sources. Over 30 samples at slow the cascode margins stay between 135 and 176 mV.
 
-The extraction holds capacitance only, so the DC figures read the same on the schematic. On the
-schematic, the wake is 1.54, 1.62 and 1.49 us and the power-down current 0.52, 0.42 and 5.36 nA
-(`signoff sim ... --schematic`).
+The extraction holds capacitance only, so the DC figures read the same on the schematic.
+
+## Supply rejection
+
+The outputs follow VDD ripple by 0.08 to 0.10 %/V at 10 kHz, rising 20 dB a decade above that
+to the figures in the table at 100 kHz and 1 MHz (`signoff sim signoff/wattle.toml psrr`,
+extracted). The ripple enters through about 80 fF from VBP to VSS, mostly in the pass device and
+its wire, against the 33 kOhm of the reference diode, and is copied to every output. Both rows
+of the project's own are missed and listed in `signoff/pending`. Where the macro sits beside a
+switching converter, filter VDD below about 10 kHz or budget the error from the figures above.
 
 ## Trim
 
@@ -91,7 +107,9 @@ The reference resistor is (46 + code) units of about 3.87 kOhm, so a higher code
 current. Code 0 gives about 6.7 uA and code 31 about 4.0 uA at typical. The production trim
 measures ISNK0 at 27 C and 3.3 V, sets the bits from the MSB by successive approximation, and then
 keeps the nearer of the two codes around 5 uA. `make trim` (extracted, 2026-12-25,
-`doc/records/trim.txt`) recorded:
+`doc/records/trim.txt`, on the tree before the redesign of casc_bias) recorded the codes below;
+the accuracy row of this tree's run picked the same codes, with ISNK0 trimmed to 4.9932, 5.0430
+and 4.9694 uA.
 
 | Corner | ISNK0 at code 16 (uA) | Code | ISNK0 trimmed (uA) |
 |---|---|---|---|
@@ -100,32 +118,41 @@ keeps the nearer of the two codes around 5 uA. `make trim` (extracted, 2026-12-2
 | fast | 5.5254 | 23 | 4.9691 |
 
 A new code reaches the ladder through the TRIM level shifters at once, awake or asleep, and with
-or without CLK.
+or without CLK. READY does not cover a change made while awake, so write TRIM while EN is low. A
+step from code 16 to 17 while awake brings every output back within 1 % of its new value in
+0.20, 0.19 and 0.22 us (typical, slow, fast, extracted, `make review-r23`).
 
 ## Wake and READY
 
-A rising EN wakes the core, and every output is within 1 % of its settled value 1.55 to 1.69 us
-later (extracted). The sequencer clears while EN or RST_N is low, synchronises EN in two flops,
-and raises READY 256 CLK cycles later, on the 258th rising CLK edge after EN. At 50 MHz that is
-5.16 us, and at a slower CLK proportionally later, so READY never rises before the outputs have
-settled. READY falls within 0.94 ns of EN or RST_N falling (routed, slow Liberty corner, 5 %
-derate), even with CLK stopped. The outputs begin to fall within about 1 ns of EN as well, so
-logic that lowers EN must take that as the end of READY.
+A rising EN wakes the core, and every output is within 1 % of its settled value 1.54 to 1.81 us
+later (extracted). The sequencer clears while EN, RST_N or AWAKE is low, synchronises EN in two
+flops, and raises READY 256 CLK cycles later, on the 258th rising CLK edge after the later of EN
+and AWAKE. AWAKE, the core's enable read back on VDDD, follows EN by 12 to 14 ns, so at 50 MHz
+READY rises 5.16 to 5.18 us after EN, and at a slower CLK proportionally later, so READY never
+rises before the outputs have settled. READY falls within 0.69 ns of EN, RST_N or AWAKE falling
+(routed, slow Liberty corner, 5 % derate, driven by sg13g2_buf_2 into 30 fF; the constraint is
+1 ns), even with CLK stopped. The outputs begin to fall within about 1 ns of EN as well, so logic
+that lowers EN must take that as the end of READY.
 
 READY counts time and does not sense VDD. RST_N must therefore be held low from power-up and while
 VDD is below 2.5 V, which is the chip's supply supervisor's task. Every output stays within 1 %
-down to 2.29, 2.35 and 2.23 V (extracted, typical, slow and fast).
+down to 2.29, 2.35 and 2.23 V (extracted, typical, slow and fast). A dip of VDDD that puts the
+core asleep also drops AWAKE, and READY with it, whatever RST_N does.
 
 | Figure (us) | Typical | Slow | Fast | Mark |
 |---|---|---|---|---|
-| READY after the outputs settled, power-up with EN high (50 us ramp) | 6.78 | 6.17 | 7.55 | extracted, RTL |
-| READY after the outputs settled, wake with CLK stopped in the sleep | 3.59 | 3.50 | 3.65 | extracted, RTL |
-| READY low before the first output leaves 1 %, brown-out to 1.0 V | 8.87 | 8.65 | 10.36 | extracted, RTL |
-| READY after the outputs settled, return from the brown-out | 11.79 | 10.89 | 13.62 | extracted, RTL |
+| READY after the outputs settled, power-up with EN high (50 us ramp) | 6.95 | 6.34 | 7.74 | extracted, RTL |
+| READY after the outputs settled, wake with CLK stopped in the sleep | 3.75 | 3.58 | 3.86 | extracted, RTL |
+| READY low before the first output leaves 1 %, brown-out to 1.0 V | 8.91 | 8.71 | 10.38 | extracted, RTL |
+| READY after the outputs settled, return from the brown-out | 12.00 | 11.11 | 13.82 | extracted, RTL |
+| READY low before the first output leaves 1 %, VDDD dip to 0.6 V | 0.026 | 0.003 | core stays awake | extracted, RTL |
+| READY after the outputs settled, return from the VDDD dip | 4.72 | 4.27 | core stays awake | extracted, RTL |
 
 These come from the `seqloop` bench of the `ready_guard` row, with the sequencer in Icarus through
 ngspice's d_cosim and READY delayed by 1 ns to cover the routed path. At the sleep edge READY
-falls 0.8, 0.3 and 1.0 ns after the first output leaves 1 %.
+falls 0.6, 0.1 and 0.8 ns after the first output leaves 1 %. At the slow corner, READY falls only
+2.8 ns ahead of the outputs in the VDDD dip, with the bench's 1 ns cell delay; real cells at
+0.6 V are slower, so logic must not take READY as the last word during a VDDD dip.
 
 ## Behavioural model
 
@@ -145,11 +172,11 @@ parameter from block runs at the corner, and these are the parameters of the sig
 | r_unit (kOhm) | 3.8767 | 4.2508 | 3.5030 | V-to-I path at -40, 27, 105 C |
 | tc1 (ppm/K) | 133.1 | 137.4 | 128.6 | the same |
 | tc2 (ppm/K2) | 0.389 | 0.391 | 0.387 | the same |
-| k_snk, k_src | 1.00005, 1.00000 | 1.00003, 1.00000 | 1.00010, 1.00000 | dist with casc_bias |
-| va_snk, va_src (V) | 4696, 138166 | 8928, 214475 | 1887, 13764 | the same, 0.8 to 2.5 V from the rail |
-| knee_snk, knee_src (V) | 0.389, 0.315 | 0.342, 0.268 | 0.452, 0.374 | the same |
+| k_snk, k_src | 1.00010, 1.00001 | 1.00004, 1.00000 | 1.00014, 1.00001 | dist with casc_bias |
+| va_snk, va_src (V) | 5696, 82533 | 5282, 107194 | 5216, 46157 | the same, 0.8 to 2.5 V from the rail |
+| knee_snk, knee_src (V) | 0.388, 0.337 | 0.339, 0.283 | 0.456, 0.406 | the same |
 | line (%/V) | 0.0199 | 0.0118 | 0.0307 | V-to-I path at 2.7 and 3.6 V |
-| tau_wake (us) | 0.347 | 0.372 | 0.331 | pwr_ctl and the core from sleep |
+| tau_wake (us) | 0.359 | 0.404 | 0.327 | pwr_ctl and the core from sleep |
 
 The model_agreement row compares the model with the whole transistor circuit at code 16 with
 every output 1.5 V from its rail. There the early-voltage and knee terms move the current by well
@@ -158,17 +185,19 @@ model bench also prints errors that no row judges:
 
 | Model error (%) | Typical | Slow | Fast |
 |---|---|---|---|
-| outputs 0.8 V from the rail | 0.0091 | 0.0023 | 0.0170 |
-| outputs 2.5 V from the rail | 0.0127 | 0.0031 | 0.0339 |
-| VDD 2.7 V | 0.0019 | 0.0005 | 0.0137 |
-| VDD 3.6 V | 0.0019 | 0.0001 | 0.0144 |
+| outputs 0.8 V from the rail | 0.0045 | 0.0015 | 0.0177 |
+| outputs 2.5 V from the rail | 0.0009 | 0.0008 | 0.0009 |
+| VDD 2.7 V | 0.0019 | 0.0008 | 0.0006 |
+| VDD 3.6 V | 0.0019 | 0.0001 | 0.0015 |
 
 The temperature terms are fitted exactly at -40, 27 and 105 C and are not compared with the
 transistors in between, and the mirror ratio is taken at the corner's temperature only. The wake
 is fitted to reach 1 % at the transistors' time; its early edge is faster, because it has no
 start-up delay and no dip of ISRC0. The model draws no supply current.
 
-The model records (`make records`, `doc/records/`) run the model at each corner's trim code. The
+The model records (`make records`, `doc/records/`) run the model at each corner's trim code.
+They were made on the tree before the redesign of casc_bias and have not been run again on this
+one. The
 worst trimmed error over -40 to 105 C in 5 C steps and the three supplies is 1.42, 1.60 and
 1.96 % (typical, slow, fast), against 1.42, 1.61 and 1.83 % on the transistors at -40, 27 and
 105 C. Through 100 bursts of 6 to 12 us awake and 0.2 to 10 us asleep, with the sequencer at
@@ -189,18 +218,21 @@ Each plot is drawn by `doc/plots.py` (`make plots`) from the outputs of the run 
 
 ## Layout
 
-casc_bias and dist are drawn in Magic from the kit's device generators. dist places the mirror
-fingers of every output in common centroid with a dummy at each row end. Both pass DRC and LVS in
-`signoff/casc_bias.toml` and `signoff/dist.toml`.
+casc_bias and dist are drawn in Magic from the kit's device generators. dist places each half of
+every series mirror stack in common centroid, in rows of their own with a dummy at each row end,
+and casc_bias draws every series pair A B B A with dummies. Both pass DRC and LVS in
+`signoff/casc_bias.toml` and `signoff/dist.toml`, and the project's own check compares every
+finger with the placement that the script intends.
 
 | Block | Size (um) | Area (um2) |
 |---|---|---|
-| casc_bias | 47.8 x 45.7 | 2222 |
-| dist | 110.5 x 83.3 | 9208 |
+| casc_bias | 64.8 x 69.8 | 4524 |
+| dist | 114.5 x 85.3 | 9769 |
+| wattle_seq (routed die, 1009 um2 of cells) | 43.2 x 41.6 | 1796 |
 
 ![casc_bias layout](img/casc_bias-layout.png)
 
 ![dist layout](img/dist-layout.png)
 
 The other analog blocks are simulated as schematics with junction areas. The sequencer is placed
-and routed on its own by the stock flow (65 cells) and is not merged with the analog layout.
+and routed on its own by the stock flow (61 cells) and is not merged with the analog layout.
