@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from trim.bench import (LOWEST_A, HIGHEST_A, PORTS, SINKS, SOURCES, TOP_CELL, MeasurementError,
-                        command_inputs, read_values, run_logged, spiceinit)
+                        command_inputs, macro_lines, read_values, run_logged, spiceinit)
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_FILES = ("spice/wattle_core.sp", "spice/wattle_bias.sp")
@@ -175,18 +175,7 @@ def probe(path, device, quantity):
 
 
 def deck(title, header, netlist, includes, path, devices):
-    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{include}"' for include in includes]
-
-    lines += ["", "* supplies", "Vvdd VDD 0 {vdd}", "Vvddd VDDD 0 {vddd}", "Vvss VSS 0 0"]
-    lines += ["", "* reference", "Vvref vref_drive 0 1.2", "Rvref vref_drive VREF 20k", "Cvref VREF 0 1p"]
-    lines += ["", "* enable and trim pins", "Ven en_drive 0 {vddd}", "Ren en_drive EN 1k"]
-    for bit in range(5):
-        level = "{vddd}" if CODE >> bit & 1 else "0"
-        lines += [f"Vtrim{bit} trim{bit}_drive 0 {level}", f"Rtrim{bit} trim{bit}_drive TRIM{bit} 1k"]
-    lines += ["", "* outputs held at half supply"]
-    lines += [f"V{pin.lower()} {pin} 0 {{vdd/2}}" for pin in SINKS + SOURCES]
-    lines += ["", f"X1 {' '.join(PORTS)} {TOP_CELL}"]
+    lines = macro_lines(title, header, netlist, includes, CODE)
 
     lines += ["", ".control", "set num_threads=1", "set numdgt=10", "op"]
     lines += [f"let i_{pin.lower()} = abs(i(v{pin.lower()}))" for pin in SINKS + SOURCES]

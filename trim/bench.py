@@ -58,9 +58,8 @@ def header_at(text, temp, vdd):
     return f"* moved to {temp:g} C, {vdd:g} V for the trim search\n" + "\n".join(lines) + "\n"
 
 
-def deck(title, header, netlist, includes, code):
-    if not search.LOWEST_CODE <= code <= search.HIGHEST_CODE:
-        raise ValueError(f"code {code} is outside the trim range")
+def macro_lines(title, header, netlist, includes, code):
+    """Return the deck lines that drive the macro at a code with its outputs at half supply."""
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{path}"' for path in includes]
 
@@ -77,6 +76,13 @@ def deck(title, header, netlist, includes, code):
     lines += [f"V{pin.lower()} {pin} 0 {{vdd/2}}" for pin in SINKS + SOURCES]
 
     lines += ["", f"X1 {' '.join(PORTS)} {TOP_CELL}"]
+    return lines
+
+
+def deck(title, header, netlist, includes, code):
+    if not search.LOWEST_CODE <= code <= search.HIGHEST_CODE:
+        raise ValueError(f"code {code} is outside the trim range")
+    lines = macro_lines(title, header, netlist, includes, code)
 
     # Turn the sinks' sign, because a sink draws current out of its holding source.
     lines += ["", ".control", "set num_threads=1", "set numdgt=10", "op"]
