@@ -13,7 +13,9 @@ C3 OUT VSS 30f
 .ends wl_vi_amp
 
 .subckt wl_vi_ladder IREF T0 T1 T2 T3 T4 VSS
-C1 IREF VSS 40f
+* IREF is the budget of a route guarded as dist's VBPF is, because VBP errs by its capacitance
+* to VSS; the drawn ladder must meet it.
+C1 IREF VSS 2f
 C2 T0 VSS 20f
 C3 T1 VSS 20f
 C4 T2 VSS 20f
