@@ -8,13 +8,15 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from trim.bench import (LOWEST_A, HIGHEST_A, PORTS, SINKS, SOURCES, TOP_CELL, MeasurementError,
-                        command_inputs, macro_lines, read_values, run_logged, spiceinit)
+from trim import search
+from trim.bench import (LOWEST_A, HIGHEST_A, PORTS, SINKS, SOURCES, TOP_CELL, MeasurementError, Simulator,
+                        command_inputs, macro_lines, production_trim, read_values, run_logged, spiceinit)
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_FILES = ("spice/wattle_core.sp", "spice/wattle_bias.sp")
 BLOCK = "dist"
-CODE = 16
+# ends of the trim range, printed beside the rows' production code
+RANGE_CODES = (search.LOWEST_CODE, search.HIGHEST_CODE)
 NGSPICE_SECONDS = 600
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 
@@ -174,8 +176,8 @@ def probe(path, device, quantity):
     return f"@n.{path}.{device.name}.nsg13_hv_{device.kind}[{quantity}]"
 
 
-def deck(title, header, netlist, includes, path, devices):
-    lines = macro_lines(title, header, netlist, includes, CODE)
+def deck(title, header, netlist, includes, path, devices, code):
+    lines = macro_lines(title, header, netlist, includes, code)
 
     lines += ["", ".control", "set num_threads=1", "set numdgt=10", "op"]
     lines += [f"let i_{pin.lower()} = abs(i(v{pin.lower()}))" for pin in SINKS + SOURCES]
@@ -256,25 +258,35 @@ def main(environ=None, runner=subprocess.run):
         probed = [device for side in SIDES for stack in stacks[side] for device in stack.upper + stack.lower]
         probed += [device for side in SIDES for device in references[side]]
 
-        # operating point
+        # production code, as the accuracy row takes it
         (folder / ".spiceinit").write_text(spiceinit(environ["PDK_ROOT"]))
-        say("operating point, outputs at half supply")
-        (folder / "margin.sp").write_text(deck(f"wattle-bias set margin, code {CODE}", header, netlist,
-                                               includes, path, probed))
-        text = run_logged(["ngspice", "-b", "margin.sp"], folder, "margin", NGSPICE_SECONDS, runner)
-        operating = read_devices(text, probed)
+        simulator = Simulator(folder, netlist, includes, runner, say)
+        production = production_trim(simulator, header, say).code
+
+        # operating point at the production code and at both ends of the range
+        operating = {}
+        for code in dict.fromkeys((production, *RANGE_CODES)):
+            say(f"operating point at code {code}, outputs at half supply")
+            (folder / f"margin_code{code:02d}.sp").write_text(
+                deck(f"wattle-bias set margin, code {code}", header, netlist, includes, path, probed, code))
+            text = run_logged(["ngspice", "-b", f"margin_code{code:02d}.sp"], folder, f"margin_code{code:02d}",
+                              NGSPICE_SECONDS, runner)
+            operating[code] = read_devices(text, probed)
     except (MeasurementError, ValueError, OSError) as failure:
         say(f"failed, {failure}")
         return 1
 
     # V_DSsat is the kit model's operating-point value at every corner
-    for side in SIDES:
-        for stack in stacks[side]:
-            vds1, vdsat1, margin = stack_margin(stack, operating)
-            say(f"{stack.output} V_DS1 {vds1 * 1e3:.1f} mV, V_Dsat1 {vdsat1 * 1e3:.1f} mV, margin {margin * 1e3:.1f} mV")
-            print(f"{side.figure}_margin_mv = {margin * 1e3:.2f}")
-            print(f"{side.figure}_vdsat_mv = {vdsat1 * 1e3:.2f}")
-        print(f"{side.reference_figure}_sat_mv = {saturation(references[side], operating) * 1e3:.2f}")
+    print(f"code = {production}")
+    for code, suffix in ((production, ""), *((code, f"_code{code}") for code in RANGE_CODES)):
+        for side in SIDES:
+            for stack in stacks[side]:
+                vds1, vdsat1, margin = stack_margin(stack, operating[code])
+                say(f"code {code}: {stack.output} V_DS1 {vds1 * 1e3:.1f} mV, V_Dsat1 {vdsat1 * 1e3:.1f} mV, "
+                    f"margin {margin * 1e3:.1f} mV")
+                print(f"{side.figure}_margin{suffix}_mv = {margin * 1e3:.2f}")
+                print(f"{side.figure}_vdsat{suffix}_mv = {vdsat1 * 1e3:.2f}")
+            print(f"{side.reference_figure}_sat{suffix}_mv = {saturation(references[side], operating[code]) * 1e3:.2f}")
     sys.stdout.flush()
     return 0
 

@@ -142,7 +142,7 @@ def probed():
 def test_deck_probes_every_finger_of_its_model():
     _, fingers = probed()
     text = bench.deck("test", "/run/header.spice", "/run/cells.spice", ["/p/core.sp", "/p/top.sp"],
-                      "x1.xcore.xdist", fingers)
+                      "x1.xcore.xdist", fingers, 16)
     assert re.findall(r'(?m)^\.include "(.*)"$', text) == ["/run/header.spice", "/run/cells.spice", "/p/core.sp",
                                                             "/p/top.sp"]
     assert "let d0_vds = @n.x1.xcore.xdist.x2.nsg13_hv_nmos[vds]" in text.splitlines()
@@ -151,28 +151,29 @@ def test_deck_probes_every_finger_of_its_model():
 
 
 def test_deck_holds_the_outputs_at_half_supply():
-    lines = bench.deck("test", "h", "n", [], "x1.xcore.xdist", []).splitlines()
+    lines = bench.deck("test", "h", "n", [], "x1.xcore.xdist", [], 16).splitlines()
     for pin in ("ISNK0", "ISNK3", "ISRC0", "ISRC3"):
         assert f"V{pin.lower()} {pin} 0 {{vdd/2}}" in lines
     assert [line for line in lines if line.startswith("X1 ")][0].endswith(" wattle_bias")
     assert "op" in lines and "set num_threads=1" in lines
 
 
-def role(device, stacks):
+def role(device, stacks, code=16):
     for stack in stacks:
         if device in stack.upper:
-            return UPPER
+            # the margin grows by 2 mV a code below 16, as the reference current does
+            return (UPPER[0] + 0.002 * (16 - code), UPPER[1])
         if device in stack.lower:
             return LOWER
     return REFERENCE
 
 
-def log_text(fingers, stacks, currents=None, spoil=None):
+def log_text(fingers, stacks, currents=None, spoil=None, code=16):
     lines = ["Circuit: * wattle-bias set margin", "No. of Data Rows : 1"]
     for pin, value in zip(bench.SINKS + bench.SOURCES, currents or [5e-6] * 8):
         lines.append(f"i_{pin.lower()} = {value}")
     for index, device in enumerate(fingers):
-        vds, vdss = role(device, stacks)
+        vds, vdss = role(device, stacks, code)
         lines += [f"d{index}_vds = {vds}", f"d{index}_vdss = {vdss}"]
     text = "\n".join(lines) + "\n"
     return spoil(text) if spoil else text
@@ -225,24 +226,38 @@ def test_saturation_of_a_reference_averages_its_fingers():
 
 # the whole command
 
-class FakeNgspice:
-    """Stands in for subprocess.run: answers every probe of the deck that it is given."""
+def deck_code(deck):
+    return sum(1 << bit for bit in range(5) if re.search(rf"(?m)^Vtrim{bit} trim{bit}_drive 0 {{vddd}}$", deck))
 
-    def __init__(self, returncode=0, spoil=None):
+
+class FakeNgspice:
+    """Stands in for subprocess.run: answers the trim search and every probe of the margin decks.
+
+    The search lands on code 10, where ISNK0 is 5 uA, so that the production code differs from the mid code.
+    """
+
+    def __init__(self, returncode=0, spoil=None, production=10):
         self.returncode = returncode
         self.spoil = spoil
+        self.production = production
         self.decks = []
 
     def __call__(self, argv, cwd, stdout, stderr, **options):
         assert argv[:2] == ["ngspice", "-b"]
         assert (Path(cwd) / ".spiceinit").is_file()
         deck = (Path(cwd) / argv[2]).read_text()
-        self.decks.append(deck)
+        code = deck_code(deck)
+        if "@n." not in deck:
+            current = 5e-6 * (46 + self.production) / (46 + code)
+            lines = [f"{pin.lower()} = {current}" for pin in bench.SINKS + bench.SOURCES]
+            stdout.write("\n".join(lines) + "\n")
+            return subprocess.CompletedProcess(argv, self.returncode)
+        self.decks.append((code, deck))
         stacks, fingers = probed()
         by_name = {device.name: device for device in fingers}
         probes = re.findall(r"(?m)^let d(\d+)_vds = @n\.x1\.xcore\.xdist\.(\w+)\.", deck)
         order = [by_name[name] for _, name in sorted(probes, key=lambda item: int(item[0]))]
-        stdout.write(log_text(order, stacks, spoil=self.spoil))
+        stdout.write(log_text(order, stacks, spoil=self.spoil, code=code))
         return subprocess.CompletedProcess(argv, self.returncode)
 
 
@@ -268,13 +283,35 @@ def test_command_prints_every_output_and_both_references(run_folder, capsys):
     assert bench.main(environ, fake) == 0
     captured = capsys.readouterr()
     printed = re.findall(r"(?m)^(\w+) = (\S+)$", captured.out)
-    assert printed.count(("snk_margin_mv", "120.00")) == 4
-    assert printed.count(("src_margin_mv", "120.00")) == 4
+    assert printed.count(("snk_margin_mv", "132.00")) == 4
+    assert printed.count(("src_margin_mv", "132.00")) == 4
     assert printed.count(("snk_vdsat_mv", "380.00")) == 4
     assert ("xmn2r_sat_mv", "380.00") in printed and ("xmp2r_sat_mv", "380.00") in printed
-    assert len(printed) == 18
-    assert "ISNK0 V_DS1 500.0 mV, V_Dsat1 380.0 mV, margin 120.0 mV" in captured.err
-    assert len(fake.decks) == 1
+    assert len(printed) == 1 + 3 * 18
+    assert "code 10: ISNK0 V_DS1 512.0 mV, V_Dsat1 380.0 mV, margin 132.0 mV" in captured.err
+
+
+def test_rows_read_the_production_code_and_both_range_ends_are_printed(run_folder, capsys):
+    folder, environ = run_folder
+    fake = FakeNgspice()
+    assert bench.main(environ, fake) == 0
+    printed = re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out)
+    assert ("code", "10") in printed
+    assert printed.count(("snk_margin_code0_mv", "152.00")) == 4
+    assert printed.count(("src_margin_code31_mv", "90.00")) == 4
+    assert ("xmp2r_sat_code0_mv", "380.00") in printed
+    assert [code for code, _ in fake.decks] == [10, 0, 31]
+
+
+def test_production_code_at_a_range_end_is_simulated_once(run_folder, capsys):
+    folder, environ = run_folder
+    fake = FakeNgspice(production=31)
+    assert bench.main(environ, fake) == 0
+    printed = re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out)
+    assert ("code", "31") in printed
+    assert printed.count(("snk_margin_mv", "90.00")) == 4
+    assert printed.count(("snk_margin_code31_mv", "90.00")) == 4
+    assert [code for code, _ in fake.decks] == [31, 0]
 
 
 def test_command_fails_when_ngspice_fails(run_folder, capsys):

@@ -189,6 +189,18 @@ class Simulator:
         return currents
 
 
+def production_trim(simulator, header, say):
+    """Return the trim that the production search picks with the corner's process at the tester's point."""
+    search_header = simulator.folder / "search_header.spice"
+    search_header.write_text(header_at(Path(header).read_text(), SEARCH_TEMP, SEARCH_VDD))
+    where = f"{SEARCH_TEMP} C, {SEARCH_VDD:g} V"
+    say(f"search at {where}")
+    trim = search.find_code(
+        lambda code: simulator.currents(f"search_code{code:02d}", search_header, code, where)["isnk0"], say)
+    say(f"code {trim.code} kept, ISNK0 {trim.current * 1e6:.4f} uA")
+    return trim
+
+
 def record(path, corner, trim):
     before = trim.measured[search.MID_CODE]
     line = (f"corner={corner} code={trim.code} isnk0_before_ua={before * 1e6:.4f} "
@@ -219,18 +231,10 @@ def main(argv=None, environ=None, runner=subprocess.run):
         return 2
 
     try:
-        # Prepare the work folder
-        (folder / ".spiceinit").write_text(spiceinit(environ["PDK_ROOT"]))
-        search_header = folder / "search_header.spice"
-        search_header.write_text(header_at(header.read_text(), SEARCH_TEMP, SEARCH_VDD))
-        simulator = Simulator(folder, netlist, includes, runner, say)
-
         # Search at the tester's point
-        where = f"{SEARCH_TEMP} C, {SEARCH_VDD:g} V"
-        say(f"search at {where}")
-        trim = search.find_code(
-            lambda code: simulator.currents(f"search_code{code:02d}", search_header, code, where)["isnk0"], say)
-        say(f"code {trim.code} kept, ISNK0 {trim.current * 1e6:.4f} uA")
+        (folder / ".spiceinit").write_text(spiceinit(environ["PDK_ROOT"]))
+        simulator = Simulator(folder, netlist, includes, runner, say)
+        trim = production_trim(simulator, header, say)
 
         # Judge every output at the row's point
         where = f"{environ.get('SIGNOFF_TEMP', '?')} C, {environ.get('SIGNOFF_VDD', '?')} V"
