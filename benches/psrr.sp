@@ -17,6 +17,7 @@ IPROBEN 0 xdut.xcore.vbn dc 0 ac 0
 CPINP VDD xdut.xcore.vbp 1e-30
 CPINPC VDD xdut.xcore.vbpc 1e-30
 CPINNC xdut.xcore.vbnc 0 1e-30
+CPINN xdut.xcore.vbn 0 1e-30
 
 .control
 set num_threads=1
@@ -75,5 +76,15 @@ alter cpinp = 1
 ac lin 1 1meg 1meg
 let vbn_vdd_ff = mag(v(xdut.xcore.vbn))/(2*pi*1e6*ac3.z_vbn)*1e15
 echo "vbn_vdd_ff = $&vbn_vdd_ff"
+
+* every gate line pinned: what is left reaches the outputs through their own drains
+alter cpinn = 1
+ac lin 1 1meg 1meg
+let drain_floor_pct = 0
+foreach name VK0 VK1 VK2 VK3 VS0 VS1 VS2 VS3
+  let change = mag(i($name))/op1.settled_$name*100
+  let drain_floor_pct = (change gt drain_floor_pct)*change + (change le drain_floor_pct)*drain_floor_pct
+end
+echo "drain_floor_pct = $&drain_floor_pct"
 .endc
 .end
