@@ -7,6 +7,8 @@ set pmirror_w 7
 set pmirror_l 3.5
 set pcasc_w 5
 set pcasc_l 1
+set copy_w 5
+set copy_l 0.6
 set nmirror_w 4
 set nmirror_l 8
 set ncasc_w 5
@@ -24,7 +26,9 @@ set row_clear 0.8
 set rail_clear 1.2
 
 # mirror-symmetric order of the left half, centre last
+# The PMOS copy's cascode XMP2C is drawn apart from the cascode row, at the row's right.
 set porder {S0 S1 S2 S3 C R}
+set pcasc_order {S0 S1 S2 S3 R}
 set norder {S0 S1 S2 S3 R}
 
 # Remove the old placement first, so that a failed run leaves none beside an old GDS
@@ -202,7 +206,7 @@ proc mirror_row {order fingers dummies} {
 # Give every edge of a top-gated row's gate net a VDD neighbour on its own plane.
 # Magic puts the fringe that reaches past its 8 um side halo on the substrate unless a conductor
 # on the same plane faces the edge within the halo. The NWell and lower plates do not stop it.
-proc shield_row {fingers l w yc rail_y left right} {
+proc shield_row {fingers l w yc rail_y left right {pad_clear 0.65}} {
     set last [expr {([llength $fingers] - 1) / 2.0 * [pitch $l]}]
     set first [expr {-$last}]
     set top [expr {$yc + $w / 2.0}]
@@ -210,7 +214,7 @@ proc shield_row {fingers l w yc rail_y left right} {
 
     # band on the rail, clear of the far-side gate pads (M2.e)
     foreach layer {metal1 metal2} {
-        paint_box $layer $left [expr {$rail_y + 0.3}] $right [expr {$bottom - 0.65}]
+        paint_box $layer $left [expr {$rail_y + 0.3}] $right [expr {$bottom - $pad_clear}]
     }
 
     # poly guards past both ends of the gates, Metal1 guard past the pads
@@ -264,7 +268,7 @@ proc dummies {net args} {
 }
 
 # rows and their half widths
-set pcasc_row [mirror_row $porder $pcas [dummies VDD XMP2D0 XMP2D1]]
+set pcasc_row [mirror_row $pcasc_order $pcas [dummies VDD XMP2D0 XMP2D1]]
 set pmirror_a_row [mirror_row $porder $pa [dummies VDD XMPD0 XMPD1]]
 set pmirror_b_row [mirror_row $porder $pb [dummies VDD XMPD2 XMPD3]]
 set nmirror_a_row [mirror_row $norder $na [dummies VSS XMND0 XMND1]]
@@ -276,10 +280,11 @@ set nmirror_reach [reach $nmirror_a_row $nmirror_l]
 set ncasc_reach [reach $ncasc_row $ncasc_l]
 
 # side columns
-# VBN comes down past the right end dummies of the NMOS mirror, over no channel.
-# The rail joins run 1.7 um outside it, so that VBN couples little to VDD.
-set x_vbn [snap [expr {$nmirror_reach + 0.8}]]
-set half_width [snap [expr {$nmirror_reach + 3.0}]]
+# VBN comes down past the right end dummies of the NMOS mirror, over no channel, between two
+# VSS guard columns that keep it off the VDD rail joins further out.
+set guard_offset 0.7
+set x_vbn [snap [expr {$nmirror_reach + 1.5}]]
+set half_width [snap [expr {$nmirror_reach + 4.2}]]
 set x_vbpf [snap [expr {$pmirror_reach + 1.0}]]
 set x_vbp [snap [expr {-$pmirror_reach - 2.0}]]
 set x_ppark [expr {$x_vbp - 3.5}]
@@ -290,7 +295,7 @@ set x_npark [snap [expr {$ncasc_reach + 5.0}]]
 # heights, bottom up: NMOS cascodes, the A and B halves of the NMOS mirror
 set y_pads 0.5
 set y_vss_low 2.0
-set nout [zone [expr {$y_vss_low + $rail_clear}] $track_pitch {VBN ISNK3 ISNK2 ISNK1 ISNK0}]
+set nout [zone [expr {$y_vss_low + $rail_clear}] $track_pitch {VBN VSS ISNK3 ISNK2 ISNK1 ISNK0}]
 set y_ncasc [expr {[dict get $nout ISNK0] + $row_clear + $ncasc_w / 2.0}]
 set y_nline [expr {$y_ncasc + $ncasc_w / 2.0 + 0.19 + $line_width}]
 set nlow [zone [expr {$y_nline + 0.4 + $track_width / 2.0}] $track_pitch $ntops]
@@ -307,7 +312,11 @@ set y_vss_high [snap [expr {$y_nline + $rail_clear}]]
 # A VDD track runs first above each VBPF line, and VBP last in the midpoint zone.
 set y_well [expr {$y_vss_high + 1.85}]
 set y_vdd_low [snap [expr {$y_well + 1.2}]]
-set y_pmirror_b [expr {$y_vdd_low + $rail_clear + 0.4 + $pmirror_w / 2.0}]
+# VBP runs under the B halves, to reach the reference's far-side gate pads past the end dummies
+set y_pmirror_b [expr {$y_vdd_low + $rail_clear + 1.2 + $pmirror_w / 2.0}]
+set y_vbp_low [snap [expr {$y_pmirror_b - $pmirror_w / 2.0 - 0.82}]]
+track VBP $y_vbp_low $track_width {}
+
 set y_pline [expr {$y_pmirror_b + $pmirror_w / 2.0 + 0.19 + $line_width}]
 set pmid [zone [expr {$y_pline + 0.4 + $track_width / 2.0}] $track_pitch [list VDD {*}$pmids VBP]]
 set y_vdd_mid [snap [expr {[dict get $pmid VBP] + $rail_clear}]]
@@ -317,8 +326,16 @@ set plow [zone [expr {$y_pline + 0.4 + $track_width / 2.0}] $track_pitch [list V
 set phigh [zone [expr {[dict get $plow pr] + $track_pitch}] $track_pitch $ptops]
 set y_pline [expr {[dict get $phigh pr] + $track_width / 2.0 + 0.4 + $line_width / 2.0}]
 set y_pcasc [row_centre $y_pline $pcasc_w bottom]
-set pout [zone [expr {$y_pcasc + $pcasc_w / 2.0 + $row_clear}] $track_pitch {ISRC0 ISRC1 ISRC2 ISRC3 VBN VBP}]
-set y_vdd_high [snap [expr {[dict get $pout VBP] + $rail_clear}]]
+set pout [zone [expr {$y_pcasc + $pcasc_w / 2.0 + $row_clear}] $track_pitch {ISRC0 ISRC1 ISRC2 ISRC3 VBP}]
+
+# VBN leaves XMP2C's drain on a track between two VSS guards
+set y_guard_low [snap [expr {[dict get $pout VBP] + $track_pitch}]]
+set y_vbn_run [snap [expr {$y_guard_low + $track_pitch}]]
+set y_guard_high [snap [expr {$y_vbn_run + $track_pitch}]]
+track VSS $y_guard_low $track_width {}
+track VBN $y_vbn_run $track_width {}
+track VSS $y_guard_high $track_width {}
+set y_vdd_high [snap [expr {$y_guard_high + $rail_clear}]]
 set y_top [expr {$y_vdd_high + 2.2}]
 
 # supply rails on their tap strips
@@ -337,7 +354,7 @@ set line_vbpc [row pcasc sg13_hv_pmos $pcasc_w $pcasc_l bottom $y_pcasc $pcasc_r
 # PMOS mirror, A halves over B halves
 set targets [dict merge $plow $pmid [dict create VDD $y_vdd_mid]]
 set line_pa [row pmirror_a sg13_hv_pmos $pmirror_w $pmirror_l top $y_pmirror_a $pmirror_a_row $targets VBPF]
-set targets [dict merge $pmid [dict create VDD $y_vdd_low]]
+set targets [dict merge $pmid [dict create VDD $y_vdd_low VBP $y_vbp_low]]
 set line_pb [row pmirror_b sg13_hv_pmos $pmirror_w $pmirror_l top $y_pmirror_b $pmirror_b_row $targets VBPF]
 
 # NMOS mirror, B halves over A halves
@@ -350,7 +367,9 @@ set targets [dict merge $nlow $nout [dict create VSS $y_vss_low]]
 set line_vbnc [row ncasc sg13_hv_nmos $ncasc_w $ncasc_l top $y_ncasc $ncasc_row $targets VBNC]
 
 # cascode sources to mirror drains, right of the cascode rows
-set x [snap [expr {$pcasc_reach + 1.0}]]
+# The PMOS links keep a pitch more to the right, clear of the A halves' strip links.
+set x_plinks [snap [expr {$pcasc_reach + [pitch $pcasc_l] + 1.0}]]
+set x $x_plinks
 foreach net $ptops {
     link $x [dict get $phigh $net] [dict get $plow $net]
     set x [expr {$x + $track_pitch}]
@@ -361,12 +380,33 @@ foreach net $ntops {
     set x [expr {$x + $track_pitch}]
 }
 
+# PMOS copy's cascode, source on the left, drain on the right toward the VBN column
+set x_copy [snap [expr {$x_plinks + [llength $ptops] * $track_pitch + 0.6 + $copy_l / 2.0}]]
+set xd [expr {$x_copy - $copy_l / 2.0 - 0.19}]
+set xs [expr {$x_copy + $copy_l / 2.0 + 0.19}]
+device sg13_hv_pmos $copy_w $copy_l bottom $x_copy $y_pcasc
+grow $line_vbpc $x_copy
+link $xd [strip_end $copy_w $y_pcasc -1] [dict get $phigh pc]
+link $xs [strip_end $copy_w $y_pcasc 1] $y_vbn_run
+
 # VBP, VBPF and VBN gate lines joined
 link $x_vbp [dict get $pout VBP] [dict get $pmid VBP]
+link $x_vbp [dict get $pmid VBP] $y_vbp_low
 link $x_vbpf $line_pa $line_pb
-link $x_vbn [dict get $pout VBN] $line_nb
+link $x_vbn $y_vbn_run $line_nb
 link $x_vbn $line_nb $line_na
 link $x_vbn $line_na [dict get $nout VBN]
+
+# VSS guards beside VBN: the run's tracks, a column each side and the track under VBN below
+foreach y [list $y_guard_low $y_guard_high] {
+    grow $y [expr {$xs - 1.0}]
+}
+foreach x [list [expr {$x_vbn - $guard_offset}] [expr {$x_vbn + $guard_offset}]] {
+    link $x $y_vss_low $y_vss_high
+    link $x $y_vss_high $y_guard_low
+    link $x $y_guard_low $y_guard_high
+}
+link [expr {$x_vbn - $guard_offset}] $y_vss_low [dict get $nout VSS]
 
 # rails joined at both ends
 foreach x [list [expr {-$half_width + 0.5}] [expr {$half_width - 0.5}]] {
@@ -379,7 +419,7 @@ foreach x [list [expr {-$half_width + 0.5}] [expr {$half_width - 0.5}]] {
 set band_left [expr {-$pmirror_reach - 1.0}]
 set band_right [expr {$x_vbpf + 0.6}]
 shield_row $pmirror_a_row $pmirror_l $pmirror_w $y_pmirror_a $y_vdd_mid $band_left $band_right
-shield_row $pmirror_b_row $pmirror_l $pmirror_w $y_pmirror_b $y_vdd_low $band_left $band_right
+shield_row $pmirror_b_row $pmirror_l $pmirror_w $y_pmirror_b $y_vdd_low $band_left $band_right 1.35
 
 # VDD ring round the VBPF link, landed on the middle rail and on the VDD tracks over the lines,
 # with Metal2 stubs past the line ends
@@ -425,6 +465,9 @@ foreach net {ISNK0 ISNK1 ISNK2 ISNK3} offset {-1.5 -0.5 0.5 1.5} {
     paint_box metal3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1
     port_label $net metal3 $x $y_pads
 }
+
+# The guard under VBN reaches as far left as VBN
+grow [dict get $nout VSS] [lindex [lsort -real [lindex [dict get $tracks [dict get $nout VBN]] 2]] 0]
 
 # Metal2 tracks, then the Metal3 links over them, then the vias
 puts "dist: [dict size $tracks] tracks, [llength $uplinks] links"

@@ -5,26 +5,27 @@
 * PMOS reference, M1 gate on M2 drain, fed by the V-to-I pass device
 XMP1RA pr VBP prm VDD sg13_hv_pmos w=14u l=3.5u ; two in series, 98 um2 at twice the V_ov of one 28u/3.5u
 XMP1RB prm VBP VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP2R VBP VBPC pr VDD sg13_hv_pmos w=10u l=1u ng=2 ; moderate inversion, small drain so the outputs see little of VDD
+XMP2R VBP VBPC pr VDD sg13_hv_pmos w=10u l=1u ng=2 ; moderate inversion, sized as the source cascodes so that XMP1RA sits at their V_DS
 
-* PMOS sources, gates on the filtered line
+* PMOS sources, gates on VBPF
+* VBPF has a line of its own in the layout, but wattle_core ties it to VBP.
 XMP1S0A ps0 VBPF ps0m VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
 XMP1S0B ps0m VBPF VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP2S0 ISRC0 VBPC ps0 VDD sg13_hv_pmos w=10u l=1u ng=2 ; as XMP2R
+XMP2S0 ISRC0 VBPC ps0 VDD sg13_hv_pmos w=10u l=1u ng=2 ; small drain, so that the output couples little to the VDD well
 XMP1S1A ps1 VBPF ps1m VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
 XMP1S1B ps1m VBPF VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP2S1 ISRC1 VBPC ps1 VDD sg13_hv_pmos w=10u l=1u ng=2 ; as XMP2R
+XMP2S1 ISRC1 VBPC ps1 VDD sg13_hv_pmos w=10u l=1u ng=2 ; as XMP2S0
 XMP1S2A ps2 VBPF ps2m VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
 XMP1S2B ps2m VBPF VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP2S2 ISRC2 VBPC ps2 VDD sg13_hv_pmos w=10u l=1u ng=2 ; as XMP2R
+XMP2S2 ISRC2 VBPC ps2 VDD sg13_hv_pmos w=10u l=1u ng=2 ; as XMP2S0
 XMP1S3A ps3 VBPF ps3m VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
 XMP1S3B ps3m VBPF VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP2S3 ISRC3 VBPC ps3 VDD sg13_hv_pmos w=10u l=1u ng=2 ; as XMP2R
+XMP2S3 ISRC3 VBPC ps3 VDD sg13_hv_pmos w=10u l=1u ng=2 ; as XMP2S0
 
-* PMOS copy into the NMOS reference, on the filtered line
+* PMOS copy into the NMOS reference, gates on VBPF
 XMP1CA pc VBPF pcm VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
 XMP1CB pcm VBPF VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP2C VBN VBPC pc VDD sg13_hv_pmos w=10u l=1u ng=2 ; as XMP2R
+XMP2C VBN VBPC pc VDD sg13_hv_pmos w=5u l=0.6u ; half the drain junction of a 10u/1u on VBN, at nearly the source cascodes' V_SG
 
 * NMOS reference, M1 gate on M2 drain
 XMN2R VBN VBNC nr VSS sg13_hv_nmos w=10u l=1u ng=2 ; weak inversion, V_DSsat near 0.14 V
