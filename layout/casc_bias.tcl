@@ -12,10 +12,11 @@ array set size {
     KN    {1 1}
     KP    {1 2}
     OFF   {2 0.5}
+    CAPN  {5 10}
+    CAPP  {5 10}
 }
 set res_w 0.5
 set res_l 7.35
-set res_units 56
 
 # Grid (um)
 set finger_gap 0.42
@@ -26,6 +27,11 @@ set strap_clear 0.5
 set trunk_pitch 0.6
 set rows_left 1.2
 set loose_gap 6
+
+# Rows whose drains follow the other rail than their dummies get this much more room
+# between each end dummy and the next finger
+set end_gap 1.5
+set end_gapped {nsense nfeed pfeed psense}
 
 # Split a series pair into A B B A, the right two fingers mirrored
 proc pair {instance_a instance_b type key top gate middle rail group} {
@@ -51,40 +57,60 @@ proc matched {type key rail dummies fingers} {
 # flip 0 puts the drain on the left (ds), 1 the source (sd). A finger of group -
 # is no part of a matched row and stays out of the placement.
 set row(ncopy) [matched nmos NC VSS {XDNC1 XDNC2} [pair XMN1CA XMN1CB nmos NC nm VBN nmm VSS ncopy]]
-set row(nsense) [matched nmos NS VSS {XDNS1 XDNS2} [pair XMNSA XMNSB nmos NS nsp VBN nsm VSS nsense]]
 set row(ndiode) [matched nmos NS VSS {XDND1 XDND2} [pair XMNDA XMNDB nmos NS psn psn ndm VSS ndiode]]
+set row(nsense) [matched nmos NS VSS {XDNS1 XDNS2} [pair XMNSA XMNSB nmos NS nsp VBN nsm VSS nsense]]
 set row(nfeed) [matched nmos NS VSS {XDNF1 XDNF2} [pair XMNFA XMNFB nmos NS VBPC psn nfm VSS nfeed]]
-set row(ncasc) [matched nmos CASC VSS {XDN2C1 XDN2C2} [list {XMN2C nmos CASC VBNC VBNC nc0 0 ncasc -}]]
 set row(nloose) {
-    {XMNK nmos KN nm KICK VSS 0 - -}
-    {XMSUK nmos KP VBPC KICK VSS 0 - -}
+    {XMSUK nmos KP VSS KICK VBPC 1 - -}
     {XMOFFP nmos OFF VBPC ENB_H VSS 0 - -}
 }
-set row(pcasc) [matched pmos CASC VDD {XDP2C1 XDP2C2} [list {XMP2C pmos CASC VBPC VBPC pc0 0 pcasc -}]]
+set row(ncasc) [matched nmos CASC VSS {XDN2C1 XDN2C2} [list {XMN2C nmos CASC VBNC VBNC nc0 0 ncasc -}]]
+set row(ncap) {
+    {XMCN nmos CAPN VSS VBNC VSS 0 - -}
+}
+set row(kickloose) {
+    {XMNK nmos KN nm KICK VSS 0 - -}
+}
+set row(pfeed) [matched pmos PS VDD {XDPF1 XDPF2} [pair XMPFA XMPFB pmos PS VBNC nsp pfm VDD pfeed]]
+set row(psense) [matched pmos PS VDD {XDPS1 XDPS2} [pair XMPSA XMPSB pmos PS psn VBP psm VDD psense]]
 set row(ploose) {
     {XMOFFN pmos OFF VBNC EN_H VDD 0 - -}
 }
+set row(pcasc) [matched pmos CASC VDD {XDP2C1 XDP2C2} [list {XMP2C pmos CASC VBPC VBPC pc0 0 pcasc -}]]
+set row(pcap) {
+    {XMCP pmos CAPP VDD VBPC VDD 0 - -}
+    {XMCP pmos CAPP VDD VBPC VDD 0 - -}
+}
 set row(pcopy) [matched pmos PC VDD {XDPC1 XDPC2} [pair XMP1CA XMP1CB pmos PC pm VBP pmm VDD pcopy]]
-set row(psense) [matched pmos PS VDD {XDPS1 XDPS2} [pair XMPSA XMPSB pmos PS psn VBP psm VDD psense]]
 set row(pdiode) [matched pmos PS VDD {XDPD1 XDPD2} [pair XMPDA XMPDB pmos PS nsp nsp pdm VDD pdiode]]
-set row(pfeed) [matched pmos PS VDD {XDPF1 XDPF2} [pair XMPFA XMPFB pmos PS VBNC nsp pfm VDD pfeed]]
 
 # Channels between the bands, bottom up: gate nets of the band below, then
 # terminal nets of the band above. A supply in a channel's taps list is drawn on
 # a tap strip, so that every device stays near a substrate or well tie.
+# Nets that follow VDD (VBPC, nsp and the PMOS column) and nets that follow VSS never
+# share a channel edge: a VDD strap guards each of the former in the NMOS channels, and the
+# bottom PMOS channel puts a VSS strap under VBNC and psn. A supply strap with no terminal
+# is a guard and runs the width of its channel, and a second one takes a suffix (VDD/2).
+# The top strap of a channel runs under the
+# gate ends of the band above, so it is a supply or a net of the same kind as those gates.
 set channels {
     {{} {VSS nm nmm}}
-    {{VBN} {nsp VSS nsm}}
     {{VBN} {VSS psn ndm}}
-    {{psn} {VBPC VSS nfm}}
-    {{psn} {VSS VBNC nc0 nm VBPC}}
-    {{VBNC KICK ENB_H} {nc0 nm}}
-    {{pm pc0} {VBPC VBNC VDD}}
-    {{VBPC EN_H} {VDD pm psn pmm psm}}
-    {{VBP} {nsp VBNC VDD pdm pfm}}
+    {{psn} {nsm VSS/2 VDD nsp VDD/2 VSS}}
+    {{VBN} {nfm VSS/2 VDD VBPC VDD/2 VSS}}
+    {{psn KICK ENB_H} {VSS nm nc0 VBNC}}
+    {{VBNC KICK} {nc0 nm}}
+    {{} {VBNC psn VSS VDD pfm psm}}
+    {{nsp VBP EN_H} {VDD VBPC pc0 pm pmm}}
+    {{VBPC VBP} {pdm VDD nsp pc0 pm}}
     {{nsp} {VDD}}
 }
-set taps {0 VSS 2 VSS 4 VSS 7 VDD 9 VDD}
+set taps {0 VSS 4 VSS 7 VDD 9 VDD}
+
+# Trunks on the right, left to right: the nets that follow VSS, a VSS and a VDD guard, the
+# nets that follow VDD and one more VDD guard beside the VDD spine
+set trunks_vss {VBN KICK nm nc0 psn VBNC}
+set trunks_vdd {VBPC nsp VBP pm pc0 EN_H}
 
 set ports {VBP VBN VBPC VBNC KICK EN_H ENB_H VDD VSS}
 set inner {nm nmm nc0 nsp nsm psn ndm nfm pm pmm pc0 psm pdm pfm}
@@ -179,6 +205,9 @@ proc place_row {name x y below above} {
         stub $below down $left $xl $bar_bottom
         stub $below down $right $xr $bar_bottom
         set x [expr {$x + $l + 0.68 + $finger_gap}]
+        if {$name in $::end_gapped && $index in [list 1 [expr {[llength $row($name)] - 1}]]} {
+            set x [expr {$x + $::end_gap}]
+        }
     }
     return [list $top [expr {$x - $finger_gap}]]
 }
@@ -215,85 +244,116 @@ set y 0.15
 set y [expr {[channel_straps 0 $y] + $strap_clear}]
 set rights {}
 
-# NMOS bands: the VBNC replica's mirror rows, then its cascode copy and the loose switches
+# NMOS bands: the VBNC column's mirror rows, the VBPC feed and its switches, then the
+# VBNC cascode copy, its capacitor and the kick switch
 set channel 0
-foreach names {ncopy nsense ndiode nfeed {ncasc nloose}} {
+foreach names {ncopy ndiode nsense {nfeed nloose} {ncasc ncap kickloose}} {
     lassign [place_band $names $y $channel [expr {$channel + 1}]] top right
     lappend rights $right
     incr channel
     set y [expr {[channel_straps $channel [expr {$top + $strap_clear}]] + $strap_clear}]
 }
 
-# Margin resistor array, its guard ring's Activ at the band's bottom
-box values 0 0 0 0
-box position [snap $rows_left]um [snap $y]um
-magic::gencell sg13g2::rppd RM w $res_w l $res_l nx $res_units bar 0 guard 1
-select cell RM
-lassign [box values] ring_left ring_bottom ring_right ring_top
-select clear
-lappend rights $ring_right
-set rx [expr {($ring_left + $ring_right) / 2.0}]
-set ry [expr {($ring_bottom + $ring_top) / 2.0}]
+# Draw a margin resistor array of units units with its guard ring's Activ at x, y,
+# return {ring_left ring_bottom ring_right ring_top}.
+# Both end units are dummies, shorted to the guard ring as in the schematic.
 set unit_pitch [expr {$res_w + 0.48}]
 set pad_near [expr {$res_l / 2.0 + 0.055}]
 set pad_far [expr {$res_l / 2.0 + 0.425}]
+proc res_array {name units x y well} {
+    global res_w res_l array_centre
+    box values 0 0 0 0
+    box position [snap $x]um [snap $y]um
+    magic::gencell sg13g2::rppd $name w $res_w l $res_l nx $units bar 0 guard 1 n_guard $well
+    select cell $name
+    set ring [box values]
+    select clear
+    lassign $ring ring_left ring_bottom ring_right ring_top
+    set array_centre($name) [list [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_bottom + $ring_top) / 2.0}] $units]
 
-proc unit_x {index} {
-    global rx unit_pitch res_units
-    return [expr {$rx + ($index - ($res_units - 1) / 2.0) * $unit_pitch}]
+    foreach index [list 0 [expr {$units - 1}]] {
+        set ux [unit_x $name $index]
+        set edge [expr {$index == 0 ? $ring_left + 0.2 : $ring_right - 0.2}]
+        set ry [unit_y $name 0]
+        foreach side {1 -1} {
+            set y1 [expr {$ry + $side * ($res_l / 2.0 + 0.095)}]
+            set y2 [expr {$ry + $side * ($res_l / 2.0 + 0.385)}]
+            rect metal1 [expr {min($ux, $edge)}] [expr {min($y1, $y2)}] [expr {max($ux, $edge)}] [expr {max($y1, $y2)}]
+
+            # A lone pad is under the Metal2 area rule, so widen it toward the body
+            set y1 [expr {$ry + $side * ($res_l / 2.0 - 0.05)}]
+            set y2 [expr {$ry + $side * $::pad_far}]
+            rect metal2 [expr {$ux - 0.18}] [expr {min($y1, $y2)}] [expr {$ux + 0.18}] [expr {max($y1, $y2)}]
+        }
+    }
+    return $ring
+}
+
+proc unit_x {name index} {
+    global array_centre unit_pitch
+    lassign $array_centre($name) rx ry units
+    return [expr {$rx + ($index - ($units - 1) / 2.0) * $unit_pitch}]
+}
+
+# Height of a unit's pad row on top (1) or bottom (-1), or of the array's centre (0)
+proc unit_y {name side} {
+    global array_centre pad_far
+    lassign $array_centre($name) rx ry units
+    return [expr {$ry + $side * $pad_far}]
 }
 
 # Join pads of neighbouring units, on top (1) or bottom (-1)
-proc join_units {first side} {
-    global ry pad_near pad_far
+proc join_units {name first side} {
+    global pad_near pad_far
+    set ry [unit_y $name 0]
     set y1 [expr {$ry + $side * $pad_near}]
     set y2 [expr {$ry + $side * $pad_far}]
-    rect metal2 [expr {[unit_x $first] - 0.18}] [expr {min($y1, $y2)}] [expr {[unit_x [expr {$first + 1}]] + 0.18}] [expr {max($y1, $y2)}]
+    rect metal2 [expr {[unit_x $name $first] - 0.18}] [expr {min($y1, $y2)}] [expr {[unit_x $name [expr {$first + 1}]] + 0.18}] [expr {max($y1, $y2)}]
 }
 
-# Short both ends of the end units to the guard ring, as in the schematic
-foreach index [list 0 [expr {$res_units - 1}]] {
-    set x [unit_x $index]
-    set edge [expr {$index == 0 ? $ring_left + 0.2 : $ring_right - 0.2}]
-    foreach side {1 -1} {
-        set y1 [expr {$ry + $side * ($res_l / 2.0 + 0.095)}]
-        set y2 [expr {$ry + $side * ($res_l / 2.0 + 0.385)}]
-        rect metal1 [expr {min($x, $edge)}] [expr {min($y1, $y2)}] [expr {max($x, $edge)}] [expr {max($y1, $y2)}]
-
-        # A lone pad is under the Metal2 area rule, so widen it toward the body
-        set y1 [expr {$ry + $side * ($res_l / 2.0 - 0.05)}]
-        set y2 [expr {$ry + $side * $pad_far}]
-        rect metal2 [expr {$x - 0.18}] [expr {min($y1, $y2)}] [expr {$x + 0.18}] [expr {max($y1, $y2)}]
+# Join units 1 to count of an array in series, both ends at the bottom
+proc string_units {name count} {
+    for {set index 1} {$index < $count} {incr index} {
+        join_units $name $index [expr {$index % 2 ? 1 : -1}]
     }
 }
 
-# NMOS margin string, units 1 to 30, both ends at the bottom
-for {set index 1} {$index < 30} {incr index} {
-    join_units $index [expr {$index % 2 ? 1 : -1}]
-}
-stub 5 down nc0 [unit_x 1] [expr {$ry - $pad_far}]
-stub 5 down nm [unit_x 30] [expr {$ry - $pad_far}]
-
-# PMOS margin string, units 31 to 54, both ends at the top
-for {set index 31} {$index < 54} {incr index} {
-    join_units $index [expr {$index % 2 ? -1 : 1}]
-}
-stub 6 up pm [unit_x 31] [expr {$ry + $pad_far}]
-stub 6 up pc0 [unit_x 54] [expr {$ry + $pad_far}]
-
+# NMOS margin string on the substrate, 30 units between two dummies, both ends down to channel 5
+lassign [res_array RN 32 $rows_left $y 0] ring_left ring_bottom ring_right ring_top
+lappend rights $ring_right
+string_units RN 30
+stub 5 down nc0 [unit_x RN 1] [unit_y RN -1]
+stub 5 down nm [unit_x RN 30] [unit_y RN -1]
+set n_ring_left $ring_left
+set n_ring_y [unit_y RN 0]
 set band_top $ring_top
-set y [expr {[channel_straps 6 [expr {$ring_top + $strap_clear}]] + $strap_clear}]
-set well_bottom [expr {$y - 1.2}]
 
-# PMOS bands in one NWell: the VBPC cascode copy and the park switch, then the mirror rows two a band
+# The NWell starts between the VSS and the VDD strap of channel 6, so that VBNC and psn
+# lie over the substrate and the PMOS drain nets over the well.
+set y [expr {[channel_straps 6 [expr {$ring_top + $strap_clear}]] + $strap_clear}]
+set well_bottom [expr {$strap_y(6,VDD) - $strap_pitch / 2.0}]
+
+# PMOS bands in one NWell: the feeds of VBNC and psn with the VBNC park switch, the VBPC
+# cascode copy with its capacitor and the M1 copy, then the nsp diode beside the PMOS margin string
 set channel 6
-foreach names {{pcasc ploose} {pcopy psense} {pdiode pfeed}} {
+foreach names {{pfeed psense ploose} {pcasc pcap pcopy} pdiode} {
     lassign [place_band $names $y $channel [expr {$channel + 1}]] top right
     lappend rights $right
     incr channel
-    set y [channel_straps $channel [expr {$top + $strap_clear}]]
-    if {$channel < 9} {set y [expr {$y + $strap_clear}]}
+    if {$channel < 9} {set y [expr {[channel_straps $channel [expr {$top + $strap_clear}]] + $strap_clear}]}
 }
+
+# PMOS margin string in the well, its body on VDD, 24 units between two dummies, both ends
+# down to channel 8
+lassign [res_array RP 26 [expr {$right + $row_gap}] $y 1] ring_left ring_bottom ring_right ring_top
+lappend rights $ring_right
+string_units RP 24
+stub 8 down pc0 [unit_x RP 1] [unit_y RP -1]
+stub 8 down pm [unit_x RP 24] [unit_y RP -1]
+set p_ring_right $ring_right
+set p_ring_y [unit_y RP 0]
+if {$ring_top > $top} {set top $ring_top}
+channel_straps 9 [expr {$top + $strap_clear}]
 
 # Nets with terminals in more than one channel get a Metal2 trunk on the right
 set right [expr {[tcl::mathfunc::max {*}$rights] + 0.62}]
@@ -306,12 +366,21 @@ set trunks {}
 foreach net [lsort [array names spans]] {
     if {$net ni {VDD VSS} && [llength [lsort -unique $spans($net)]] > 1} {lappend trunks $net}
 }
-set index 0
 foreach net $trunks {
-    set trunk_x($net) [expr {$right + 0.5 + $index * $trunk_pitch}]
+    if {$net ni [concat $trunks_vss $trunks_vdd]} {error "trunk $net is in neither trunk group"}
+}
+set order {}
+foreach net $trunks_vss {if {$net in $trunks} {lappend order $net}}
+lappend order VSS VDD
+foreach net $trunks_vdd {if {$net in $trunks} {lappend order $net}}
+lappend order VDD
+set index 0
+foreach net $order {
+    set x [expr {$right + 0.5 + $index * $trunk_pitch}]
+    lappend trunk_xs($net) $x
     incr index
 }
-set spine_right [expr {$right + 0.5 + $index * $trunk_pitch + 0.3}]
+set spine_right [expr {$right + 0.5 + $index * $trunk_pitch}]
 set block_right [expr {$spine_right + 0.3}]
 
 # Draw the stubs down or up to their straps, after checking that no two nets' stubs touch
@@ -347,19 +416,37 @@ set top_strap $strap_y(9,VDD)
 tap n 0 [expr {$top_strap - 0.15}] $block_right [expr {$top_strap + 0.15}]
 tag VDD metal1 0.2 $top_strap
 
-# Draw the straps, out to the VSS tap on the left, the VDD spine or a trunk on the right
-foreach key [lsort -dictionary [array names reach]] {
+# Draw the straps, out to the VSS tap on the left, the VDD spine or a trunk on the right.
+# Every supply strap also lands on its guard trunks.
+proc via_at {x y} {
+    rect via1 [expr {$x - $::strap_half}] [expr {$y - $::strap_half}] [expr {$x + $::strap_half}] [expr {$y + $::strap_half}]
+}
+foreach key [lsort -dictionary [array names strap_y]] {
     lassign [split $key ,] channel net
-    if {$key in {0,VSS 9,VDD}} continue
+    set net [lindex [split $net /] 0]
     set ys $strap_y($key)
-    set x1 [expr {[tcl::mathfunc::min {*}$reach($key)] - 0.3}]
-    set x2 [expr {[tcl::mathfunc::max {*}$reach($key)] + 0.3}]
-    if {$net eq "VSS"} {set x1 0}
+    if {[info exists reach($key)]} {
+        set xs $reach($key)
+    } else {
+        set xs [concat {*}[lmap other [array names reach $channel,*] {set reach($other)}]]
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    if {$net eq "VSS"} {
+        set x1 0
+        set x2 [expr {$trunk_xs(VSS) + 0.3}]
+    }
     if {$net eq "VDD"} {set x2 $block_right}
-    if {[info exists trunk_x($net)]} {
-        set x2 [expr {$trunk_x($net) + 0.3}]
-        rect via1 [expr {$trunk_x($net) - $strap_half}] [expr {$ys - $strap_half}] [expr {$trunk_x($net) + $strap_half}] [expr {$ys + $strap_half}]
-        lappend trunk_ys($net) $ys
+    if {[info exists trunk_xs($net)]} {
+        foreach x $trunk_xs($net) {
+            via_at $x $ys
+            lappend trunk_ys($net) $ys
+        }
+        if {$net ni {VSS VDD}} {set x2 [expr {$trunk_xs($net) + 0.3}]}
+    }
+    if {$key in {0,VSS 9,VDD}} {
+        if {$key eq "0,VSS"} {rect metal1 $right [expr {$ys - $strap_half}] $x2 [expr {$ys + $strap_half}]}
+        continue
     }
     rect metal1 $x1 [expr {$ys - $strap_half}] $x2 [expr {$ys + $strap_half}]
     if {($net in $ports || $net in $inner) && ![info exists tagged($net)]} {
@@ -379,23 +466,49 @@ foreach {channel net} $taps {
     }
 }
 
-# Draw the trunks
+# Draw the trunks, the VSS guard up past the nets that follow VSS and the VDD guards down
+# past the nets that follow VDD
+set vss_ys {}
+set vdd_ys {}
 foreach net $trunks {
-    set ys $trunk_ys($net)
-    rect metal2 [expr {$trunk_x($net) - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
-        [expr {$trunk_x($net) + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    if {$net in $trunks_vss} {lappend vss_ys {*}$trunk_ys($net)} else {lappend vdd_ys {*}$trunk_ys($net)}
+}
+set vss_top [tcl::mathfunc::max {*}$vss_ys]
+set vdd_bottom [tcl::mathfunc::min {*}$vdd_ys]
+foreach net $order {
+    foreach x $trunk_xs($net) {
+        set ys $trunk_ys($net)
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        if {$net eq "VSS"} {set high [expr {max($high, $vss_top)}]}
+        if {$net eq "VDD"} {set low [expr {min($low, $vdd_bottom)}]}
+        rect metal2 [expr {$x - 0.1}] [expr {$low - 0.15}] [expr {$x + 0.1}] [expr {$high + 0.15}]
+    }
 }
 
-# VSS tap up the left side, tied to the array's guard ring
+# VSS tap up the left side, tied to the NMOS array's guard ring
 tap p 0 0 0.3 [expr {$band_top - 0.2}]
-rect metal1 0 [expr {$ry - 0.15}] [expr {$ring_left + 0.2}] [expr {$ry + 0.15}]
+rect metal1 0 [expr {$n_ring_y - 0.15}] [expr {$n_ring_left + 0.2}] [expr {$n_ring_y + 0.15}]
+
+# PMOS array's guard ring out to the VDD spine
+rect metal1 [expr {$p_ring_right - 0.2}] [expr {$p_ring_y - 0.15}] $block_right [expr {$p_ring_y + 0.15}]
 
 # VDD spine on the right, down to the lowest VDD strap
-set vdd_low [tcl::mathfunc::min {*}[lmap channel {6 7 8} {set strap_y($channel,VDD)}]]
+set vdd_low [tcl::mathfunc::min {*}[lmap key [array names strap_y *,VDD*] {set strap_y($key)}]]
 rect metal1 $spine_right [expr {$vdd_low - $strap_half}] $block_right $top_strap
 
-# One NWell over the PMOS bands and the VDD tap
+# One NWell over the PMOS bands and the VDD tap, reaching down under the trunks that follow
+# VDD and in a narrow strip under their straps in the NMOS channels, so that their area
+# capacitance goes to VDD while the gates of the NMOS rows stay clear of the well
 rect nwell -0.4 $well_bottom [expr {$block_right + 0.4}] [expr {$top_strap + 0.8}]
+set nw_left [expr {([lindex $trunk_xs(VSS) 0] + [lindex $trunk_xs(VDD) 0]) / 2.0}]
+rect nwell $nw_left [expr {$strap_y(2,nsp) - 0.31}] [expr {$block_right + 0.4}] $well_bottom
+foreach channel {2 3} {
+    set xs [concat {*}[lmap key [array names reach $channel,*] {set reach($key)}]]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.6}]
+    set net [lindex [dict get {2 nsp 3 VBPC} $channel]]
+    rect nwell $x1 [expr {$strap_y($channel,$net) - 0.31}] $nw_left [expr {$strap_y($channel,$net) + 0.31}]
+}
 
 puts "casc_bias: writing casc_bias.gds and casc_bias.placement, [llength $placement] fingers in matched rows"
 select top cell

@@ -292,11 +292,18 @@ set well_left [expr {$x_ppark - 2.5}]
 set well_right [expr {$pmirror_reach + 3.0}]
 set x_npark [snap [expr {$ncasc_reach + 5.0}]]
 
+# The PMOS links from cascode sources to mirror drains keep a pitch more to the right of the
+# cascode row, clear of the A halves' strip links. XMP2C stands right of them, and the well
+# stops short of VBN's run right of XMP2C.
+set x_plinks [snap [expr {$pcasc_reach + [pitch $pcasc_l] + 1.0}]]
+set x_copy [snap [expr {$x_plinks + [llength $ptops] * $track_pitch + 0.6 + $copy_l / 2.0}]]
+set x_notch [snap [expr {$x_copy + $copy_l / 2.0 + 2.0}]]
+
 # heights, bottom up: NMOS cascodes, the A and B halves of the NMOS mirror
 set y_pads 0.5
 set y_vss_low 2.0
-set nout [zone [expr {$y_vss_low + $rail_clear}] $track_pitch {VBN VSS ISNK3 ISNK2 ISNK1 ISNK0}]
-set y_ncasc [expr {[dict get $nout ISNK0] + $row_clear + $ncasc_w / 2.0}]
+set nout [zone [expr {$y_vss_low + $rail_clear}] $track_pitch {ISNK3 ISNK2 ISNK1 ISNK0 VSS VBN}]
+set y_ncasc [expr {[dict get $nout VBN] + $row_clear + $ncasc_w / 2.0}]
 set y_nline [expr {$y_ncasc + $ncasc_w / 2.0 + 0.19 + $line_width}]
 set nlow [zone [expr {$y_nline + 0.4 + $track_width / 2.0}] $track_pitch $ntops]
 set nhigh [zone [expr {[dict get $nlow nr] + $track_pitch}] $track_pitch $ntops]
@@ -344,7 +351,7 @@ rail VSS $y_vss_high -$half_width $half_width -$half_width $half_width hvpsd hvp
 paint_box nwell $well_left $y_well $well_right [expr {$y_vdd_high + 1.2}]
 rail VDD $y_vdd_low -$half_width $half_width [expr {$well_left + 1}] [expr {$well_right - 1}] hvnsd hvnsc
 rail VDD $y_vdd_mid -$half_width $half_width [expr {$well_left + 1}] [expr {$well_right - 1}] hvnsd hvnsc
-rail VDD $y_vdd_high -$half_width $half_width [expr {$well_left + 1}] [expr {$well_right - 1}] hvnsd hvnsc
+rail VDD $y_vdd_high -$half_width $half_width [expr {$well_left + 1}] [expr {$x_notch - 1}] hvnsd hvnsc
 
 # PMOS cascodes
 puts "dist: drawing the six rows"
@@ -367,8 +374,6 @@ set targets [dict merge $nlow $nout [dict create VSS $y_vss_low]]
 set line_vbnc [row ncasc sg13_hv_nmos $ncasc_w $ncasc_l top $y_ncasc $ncasc_row $targets VBNC]
 
 # cascode sources to mirror drains, right of the cascode rows
-# The PMOS links keep a pitch more to the right, clear of the A halves' strip links.
-set x_plinks [snap [expr {$pcasc_reach + [pitch $pcasc_l] + 1.0}]]
 set x $x_plinks
 foreach net $ptops {
     link $x [dict get $phigh $net] [dict get $plow $net]
@@ -381,13 +386,16 @@ foreach net $ntops {
 }
 
 # PMOS copy's cascode, source on the left, drain on the right toward the VBN column
-set x_copy [snap [expr {$x_plinks + [llength $ptops] * $track_pitch + 0.6 + $copy_l / 2.0}]]
 set xd [expr {$x_copy - $copy_l / 2.0 - 0.19}]
 set xs [expr {$x_copy + $copy_l / 2.0 + 0.19}]
 device sg13_hv_pmos $copy_w $copy_l bottom $x_copy $y_pcasc
 grow $line_vbpc $x_copy
 link $xd [strip_end $copy_w $y_pcasc -1] [dict get $phigh pc]
 link $xs [strip_end $copy_w $y_pcasc 1] $y_vbn_run
+
+# No well under VBN's run right of XMP2C
+box values [snap $x_notch]um [snap [expr {$line_vbpc - 0.5}]]um [snap $well_right]um [snap [expr {$y_vdd_high + 1.2}]]um
+erase nwell
 
 # VBP, VBPF and VBN gate lines joined
 link $x_vbp [dict get $pout VBP] [dict get $pmid VBP]

@@ -50,33 +50,37 @@ XMPFB pfm nsp VDD VDD sg13_hv_pmos w=7u l=3.5u ng=2 ; as XMPDA
 * from its parked VDD at only a tenth of its current.
 XMNK nm KICK VSS VSS sg13_hv_nmos w=1u l=1u ; a few kOhm on, small beside the 116 kOhm margin resistor
 
+* Hold VBNC to VSS at high frequency, because the column is about 140 kOhm at 1 MHz.
+XMCN VSS VBNC VSS VSS sg13_hv_nmos w=5u l=10u ; gate capacitor, sized by the 3 % ripple budget of VBNC
+
 * PMOS cascode gate, the mirror image
 XMP2C VBPC VBPC pc0 VDD sg13_hv_pmos w=5u l=1u ; one finger of the source M2 at 2.5 uA
 * 24 units, V_m of 232 mV
-XRP1 pc0 pc1 VSS rppd w=0.5u l=7.35u b=0
-XRP2 pc1 pc2 VSS rppd w=0.5u l=7.35u b=0
-XRP3 pc2 pc3 VSS rppd w=0.5u l=7.35u b=0
-XRP4 pc3 pc4 VSS rppd w=0.5u l=7.35u b=0
-XRP5 pc4 pc5 VSS rppd w=0.5u l=7.35u b=0
-XRP6 pc5 pc6 VSS rppd w=0.5u l=7.35u b=0
-XRP7 pc6 pc7 VSS rppd w=0.5u l=7.35u b=0
-XRP8 pc7 pc8 VSS rppd w=0.5u l=7.35u b=0
-XRP9 pc8 pc9 VSS rppd w=0.5u l=7.35u b=0
-XRP10 pc9 pc10 VSS rppd w=0.5u l=7.35u b=0
-XRP11 pc10 pc11 VSS rppd w=0.5u l=7.35u b=0
-XRP12 pc11 pc12 VSS rppd w=0.5u l=7.35u b=0
-XRP13 pc12 pc13 VSS rppd w=0.5u l=7.35u b=0
-XRP14 pc13 pc14 VSS rppd w=0.5u l=7.35u b=0
-XRP15 pc14 pc15 VSS rppd w=0.5u l=7.35u b=0
-XRP16 pc15 pc16 VSS rppd w=0.5u l=7.35u b=0
-XRP17 pc16 pc17 VSS rppd w=0.5u l=7.35u b=0
-XRP18 pc17 pc18 VSS rppd w=0.5u l=7.35u b=0
-XRP19 pc18 pc19 VSS rppd w=0.5u l=7.35u b=0
-XRP20 pc19 pc20 VSS rppd w=0.5u l=7.35u b=0
-XRP21 pc20 pc21 VSS rppd w=0.5u l=7.35u b=0
-XRP22 pc21 pc22 VSS rppd w=0.5u l=7.35u b=0
-XRP23 pc22 pc23 VSS rppd w=0.5u l=7.35u b=0
-XRP24 pc23 pm VSS rppd w=0.5u l=7.35u b=0
+* The string lies in the VDD well, so that its body capacitance follows VDD as VBPC does.
+XRP1 pc0 pc1 VDD rppd w=0.5u l=7.35u b=0
+XRP2 pc1 pc2 VDD rppd w=0.5u l=7.35u b=0
+XRP3 pc2 pc3 VDD rppd w=0.5u l=7.35u b=0
+XRP4 pc3 pc4 VDD rppd w=0.5u l=7.35u b=0
+XRP5 pc4 pc5 VDD rppd w=0.5u l=7.35u b=0
+XRP6 pc5 pc6 VDD rppd w=0.5u l=7.35u b=0
+XRP7 pc6 pc7 VDD rppd w=0.5u l=7.35u b=0
+XRP8 pc7 pc8 VDD rppd w=0.5u l=7.35u b=0
+XRP9 pc8 pc9 VDD rppd w=0.5u l=7.35u b=0
+XRP10 pc9 pc10 VDD rppd w=0.5u l=7.35u b=0
+XRP11 pc10 pc11 VDD rppd w=0.5u l=7.35u b=0
+XRP12 pc11 pc12 VDD rppd w=0.5u l=7.35u b=0
+XRP13 pc12 pc13 VDD rppd w=0.5u l=7.35u b=0
+XRP14 pc13 pc14 VDD rppd w=0.5u l=7.35u b=0
+XRP15 pc14 pc15 VDD rppd w=0.5u l=7.35u b=0
+XRP16 pc15 pc16 VDD rppd w=0.5u l=7.35u b=0
+XRP17 pc16 pc17 VDD rppd w=0.5u l=7.35u b=0
+XRP18 pc17 pc18 VDD rppd w=0.5u l=7.35u b=0
+XRP19 pc18 pc19 VDD rppd w=0.5u l=7.35u b=0
+XRP20 pc19 pc20 VDD rppd w=0.5u l=7.35u b=0
+XRP21 pc20 pc21 VDD rppd w=0.5u l=7.35u b=0
+XRP22 pc21 pc22 VDD rppd w=0.5u l=7.35u b=0
+XRP23 pc22 pc23 VDD rppd w=0.5u l=7.35u b=0
+XRP24 pc23 pm VDD rppd w=0.5u l=7.35u b=0
 XMP1CA pm VBP pmm VDD sg13_hv_pmos w=7.7u l=3.5u ng=2 ; 0.91 of the source M1 density
 XMP1CB pmm VBP VDD VDD sg13_hv_pmos w=7.7u l=3.5u ng=2 ; as XMP1CA
 
@@ -90,6 +94,9 @@ XMNFB nfm psn VSS VSS sg13_hv_nmos w=4u l=8u ng=2 ; as XMNDA
 
 * kick on VBPC
 XMSUK VBPC KICK VSS VSS sg13_hv_nmos w=1u l=2u ; KICK's load, holds VBPC at VSS through the kick
+
+* Hold VBPC to VDD at high frequency, the mirror image of XMCN
+XMCP VDD VBPC VDD VDD sg13_hv_pmos w=10u l=10u ng=2 ; gate capacitor, sized by the 3 % ripple budget of VBPC
 
 * row end dummies
 * LVS drops shorted dummies on both sides, so these only keep the schematic true to the drawing.
@@ -115,6 +122,8 @@ XDP2C1 VDD VDD VDD VDD sg13_hv_pmos w=5u l=1u ; as XMP2C
 XDP2C2 VDD VDD VDD VDD sg13_hv_pmos w=5u l=1u ; as XMP2C
 XRD1 VSS VSS VSS rppd w=0.5u l=7.35u b=0
 XRD2 VSS VSS VSS rppd w=0.5u l=7.35u b=0
+XRD3 VDD VDD VDD rppd w=0.5u l=7.35u b=0
+XRD4 VDD VDD VDD rppd w=0.5u l=7.35u b=0
 
 * park the cascode gates on their conducting rails asleep
 XMOFFN VBNC EN_H VDD VDD sg13_hv_pmos w=2u l=0.5u ; clears the cascode gate line well within a sleep
