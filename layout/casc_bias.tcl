@@ -12,8 +12,8 @@ array set size {
     KN    {1 1}
     KP    {1 2}
     OFF   {2 0.5}
-    CAPN  {5 10}
-    CAPP  {5 10}
+    CAPN  {6 10}
+    CAPP  {7 10}
 }
 set res_w 0.5
 set res_l 7.35

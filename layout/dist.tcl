@@ -7,8 +7,8 @@ set pmirror_w 7
 set pmirror_l 3.5
 set pcasc_w 5
 set pcasc_l 1
-set copy_w 5
-set copy_l 0.6
+set copy_w 4
+set copy_l 0.5
 set nmirror_w 4
 set nmirror_l 8
 set ncasc_w 5
@@ -44,15 +44,15 @@ proc paint_box {layer left bottom right top} {
     paint $layer
 }
 
-# Draw one finger with its drain label at the given point.
+# Draw one finger with its drain label at the given point, with any more generator settings.
 # The generator draws about its own origin, so the label is the anchor.
 set cells [dict create]
-proc device {kind w l side xc yc} {
+proc device {kind w l side xc yc args} {
     global cells
-    set key "$kind $w $l $side"
+    set key "$kind $w $l $side $args"
     if {![dict exists $cells $key]} {
         set top [expr {$side eq "top"}]
-        magic::gencell sg13g2::$kind scratch w $w l $l nf 1 m 1 guard 0 topc $top botc [expr {!$top}]
+        magic::gencell sg13g2::$kind scratch w $w l $l nf 1 m 1 guard 0 topc $top botc [expr {!$top}] {*}$args
         dict set cells $key [instance list celldef scratch]
         select cell scratch
         delete
@@ -297,7 +297,7 @@ set x_npark [snap [expr {$ncasc_reach + 5.0}]]
 # stops short of VBN's run right of XMP2C.
 set x_plinks [snap [expr {$pcasc_reach + [pitch $pcasc_l] + 1.0}]]
 set x_copy [snap [expr {$x_plinks + [llength $ptops] * $track_pitch + 0.6 + $copy_l / 2.0}]]
-set x_notch [snap [expr {$x_copy + $copy_l / 2.0 + 2.0}]]
+set x_notch [snap [expr {$x_copy - 1.0}]]
 
 # heights, bottom up: NMOS cascodes, the A and B halves of the NMOS mirror
 set y_pads 0.5
@@ -385,16 +385,21 @@ foreach net $ntops {
     set x [expr {$x + $track_pitch}]
 }
 
-# PMOS copy's cascode, source on the left, drain on the right toward the VBN column
+# PMOS copy's cascode. Its drain strip carries no Metal2, so that VBN couples little to the
+# source strip, and a Metal2 pad at its top end takes VBN up.
 set xd [expr {$x_copy - $copy_l / 2.0 - 0.19}]
 set xs [expr {$x_copy + $copy_l / 2.0 + 0.19}]
-device sg13_hv_pmos $copy_w $copy_l bottom $x_copy $y_pcasc
+set y_copy [expr {$y_pcasc - ($pcasc_w - $copy_w) / 2.0}]
+device sg13_hv_pmos $copy_w $copy_l bottom $x_copy $y_copy viadrn 0
 grow $line_vbpc $x_copy
-link $xd [strip_end $copy_w $y_pcasc -1] [dict get $phigh pc]
-link $xs [strip_end $copy_w $y_pcasc 1] $y_vbn_run
+set y_drain [expr {[strip_end $copy_w $y_copy 1] - 0.1}]
+paint_box via1 [expr {$xd - 0.1}] [expr {$y_drain - 0.1}] [expr {$xd + 0.1}] [expr {$y_drain + 0.1}]
+paint_box metal2 [expr {$xd - 0.15}] [expr {$y_drain - 0.25}] [expr {$xd + 0.15}] [expr {$y_drain + 0.25}]
+link $xd $y_drain $y_vbn_run
+link $xs [strip_end $copy_w $y_copy -1] [dict get $phigh pc]
 
-# No well under VBN's run right of XMP2C
-box values [snap $x_notch]um [snap [expr {$line_vbpc - 0.5}]]um [snap $well_right]um [snap [expr {$y_vdd_high + 1.2}]]um
+# No well under VBN's link and run, beyond XMP2C's own
+box values [snap $x_notch]um [snap $y_copy]um [snap $well_right]um [snap [expr {$y_vdd_high + 1.2}]]um
 erase nwell
 
 # VBP, VBPF and VBN gate lines joined
@@ -407,7 +412,7 @@ link $x_vbn $line_na [dict get $nout VBN]
 
 # VSS guards beside VBN: the run's tracks, a column each side and the track under VBN below
 foreach y [list $y_guard_low $y_guard_high] {
-    grow $y [expr {$xs - 1.0}]
+    grow $y [expr {$xd - 1.0}]
 }
 foreach x [list [expr {$x_vbn - $guard_offset}] [expr {$x_vbn + $guard_offset}]] {
     link $x $y_vss_low $y_vss_high
