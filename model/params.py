@@ -195,8 +195,8 @@ def vi_deck(title, header, netlist):
     lines += ["", "* reference and trim code"] + _reference() + _trim_pins()
     lines += ["", "* pass drain held where the PMOS reference diode puts it",
               f"Vdrain VDD IREF {DRAIN_DROP_V}"]
-    lines += ["", "XBM VBA EN_H ENB_H KICK VDD VSS bm_bias",
-              "XAMP VREF VR G VBA EN_H ENB_H VDD VSS vi_amp",
+    lines += ["", "XBM VBA EN_H ENB_H VDD VSS bm_bias",
+              "XAMP VREF VR G VBA ENB_H VDD VSS vi_amp",
               "XLAD G VR IREF T0 T1 T2 T3 T4 EN_H ENB_H VDD VSS vi_ladder"]
     lines += ["", ".control", "set num_threads=1", "set numdgt=10", "op",
               "let ir = i(vdrain)", "print ir", ".endc", ".end"]

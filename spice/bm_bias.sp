@@ -1,6 +1,6 @@
 * Beta-multiplier bias
 
-.subckt bm_bias VBA EN_H ENB_H KICK VDD VSS
+.subckt bm_bias VBA EN_H ENB_H VDD VSS
 
 * Mirror the core current
 xmp1 VBA VBA VDD VDD sg13_hv_pmos w=4u l=2u ; VBA unit repeated in vi_amp, small so the VBA line stays near 0.2 pF
@@ -30,8 +30,8 @@ xmse VDD EN_H SE VSS sg13_hv_nmos w=1u l=0.6u ; small switch that blocks the inj
 xmsi SE SU VBN VSS sg13_hv_nmos w=0.5u l=2u ; weak follower, 0.7 V below threshold once VBN is up
 
 * Park the nodes asleep
-* SU is parked at VDD so that the injector fires as EN_H rises. KICK is left unused, because
-* it shortened the wake by only 20 ns in simulation.
+* SU is parked at VDD so that the injector fires as EN_H rises. There is no kick on VBA, because
+* it shortened the wake by only 20 ns in simulation and dipped the current when it ended.
 xmpd1 VBA EN_H VDD VDD sg13_hv_pmos w=1u l=0.6u ; small switch, VBA to VDD
 xmpd2 SU EN_H VDD VDD sg13_hv_pmos w=1u l=0.6u ; small switch, SU preset
 xmnd1 VBN ENB_H VSS VSS sg13_hv_nmos w=1u l=0.6u ; small switch, VBN to VSS

@@ -1,6 +1,6 @@
 * V-to-I error amplifier
 
-.subckt vi_amp INP INN OUT VBA EN_H ENB_H VDD VSS
+.subckt vi_amp INP INN OUT VBA ENB_H VDD VSS
 
 * Bias the tail from VBA
 xmt TAIL VBA VDD VDD sg13_hv_pmos w=4u l=2u ; one VBA unit for 2 uA
@@ -27,7 +27,7 @@ xrz X Z VSS rppd w=0.5u l=120u ; 61 kOhm puts the zero above the unity-gain freq
 xcc Z OUT cap_cmim w=12u l=12u ; 0.22 pF for a 4 MHz loop and 9 V/us at 2 uA
 
 * Hold the outputs low asleep
-* EN_H is not used, because VBA at VDD already turns off the tail and the load.
+* VBA parked at VDD already turns off the tail and the load, so no EN_H switch is needed.
 xmox OUT ENB_H VSS VSS sg13_hv_nmos w=1u l=0.6u ; small switch, pass gate to VSS
 xmxx X ENB_H VSS VSS sg13_hv_nmos w=1u l=0.6u ; small switch, second-stage gate to VSS
 

@@ -3,7 +3,6 @@
 * estimated wire loads, one subcircuit a block, removed once the block is drawn
 .subckt wl_bm_bias VBA KICK VSS
 C1 VBA VSS 40f
-C2 KICK VSS 20f
 .ends wl_bm_bias
 
 .subckt wl_vi_amp INP INN OUT VSS
@@ -26,8 +25,8 @@ C6 T4 VSS 20f
 .subckt wattle_core VREF EN_H ENB_H KICK T0 T1 T2 T3 T4 ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 VDD VSS
 
 * V-to-I converter
-XBM VBA EN_H ENB_H KICK VDD VSS bm_bias
-XAMP VREF VR G VBA EN_H ENB_H VDD VSS vi_amp
+XBM VBA EN_H ENB_H VDD VSS bm_bias
+XAMP VREF VR G VBA ENB_H VDD VSS vi_amp
 XLAD G VR VBP T0 T1 T2 T3 T4 EN_H ENB_H VDD VSS vi_ladder
 
 * cascode bias and mirror array; the pass device drains into VBP

@@ -7,19 +7,18 @@ vcopy vddc 0 {vdd}
 vramp_fast vddf 0 pwl(0 0 2u {vdd})
 vramp_slow vdds 0 pwl(0 0 200u {vdd})
 
-* Wake at 2 us with a 0.5 us kick, sleep at 8 us
+* Wake at 2 us, sleep at 8 us
 ven en 0 pwl(0 0 2u 0 2.01u {vdd} 8u {vdd} 8.01u 0)
 venb enb 0 pwl(0 {vdd} 2u {vdd} 2.01u 0 8u 0 8.01u {vdd})
-vkick kick 0 pwl(0 0 2.01u 0 2.02u {vdd} 2.5u {vdd} 2.51u 0)
-xwake vba_wake en enb kick vdd 0 bm_bias
+xwake vba_wake en enb vdd 0 bm_bias
 
 * Enable one copy from a zero-current guess
-xop vba_op vddop 0 0 vddop 0 bm_bias
+xop vba_op vddop 0 vddop 0 bm_bias
 .nodeset v(vba_op)={vdd} v(xop.vbn)=0 v(xop.su)=0
 
 * Ramp the supply with the enable tied to it
-xfast vba_fast vddf 0 0 vddf 0 bm_bias
-xslow vba_slow vdds 0 0 vdds 0 bm_bias
+xfast vba_fast vddf 0 vddf 0 bm_bias
+xslow vba_slow vdds 0 vdds 0 bm_bias
 
 * Copy each branch current into a grounded drain
 xcopy_wake d_wake vba_wake vddc vddc sg13_hv_pmos w=4u l=2u
