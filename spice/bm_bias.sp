@@ -3,15 +3,12 @@
 .subckt bm_bias VBA EN_H ENB_H VDD VSS
 
 * Mirror the core current
-xmp1 VBA VBA VDD VDD sg13_hv_pmos w=4u l=2u ; VBA unit repeated in vi_amp, small so the VBA line stays near 0.2 pF
+xmp1 VBA VBA VDD VDD sg13_hv_pmos w=4u l=2u ; VBA unit repeated in vi_amp, small so the VBA line stays near 0.14 pF
 xmp2 VBN VBA VDD VDD sg13_hv_pmos w=4u l=2u ; same unit for 1:1
 
 * Set 2 uA with a 1:4 pair and RS
 xmn1 VBN VBN VSS VSS sg13_hv_nmos w=4u l=4u ; long, moderate inversion at 2 uA
-xmn2a VBA VBN RS VSS sg13_hv_nmos w=4u l=4u ; four copies of xmn1 for the 1:4 ratio
-xmn2b VBA VBN RS VSS sg13_hv_nmos w=4u l=4u ; copy of xmn1
-xmn2c VBA VBN RS VSS sg13_hv_nmos w=4u l=4u ; copy of xmn1
-xmn2d VBA VBN RS VSS sg13_hv_nmos w=4u l=4u ; copy of xmn1
+xmn2 VBA VBN RS VSS sg13_hv_nmos w=16u l=4u ng=4 ; four fingers of xmn1 for the 1:4 ratio, sharing drains to halve their junction on VBA
 xrs RS VSS VSS rppd w=0.5u l=100u ; 51 kOhm gives 2 uA at typical
 
 * Sense a dead core

@@ -2,7 +2,9 @@
 
 * estimated wire loads, one subcircuit a block, removed once the block is drawn
 .subckt wl_bm_bias VBA KICK VSS
-C1 VBA VSS 40f
+* VBA is the budget of a route kept over the PMOS wells with VDD lines beside it, as dist's
+* VBPF is, because VR follows VBA's capacitance to VSS; the drawn bm_bias must meet it.
+C1 VBA VSS 2f
 .ends wl_bm_bias
 
 .subckt wl_vi_amp INP INN OUT VSS
