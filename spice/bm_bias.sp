@@ -1,17 +1,14 @@
 * Beta-multiplier bias
 
-.subckt bm_bias VBA EN_H ENB_H KICK VDD VSS
+.subckt bm_bias VBA EN_H ENB_H VDD VSS
 
 * Mirror the core current
-xmp1 VBA VBA VDD VDD sg13_hv_pmos w=4u l=2u ; VBA unit repeated in vi_amp, small so the VBA line stays near 0.2 pF
+xmp1 VBA VBA VDD VDD sg13_hv_pmos w=4u l=2u ; VBA unit repeated in vi_amp, small so the VBA line stays near 0.14 pF
 xmp2 VBN VBA VDD VDD sg13_hv_pmos w=4u l=2u ; same unit for 1:1
 
 * Set 2 uA with a 1:4 pair and RS
 xmn1 VBN VBN VSS VSS sg13_hv_nmos w=4u l=4u ; long, moderate inversion at 2 uA
-xmn2a VBA VBN RS VSS sg13_hv_nmos w=4u l=4u ; four copies of xmn1 for the 1:4 ratio
-xmn2b VBA VBN RS VSS sg13_hv_nmos w=4u l=4u ; copy of xmn1
-xmn2c VBA VBN RS VSS sg13_hv_nmos w=4u l=4u ; copy of xmn1
-xmn2d VBA VBN RS VSS sg13_hv_nmos w=4u l=4u ; copy of xmn1
+xmn2 VBA VBN RS VSS sg13_hv_nmos w=16u l=4u ng=4 ; four fingers of xmn1 for the 1:4 ratio, sharing drains to halve their junction on VBA
 xrs RS VSS VSS rppd w=0.5u l=100u ; 51 kOhm gives 2 uA at typical
 
 * Sense a dead core
@@ -30,8 +27,8 @@ xmse VDD EN_H SE VSS sg13_hv_nmos w=1u l=0.6u ; small switch that blocks the inj
 xmsi SE SU VBN VSS sg13_hv_nmos w=0.5u l=2u ; weak follower, 0.7 V below threshold once VBN is up
 
 * Park the nodes asleep
-* SU is parked at VDD so that the injector fires as EN_H rises. KICK is left unused, because
-* it shortened the wake by only 20 ns in simulation.
+* SU is parked at VDD so that the injector fires as EN_H rises. There is no kick on VBA, because
+* it shortened the wake by only 20 ns in simulation and dipped the current when it ended.
 xmpd1 VBA EN_H VDD VDD sg13_hv_pmos w=1u l=0.6u ; small switch, VBA to VDD
 xmpd2 SU EN_H VDD VDD sg13_hv_pmos w=1u l=0.6u ; small switch, SU preset
 xmnd1 VBN ENB_H VSS VSS sg13_hv_nmos w=1u l=0.6u ; small switch, VBN to VSS
