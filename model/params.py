@@ -196,7 +196,9 @@ def vi_deck(title, header, netlist):
     lines += ["", "* pass drain held where the PMOS reference diode puts it",
               f"Vdrain VDD IREF {DRAIN_DROP_V}"]
     lines += ["", "XBM VBA EN_H ENB_H VDD VSS bm_bias",
-              "XAMP VREF VR G VBA ENB_H VDD VSS vi_amp",
+              "XAMP VREF VR G SETTLED VBA ENB_H VDD VSS vi_amp",
+              "* the filter's hold timer, which the amplifier discharges once the loop holds VR",
+              "Rsettled VDD SETTLED 100Meg",
               "XLAD G VR IREF T0 T1 T2 T3 T4 EN_H ENB_H VDD VSS vi_ladder"]
     lines += ["", ".control", "set num_threads=1", "set numdgt=10", "op",
               "let ir = i(vdrain)", "print ir", ".endc", ".end"]

@@ -1,6 +1,6 @@
 * V-to-I error amplifier
 
-.subckt vi_amp INP INN OUT VBA ENB_H VDD VSS
+.subckt vi_amp INP INN OUT SETTLED VBA ENB_H VDD VSS
 
 * Bias the tail from VBA
 xmt TAIL VBA VDD VDD sg13_hv_pmos w=4u l=2u ; one VBA unit for 2 uA
@@ -21,6 +21,9 @@ xm6c OUT X VSS VSS sg13_hv_nmos w=6u l=1.5u ; copy of xm3
 xm6d OUT X VSS VSS sg13_hv_nmos w=6u l=1.5u ; copy of xm3
 xm7a OUT VBA VDD VDD sg13_hv_pmos w=4u l=2u ; two VBA units for 4 uA with V_SD,sat near 0.2 V
 xm7b OUT VBA VDD VDD sg13_hv_pmos w=4u l=2u ; second VBA unit
+
+* Sink SETTLED while the second stage conducts, which it does only while the loop holds VR
+xms SETTLED X VSS VSS sg13_hv_nmos w=1.5u l=1.5u ; a quarter of one xm6 copy, 0.25 uA
 
 * Compensate
 * Keep Rz well under 100 kOhm. A larger one flattens the gain past the zero, so the loop crosses

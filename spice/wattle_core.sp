@@ -13,6 +13,13 @@ C2 INN VSS 30f
 C3 OUT VSS 30f
 .ends wl_vi_amp
 
+.subckt wl_gate_filter VBPF SETTLED VSS
+* VBPF is the budget of a route guarded as dist's VBPF is, because the filtered line errs by its
+* capacitance to VSS over its 1.1 pF to VDD; the drawn filter must meet it.
+C1 VBPF VSS 0.1f
+C2 SETTLED VSS 10f
+.ends wl_gate_filter
+
 .subckt wl_vi_ladder IREF T0 T1 T2 T3 T4 VSS
 * IREF is the budget of a route guarded as dist's VBPF is, because VBP errs by its capacitance
 * to VSS; the drawn ladder must meet it.
@@ -28,18 +35,20 @@ C6 T4 VSS 20f
 
 * V-to-I converter
 XBM VBA EN_H ENB_H VDD VSS bm_bias
-XAMP VREF VR G VBA ENB_H VDD VSS vi_amp
+XAMP VREF VR G SETTLED VBA ENB_H VDD VSS vi_amp
 XLAD G VR VBP T0 T1 T2 T3 T4 EN_H ENB_H VDD VSS vi_ladder
 
+* filter of the mirror gate line of the sources and the PMOS copy
+XFIL VBP VBPF SETTLED VBA VBN EN_H VDD VSS gate_filter
+
 * cascode bias and mirror array; the pass device drains into VBP
-* The source gate line VBPF is drawn apart from VBP for a supply filter that is not fitted yet,
-* so it is tied to VBP here.
 XCAS VBP VBN VBPC VBNC KICK EN_H ENB_H VDD VSS casc_bias
-XDIST VBP VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VDD VSS dist
+XDIST VBP VBPF VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VDD VSS dist
 
 * wire loads
 XWBM VBA KICK VSS wl_bm_bias
 XWAMP VREF VR G VSS wl_vi_amp
+XWFIL VBPF SETTLED VSS wl_gate_filter
 XWLAD VBP T0 T1 T2 T3 T4 VSS wl_vi_ladder
 
 .ends wattle_core
