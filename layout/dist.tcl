@@ -333,7 +333,7 @@ set plow [zone [expr {$y_pline + 0.4 + $track_width / 2.0}] $track_pitch [list V
 set phigh [zone [expr {[dict get $plow pr] + $track_pitch}] $track_pitch $ptops]
 set y_pline [expr {[dict get $phigh pr] + $track_width / 2.0 + 0.4 + $line_width / 2.0}]
 set y_pcasc [row_centre $y_pline $pcasc_w bottom]
-set pout [zone [expr {$y_pcasc + $pcasc_w / 2.0 + $row_clear}] $track_pitch {ISRC0 ISRC1 ISRC2 ISRC3 VBP}]
+set pout [zone [expr {$y_pcasc + $pcasc_w / 2.0 + $row_clear}] $track_pitch {ISRC0 ISRC1 ISRC2 ISRC3 VDD VBP}]
 
 # VBN leaves XMP2C's drain on a track between two VSS guards
 set y_guard_low [snap [expr {[dict get $pout VBP] + $track_pitch}]]
@@ -405,6 +405,13 @@ erase nwell
 # VBP, VBPF and VBN gate lines joined
 link $x_vbp [dict get $pout VBP] [dict get $pmid VBP]
 link $x_vbp [dict get $pmid VBP] $y_vbp_low
+
+# VDD guards beside VBP's column and under its top track
+foreach x [list [expr {$x_vbp - $guard_offset}] [expr {$x_vbp + $guard_offset}]] {
+    link $x $y_vdd_low $y_vdd_mid
+    link $x $y_vdd_mid [dict get $pout VDD]
+    link $x [dict get $pout VDD] $y_vdd_high
+}
 link $x_vbpf $line_pa $line_pb
 link $x_vbn $y_vbn_run $line_nb
 link $x_vbn $line_nb $line_na
@@ -479,8 +486,9 @@ foreach net {ISNK0 ISNK1 ISNK2 ISNK3} offset {-1.5 -0.5 0.5 1.5} {
     port_label $net metal3 $x $y_pads
 }
 
-# The guard under VBN reaches as far left as VBN
+# The guards under VBN and VBP reach as far as those tracks
 grow [dict get $nout VSS] [lindex [lsort -real [lindex [dict get $tracks [dict get $nout VBN]] 2]] 0]
+grow [dict get $pout VDD] [lindex [lsort -real [lindex [dict get $tracks [dict get $pout VBP]] 2]] end]
 
 # Metal2 tracks, then the Metal3 links over them, then the vias
 puts "dist: [dict size $tracks] tracks, [llength $uplinks] links"
