@@ -87,12 +87,10 @@ set row(pdiode) [matched pmos PS VDD {XDPD1 XDPD2} [pair XMPDA XMPDB pmos PS nsp
 # Channels between the bands, bottom up: gate nets of the band below, then
 # terminal nets of the band above. A supply in a channel's taps list is drawn on
 # a tap strip, so that every device stays near a substrate or well tie.
-# Nets that follow VDD (VBPC, nsp and the PMOS column) and nets that follow VSS never
-# share a channel edge: a VDD strap guards each of the former in the NMOS channels, and the
-# bottom PMOS channel puts a VSS strap under VBNC and psn. A supply strap with no terminal
-# is a guard and runs the width of its channel, and a second one takes a suffix (VDD/2).
-# The top strap of a channel runs under the
-# gate ends of the band above, so it is a supply or a net of the same kind as those gates.
+# A strap that follows VDD never faces one that follows VSS: supply straps stand between
+# them. A supply strap with no terminal is a guard across the channel, and a second one
+# takes a suffix (VDD/2). The top strap faces the gate ends of the band above, so it is a
+# supply or a net of the same kind as those gates.
 set channels {
     {{} {VSS nm nmm}}
     {{VBN} {VSS psn ndm}}

@@ -293,8 +293,9 @@ set well_right [expr {$pmirror_reach + 3.0}]
 set x_npark [snap [expr {$ncasc_reach + 5.0}]]
 
 # The PMOS links from cascode sources to mirror drains keep a pitch more to the right of the
-# cascode row, clear of the A halves' strip links. XMP2C stands right of them, and the well
-# stops short of VBN's run right of XMP2C.
+# cascode row, clear of the A halves' strip links. XMP2C stands right of them in a well of
+# its own, and the top of the common well stops short of it, so that VBN's link and run
+# leave the well.
 set x_plinks [snap [expr {$pcasc_reach + [pitch $pcasc_l] + 1.0}]]
 set x_copy [snap [expr {$x_plinks + [llength $ptops] * $track_pitch + 0.6 + $copy_l / 2.0}]]
 set x_notch [snap [expr {$x_copy - 1.0}]]

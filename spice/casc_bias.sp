@@ -51,7 +51,7 @@ XMPFB pfm nsp VDD VDD sg13_hv_pmos w=7u l=3.5u ng=2 ; as XMPDA
 XMNK nm KICK VSS VSS sg13_hv_nmos w=1u l=1u ; a few kOhm on, small beside the 116 kOhm margin resistor
 
 * Hold VBNC to VSS at high frequency, because the column is about 140 kOhm at 1 MHz.
-XMCN VSS VBNC VSS VSS sg13_hv_nmos w=6u l=10u ; gate capacitor, sized by the 3 % ripple budget of VBNC
+XMCN VSS VBNC VSS VSS sg13_hv_nmos w=6u l=10u ; about 0.26 pF, for a VBNC ripple under 3 % of VDD's at 1 MHz
 
 * PMOS cascode gate, the mirror image
 XMP2C VBPC VBPC pc0 VDD sg13_hv_pmos w=5u l=1u ; one finger of the source M2 at 2.5 uA
@@ -96,7 +96,7 @@ XMNFB nfm psn VSS VSS sg13_hv_nmos w=4u l=8u ng=2 ; as XMNDA
 XMSUK VBPC KICK VSS VSS sg13_hv_nmos w=1u l=2u ; KICK's load, holds VBPC at VSS through the kick
 
 * Hold VBPC to VDD at high frequency, the mirror image of XMCN
-XMCP VDD VBPC VDD VDD sg13_hv_pmos w=14u l=10u ng=2 ; gate capacitor, sized by the 3 % ripple budget of VBPC
+XMCP VDD VBPC VDD VDD sg13_hv_pmos w=14u l=10u ng=2 ; about 0.6 pF, for a VBPC ripple under 3 % of VDD's at 1 MHz
 
 * row end dummies
 * LVS drops shorted dummies on both sides, so these only keep the schematic true to the drawing.

@@ -25,7 +25,7 @@ XMP2S3 ISRC3 VBPC ps3 VDD sg13_hv_pmos w=10u l=1u ng=2 ; as XMP2S0
 * PMOS copy into the NMOS reference, gates on VBPF
 XMP1CA pc VBPF pcm VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
 XMP1CB pcm VBPF VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
-XMP2C VBN VBPC pc VDD sg13_hv_pmos w=4u l=0.5u ; 0.4 of the drain junction of a 10u/1u on VBN, at nearly the source cascodes' V_SG
+XMP2C VBN VBPC pc VDD sg13_hv_pmos w=4u l=0.5u ; 0.4 of the drain junction of a 10u/1u on VBN, its V_SG within 25 mV under the source cascodes'
 
 * NMOS reference, M1 gate on M2 drain
 XMN2R VBN VBNC nr VSS sg13_hv_nmos w=10u l=1u ng=2 ; weak inversion, V_DSsat near 0.14 V
