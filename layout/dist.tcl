@@ -293,8 +293,9 @@ set well_right [expr {$pmirror_reach + 3.0}]
 set x_npark [snap [expr {$ncasc_reach + 5.0}]]
 
 # The PMOS links from cascode sources to mirror drains keep a pitch more to the right of the
-# cascode row, clear of the A halves' strip links. XMP2C stands right of them, and the well
-# stops short of VBN's run right of XMP2C.
+# cascode row, clear of the A halves' strip links. XMP2C stands right of them in a well of
+# its own, and the top of the common well stops short of it, so that VBN's link and run
+# leave the well.
 set x_plinks [snap [expr {$pcasc_reach + [pitch $pcasc_l] + 1.0}]]
 set x_copy [snap [expr {$x_plinks + [llength $ptops] * $track_pitch + 0.6 + $copy_l / 2.0}]]
 set x_notch [snap [expr {$x_copy - 1.0}]]
@@ -333,7 +334,7 @@ set plow [zone [expr {$y_pline + 0.4 + $track_width / 2.0}] $track_pitch [list V
 set phigh [zone [expr {[dict get $plow pr] + $track_pitch}] $track_pitch $ptops]
 set y_pline [expr {[dict get $phigh pr] + $track_width / 2.0 + 0.4 + $line_width / 2.0}]
 set y_pcasc [row_centre $y_pline $pcasc_w bottom]
-set pout [zone [expr {$y_pcasc + $pcasc_w / 2.0 + $row_clear}] $track_pitch {ISRC0 ISRC1 ISRC2 ISRC3 VBP}]
+set pout [zone [expr {$y_pcasc + $pcasc_w / 2.0 + $row_clear}] $track_pitch {ISRC0 ISRC1 ISRC2 ISRC3 VDD VBP}]
 
 # VBN leaves XMP2C's drain on a track between two VSS guards
 set y_guard_low [snap [expr {[dict get $pout VBP] + $track_pitch}]]
@@ -405,6 +406,13 @@ erase nwell
 # VBP, VBPF and VBN gate lines joined
 link $x_vbp [dict get $pout VBP] [dict get $pmid VBP]
 link $x_vbp [dict get $pmid VBP] $y_vbp_low
+
+# VDD guards beside VBP's column and under its top track
+foreach x [list [expr {$x_vbp - $guard_offset}] [expr {$x_vbp + $guard_offset}]] {
+    link $x $y_vdd_low $y_vdd_mid
+    link $x $y_vdd_mid [dict get $pout VDD]
+    link $x [dict get $pout VDD] $y_vdd_high
+}
 link $x_vbpf $line_pa $line_pb
 link $x_vbn $y_vbn_run $line_nb
 link $x_vbn $line_nb $line_na
@@ -479,8 +487,9 @@ foreach net {ISNK0 ISNK1 ISNK2 ISNK3} offset {-1.5 -0.5 0.5 1.5} {
     port_label $net metal3 $x $y_pads
 }
 
-# The guard under VBN reaches as far left as VBN
+# The guards under VBN and VBP reach as far as those tracks
 grow [dict get $nout VSS] [lindex [lsort -real [lindex [dict get $tracks [dict get $nout VBN]] 2]] 0]
+grow [dict get $pout VDD] [lindex [lsort -real [lindex [dict get $tracks [dict get $pout VBP]] 2]] end]
 
 # Metal2 tracks, then the Metal3 links over them, then the vias
 puts "dist: [dict size $tracks] tracks, [llength $uplinks] links"
