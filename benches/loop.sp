@@ -26,7 +26,7 @@ XLAD G VR VBP T0 T1 T2 T3 T4 EN_H ENB_H VDD 0 vi_ladder
 XCAS VBP VBN VBPC VBNC KICK EN_H ENB_H VDD 0 casc_bias
 XFIL VBP VBPF SETTLED VBA VBN EN_H VDD 0 gate_filter
 XDIST VBP VBPF VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VDD 0 dist
-XWBM VBA KICK 0 wl_bm_bias
+XWBM VBA 0 wl_bm_bias
 XWAMP VREF VR G 0 wl_vi_amp
 XWFIL VBPF SETTLED 0 wl_gate_filter
 XWLAD VBP T0 T1 T2 T3 T4 0 wl_vi_ladder

@@ -191,7 +191,7 @@ def _reference():
 def vi_deck(title, header, netlist):
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', ""]
     lines += ["* supplies and enables at the shifter levels", "Vvdd VDD 0 {vdd}", "Vvss VSS 0 0"]
-    lines += _drive("enh", "EN_H", "{vdd}") + _drive("enb", "ENB_H", "0") + _drive("kick", "KICK", "0")
+    lines += _drive("enh", "EN_H", "{vdd}") + _drive("enb", "ENB_H", "0")
     lines += ["", "* reference and trim code"] + _reference() + _trim_pins()
     lines += ["", "* pass drain held where the PMOS reference diode puts it",
               f"Vdrain VDD IREF {DRAIN_DROP_V}"]

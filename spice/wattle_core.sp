@@ -1,7 +1,7 @@
 * wattle_core: analog core of wattle-bias
 
 * estimated wire loads, one subcircuit a block, removed once the block is drawn
-.subckt wl_bm_bias VBA KICK VSS
+.subckt wl_bm_bias VBA VSS
 * VBA is the budget of a route kept over the PMOS wells with VDD lines beside it, as dist's
 * VBPF is, because VR follows VBA's capacitance to VSS; the drawn bm_bias must meet it.
 C1 VBA VSS 2f
@@ -46,7 +46,7 @@ XCAS VBP VBN VBPC VBNC KICK EN_H ENB_H VDD VSS casc_bias
 XDIST VBP VBPF VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VDD VSS dist
 
 * wire loads
-XWBM VBA KICK VSS wl_bm_bias
+XWBM VBA VSS wl_bm_bias
 XWAMP VREF VR G VSS wl_vi_amp
 XWFIL VBPF SETTLED VSS wl_gate_filter
 XWLAD VBP T0 T1 T2 T3 T4 VSS wl_vi_ladder
