@@ -234,7 +234,7 @@ def wake_deck(title, header, netlist):
     lines += ["", f"* outputs held {WAKE_DISTANCE_V} V from the rail they serve"]
     lines += [f"VK{index} ISNK{index} VSS {WAKE_DISTANCE_V}" for index in range(4)]
     lines += [f"VS{index} VDD ISRC{index} {WAKE_DISTANCE_V}" for index in range(4)]
-    lines += ["", "XPWR ENI EN_H ENB_H KICK KICKB VDD VSS pwr_ctl",
+    lines += ["", "XPWR ENI EN_H ENB_H KICK VDD VSS pwr_ctl",
               "XCORE VREF EN_H ENB_H KICK T0 T1 T2 T3 T4 ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ISRC2 ISRC3 "
               "VDD VSS wattle_core"]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",

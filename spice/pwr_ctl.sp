@@ -1,5 +1,5 @@
 * Enable buffers and wake kick
-.subckt pwr_ctl ENI EN_H ENB_H KICK KICKB VDD VSS
+.subckt pwr_ctl ENI EN_H ENB_H KICK VDD VSS
 
 * buffer ENI
 XI1N ENB_BUF ENI VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; light load on the shifter output
@@ -30,12 +30,8 @@ XNA2 NAND_MID OPEN VSS VSS sg13_hv_nmos w=1u l=0.45u ; as XNA1
 XNP1 PULSEB EN_BUF VDD VDD sg13_hv_pmos w=1u l=0.4u ; parallel pair
 XNP2 PULSEB OPEN VDD VDD sg13_hv_pmos w=1u l=0.4u ; as XNP1
 
-* drive KICK and KICKB
+* drive KICK
 XKN KICK PULSEB VSS VSS sg13_hv_nmos w=1u l=0.45u ; a few ns into 0.2 pF
 XKP KICK PULSEB VDD VDD sg13_hv_pmos w=2u l=0.4u ; twice the NMOS
-XKIN PULSE PULSEB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; drives XKBN and XKBP only
-XKIP PULSE PULSEB VDD VDD sg13_hv_pmos w=1u l=0.4u ; twice the NMOS
-XKBN KICKB PULSE VSS VSS sg13_hv_nmos w=1u l=0.45u ; as XKN
-XKBP KICKB PULSE VDD VDD sg13_hv_pmos w=2u l=0.4u ; as XKP
 
 .ends pwr_ctl

@@ -22,7 +22,7 @@ XLST3 TRIM3 T3 T3B ENIB VDDD VDD VSS lvl_shift
 XLST4 TRIM4 T4 T4B ENIB VDDD VDD VSS lvl_shift
 
 * enable buffers and kick
-XPWR ENI EN_H ENB_H KICK KICKB VDD VSS pwr_ctl
+XPWR ENI EN_H ENB_H KICK VDD VSS pwr_ctl
 
 * core enable read back for the sequencer
 XSENSE ENI EN_H AWAKE VDDD VDD VSS en_sense

@@ -8,17 +8,16 @@ VENI drive 0 pwl(0 0 1u 0 1.002u {vdd} 21u {vdd} 21.002u 0 21.3u 0 21.302u {vdd}
 RENI drive eni 1k
 
 * load the outputs
-XDUT eni en_h enb_h kick kickb vdd 0 pwr_ctl
+XDUT eni en_h enb_h kick vdd 0 pwr_ctl
 CEN en_h 0 1p
 CENB enb_h 0 1p
 CKICK kick 0 0.2p
-CKICKB kickb 0 0.2p
 
 .tran 1n 50u 0 5n
 
 .control
 set num_threads=1
-save eni en_h enb_h kick kickb vdd i(VVDD)
+save eni en_h enb_h kick vdd i(VVDD)
 run
 
 let half = v(vdd)[0] / 2
@@ -26,12 +25,8 @@ let half = v(vdd)[0] / 2
 echo "measuring the kick"
 meas tran kick_up when v(kick)=$&half rise=1
 meas tran kick_down when v(kick)=$&half fall=1
-meas tran kickb_down when v(kickb)=$&half fall=1
-meas tran kickb_up when v(kickb)=$&half rise=1
 let kick_us = (kick_down - kick_up) * 1e6
-let kickb_us = (kickb_up - kickb_down) * 1e6
 echo "kick_us = $&kick_us"
-echo "kickb_us = $&kickb_us"
 
 echo "measuring the kick after a 0.3 us sleep"
 meas tran again_up when v(kick)=$&half rise=2

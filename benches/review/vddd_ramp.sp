@@ -9,12 +9,11 @@ REN vddd en 1k
 
 * chain the EN shifter into the power control, with their loads
 XSHIFT en eni enib enib vddd vdd 0 lvl_shift
-XCTL eni en_h enb_h kick kickb vdd 0 pwr_ctl
+XCTL eni en_h enb_h kick vdd 0 pwr_ctl
 CENI eni 0 20f
 CEN en_h 0 1p
 CENB enb_h 0 1p
 CKICK kick 0 0.2p
-CKICKB kickb 0 0.2p
 
 * Give a second shifter its own supply, lift its OUT with 1 pF and hold its
 * OUTB down with 10 pF, so that the latch comes up the wrong way and only the
