@@ -11,7 +11,7 @@ SIM = $(SIGNOFF) sim $(CONFIG)
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 
-.PHONY: all deps test pytest signoff layout layout-check pictures model records plots trim mc300 knee crossings ladder review review-r1 review-r4 review-r5 review-r7 review-r23 review-blocks
+.PHONY: all deps test pytest signoff layout layout-check pictures model records plots trim mc300 knee crossings ladder review review-r1 review-r4 review-r5 review-r7 review-r23 review-r28 review-blocks
 
 # whole macro at typical, every output's current
 all: layout
@@ -136,7 +136,7 @@ ladder:
 # design-review cases that no row covers, each in its own run folder
 REVIEW = $(SIGNOFF) sim $(CONFIG) --out build/review/$@
 
-review: review-r1 review-r4 review-r5 review-r7 review-r23 review-blocks
+review: review-r1 review-r4 review-r5 review-r7 review-r23 review-r28 review-blocks
 
 review-r1: layout
 	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(REVIEW) r1_nodeset --corner $$corner; done
@@ -151,6 +151,13 @@ review-r4: layout
 review-r23: layout
 	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(REVIEW) trim_step --corner $$corner; done
 
+# the VDDD-good gate against the shifters' flip, nominal and over 100 mismatch samples
+review-r28: layout
+	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(REVIEW) vddd_good_trip --corner $$corner; done
+	$(REVIEW) vddd_good_trip --corner $(SLOW) --at vdd=3.6
+	for corner in $(TYPICAL) $(SLOW) $(FAST); do $(REVIEW) vddd_good_trip --corner $$corner --samples 100; done
+	$(REVIEW) vddd_good_trip --corner $(SLOW) --at vdd=3.6 --samples 100
+
 review-r5: layout
 	$(REVIEW) lvl_shift_cross --corner $(SLOW) --at vdd=3.6
 	$(REVIEW) wake --corner $(SLOW) --at vdd=3.6
@@ -158,10 +165,10 @@ review-r5: layout
 review-r7: layout
 	$(REVIEW) wake --corner $(TYPICAL)
 
-# block benches: shifter, kick and bias start-up at the three corners
+# block benches: shifter, VDDD-good gate, kick and bias start-up at the three corners
 review-blocks: layout
 	for corner in $(TYPICAL) $(SLOW) $(FAST); do \
-	  for bench in lvl_shift_cross kick bm_start vddd_step vddd_ramp; do \
+	  for bench in lvl_shift_cross kick bm_start vddd_step vddd_ramp vddd_good_trip; do \
 	    $(REVIEW) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done

@@ -9,7 +9,7 @@ VIN drive 0 pulse(0 {vddd} 1u 2n 2n 3u 100u)
 RIN drive in 1k
 
 * load OUT with the pwr_ctl input and its wire
-XDUT in out outb outb vddd vdd 0 lvl_shift
+XDUT in out outb vddd vdd 0 lvl_shift
 COUT out 0 20f
 COUTB outb 0 10f
 

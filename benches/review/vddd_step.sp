@@ -7,9 +7,11 @@ VVDDD vddd 0 pwl(0 {vddd} 5u {vddd} 6u 0 36u 0 37u {vddd})
 * hold EN high from a driver on VDDD, so it falls with VDDD
 REN vddd en 1k
 
-* chain the EN shifter into the power control, with their loads
-XSHIFT en eni enib enib vddd vdd 0 lvl_shift
+* chain the EN shifter through the VDDD-good gate into the power control, with their loads
+XSHIFT en enl enlb vddd vdd 0 lvl_shift
+XGOOD enl eni vddd vdd 0 vddd_good
 XCTL eni en_h enb_h kick vdd 0 pwr_ctl
+CENL enl 0 20f
 CENI eni 0 20f
 CEN en_h 0 1p
 CENB enb_h 0 1p
@@ -19,7 +21,7 @@ CKICK kick 0 0.2p
 
 .control
 set num_threads=1
-save en_h eni kick vdd vddd i(VVDD)
+save en_h enl eni kick vdd vddd i(VVDD)
 run
 
 let half = v(vdd)[0] / 2
@@ -36,6 +38,11 @@ let t_off_us = en_h_off * 1e6 - 5
 let t_on_us = en_h_on * 1e6 - 36
 echo "t_off_us = $&t_off_us"
 echo "t_on_us = $&t_on_us"
+
+echo "measuring VDDD at each EN_H edge"
+meas tran off_vddd_v find v(vddd) at=$&en_h_off
+meas tran on_vddd_v find v(vddd) at=$&en_h_on
+meas tran enl_low_v find v(enl) at=35u
 meas tran kick_back_v max v(kick) from=37u to=40u
 
 echo "measuring the supply current with VDDD at 0 V"
