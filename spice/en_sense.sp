@@ -1,8 +1,8 @@
 * Core enable readback on VDDD
 .subckt en_sense ENI EN_H AWAKE VDDD VDD VSS
 
-* The EN shifter's output is seen on VDD, where a skewed trip near VDD catches
-* its fall a few ns before pwr_ctl turns the core off. EN_H is seen on VDDD.
+* The enable ENI is seen on VDD, where a skewed trip near VDD catches its fall
+* well before pwr_ctl turns the core off. EN_H is seen on VDDD.
 XNA ENI_LOW ENI VSS VSS sg13_hv_nmos w=0.3u l=4u ; weak side, puts the trip near VDD
 XPA ENI_LOW ENI VDD VDD sg13_hv_pmos w=2u l=0.4u ; strong side of the skewed trip
 XNC EN_H_LOW EN_H VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; full VDD on the gate

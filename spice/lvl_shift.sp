@@ -13,8 +13,9 @@ XPD OUT INB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 ; same as XPDB
 XLDB OUTB OUT VDD VDD sg13_hv_pmos w=0.5u l=2u ; wider than XLD so the latch comes up with OUT low
 XLD OUT OUTB VDD VDD sg13_hv_pmos w=0.3u l=2u ; an eighth of XPD at the same point
 
-* The keeper holds OUT low while VDDD is at 0 V. Neither pull-down is driven
-* then, and OUT would float once the gate below has pulled it low.
+* The keeper holds OUT low while VDDD is at 0 V and neither pull-down is
+* driven, so a trim bit keeps its code. A high OUT holds on its own, because
+* XPDB leaks more than XLDB.
 XKEEP OUT OUTB VSS VSS sg13_hv_nmos w=1u l=0.45u ; also biases the power-up state
 
 * bias the power-up state

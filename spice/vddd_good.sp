@@ -17,7 +17,7 @@ XS7 S6 VDDD S7 VSS sg13_hv_nmos w=2u l=0.45u ; as XS1
 XS8 S7 VDDD ARM VSS sg13_hv_nmos w=2u l=0.45u ; as XS1
 
 * lower the release once good
-XHYS S6 ENI ARM VSS sg13_hv_nmos w=1u l=0.45u ; shorts XS7 and XS8 for 24 to 35 mV of hysteresis
+XHYS S6 ENI ARM VSS sg13_hv_nmos w=1u l=0.45u ; shorts XS7 and XS8 for 23 to 32 mV of hysteresis
 
 * arm only while the EN shifter holds EN
 XARM ARM ENL VSS VSS sg13_hv_nmos w=2u l=0.45u ; no path from VDD asleep
