@@ -77,7 +77,7 @@ GATE_FILE = "seqloop_gate.txt"
 
 @dataclass(frozen=True)
 class Schedule:
-    """Event times of the one transient, in seconds."""
+    """Event times of the main transient, in seconds."""
     vdd: float
     supervisor_v: float = SUPERVISOR_V
 
