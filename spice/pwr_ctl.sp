@@ -3,7 +3,8 @@
 
 * buffer ENI
 XI1N ENB_BUF ENI VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; light load on ENI
-XI1P ENB_BUF ENI VDD VDD sg13_hv_pmos w=0.3u l=8u ; turns the core off 13 to 15 ns after ENI falls, behind AWAKE and READY
+XI1P ENB_BUF ENI VDD VDD sg13_hv_pmos w=0.3u l=4u ; with XI1C turns the core off 12 to 14 ns after ENI falls, behind AWAKE and READY
+XI1C VDD ENB_BUF VDD VDD sg13_hv_pmos w=2u l=2u ; gate capacitor that lifts ENB_BUF with a rising VDD, so EN_H stays low on a power-up
 XI2N EN_BUF ENB_BUF VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; drives one driver and the delay resistor
 XI2P EN_BUF ENB_BUF VDD VDD sg13_hv_pmos w=1u l=0.4u ; twice the NMOS
 
