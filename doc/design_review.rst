@@ -7,7 +7,9 @@ review of the remaining plan after the first cut added R10 to R13 on the drawn b
 matching and the sequencer's READY. Every finding is listed here with the case that failed, its
 severity, the fix in the design and the run that covers it. Figures quoted come from the runs
 named in the last column, made on 2026-12-25, on the schematic for R1 to R9 and with casc_bias
-and dist extracted for R10 to R13, S1 and S2.
+and dist extracted for R10 to R13, S1 and S2. The rows of the fourth round (R26, R28 and R29,
+with Q4 and Q5) and the figures marked as since the fourth round come from runs made on
+2026-12-26 with casc_bias and dist extracted.
 
 .. list-table::
    :header-rows: 1
@@ -55,12 +57,15 @@ and dist extracted for R10 to R13, S1 and S2.
      - medium
      - With VDDD at 0 V both shifter inputs are low and the latch holds its state, so the macro
        can stay awake, or wake at random when VDD ramps with VDDD absent.
-     - Each shifter has a VDDD-good gate that forces OUT low while VDDD is below about 0.7 V.
-       The gate only draws current while it is armed, which needs a port that the plan does
-       not list (see below).
+     - Since the fourth round one VDDD-good gate, ``vddd_good``, passes the EN shifter's
+       output to pwr_ctl only while VDDD is above 0.78 to 0.95 V (R28). It is armed by that
+       output, so it draws nothing asleep, and it holds the enable off whatever state the EN
+       latch powered up in. The shifters keep their state while VDDD is at 0 V.
      - ``make review-r4``: with VDDD stepped to 0 V and back at 3.6 V, the macro draws
-       0.39 nA (slow) and 5.5 nA (fast) while VDDD is off and returns to its currents. VDD
-       ramped with VDDD at 0 V keeps EN_H under 30 mV and ends at 0.30, 0.38 and 5.5 nA.
+       0.39 nA (slow) and 4.4 nA (fast) while VDDD is off and returns to its currents. VDD
+       ramped with VDDD at 0 V keeps EN_H under 79, 104 and 52 mV (typical, slow, fast) and
+       ends at 0.34, 0.27 and 4.2 nA. ``vddd_ramp``: an EN latch made to power up set leaves
+       EN_H under 3 mV.
    * - R5
      - medium
      - The shifter sized at 2.7 V fails to flip at ss, -40 C with VDD 3.6 V and VDDD 1.08 V.
@@ -277,7 +282,9 @@ with casc_bias and dist extracted.
        gate, while READY stayed high.
      - ``en_sense`` reads the core's enable back on VDDD (AWAKE), with no static current, and
        the sequencer holds READY low and clears its count while AWAKE is low.
-     - ``ready_guard`` row, whose bench now dips VDDD to 0.6 V and back. 0 us at every corner; READY falls 26 and 3 ns before the first output leaves 1 % (typical, slow), and at fast the dip does not put the core asleep.
+     - ``ready_guard`` row, whose bench dips VDDD to 0.6 V and back. 0 us at every corner;
+       since the fourth round READY falls 10.8, 9.5 and 15.0 ns before the first output
+       leaves 1 % (typical, slow, fast).
    * - R20
      - high
      - The benches restarted CLK before EN rose, the reset test only sampled where READY was 0
@@ -310,13 +317,52 @@ with casc_bias and dist extracted.
      - The model matches the transistors only at its fitting point.
      - Not fixed in this revision. It is the next revision's work.
      - none yet
+   * - R26
+     - medium
+     - KICKB and XKIN, XKIP, XKBN and XKBP in pwr_ctl drive nothing.
+     - Removed, with the KICKB port, from pwr_ctl and from every instance.
+     - ``kick`` bench: the kick lasts 0.54, 0.65 and 0.45 us, as before.
+   * - R28
+     - high
+     - Each shifter had its own VDDD-good gate below its own flip. With 15 mV of offset on
+       TRIM4's gate, a slow droop of VDDD forced T4 low before the core slept, with the
+       outputs 35 % high and READY high; on VDDD's return with VDD up the EN shifter could flip
+       before a trim bit and wake the core at the wrong code for longer than READY's count
+       (Q4).
+     - One gate, ``vddd_good``, sits between the EN shifter and pwr_ctl (see below). Eight
+       2/0.45 um NMOS in series, with VDDD on every gate, pull against a 0.3/10 um PMOS; the
+       stack has the length of the shifters' pull-downs, so the gate's levels follow their
+       flip over process, supply and temperature. Shorting the bottom two once good gives
+       23 to 32 mV of hysteresis. The core sleeps below 0.78 to 0.95 V and wakes above 0.81 to
+       0.98 V, at least 60 mV above every shifter's flip and about 100 mV below 1.08 V. The trim
+       shifters have no gate and keep their code.
+     - ``make review-r28``: at typical, slow, fast and slow at 3.6 V the gate trips at 0.849,
+       0.881, 0.776 and 0.950 V and releases at 0.881, 0.905, 0.807 and 0.980 V, against a
+       highest shifter flip of 0.776, 0.822, 0.696 and 0.872 V. Over 100 mismatch samples at
+       each, the trip stays at least 47 mV above the flip of the same sample and the release
+       at least 93 mV below 1.08 V. ``ready_guard``: with every trim shifter's flip 19 mV up
+       and the gate 9.5 mV down (three sigma), a droop of VDDD to 0.3 V over 1 ms and a ramp
+       from 0 V over 1 ms at code 31 with VDD up both read 0 us at every corner, and the
+       outputs end within 0.17 % of code 31's current.
+   * - R29
+     - medium
+     - READY's routed path slows as VDDD falls, and the bench used a fixed 1 ns, while AWAKE led
+       the outputs by 4.4 ns in the VDDD dip (Q5).
+     - The bench builds READY's gate from the routed netlist's cells (buf, and3, and2, buf into
+       30 fF) in the kit's transistors on VDDD, and the sequencer's flops see the clear that
+       these cells make. The gate's trip keeps these cells fast, and pwr_ctl turns the core
+       off 12 to 14 ns after the gate, behind AWAKE.
+     - ``ready_guard``: at the gate's trip READY falls 0.8 to 1.2 ns after AWAKE in the 1 us
+       dip and 0.3 to 1.7 ns after it in the 1 ms droop, and AWAKE leads the first output out
+       of 1 % by 10.7 to 15.8 ns in the dip and 20.9 to 672 ns in the droop.
 
-Port added to the shifter
--------------------------
+VDDD-good gate
+--------------
 
 The plan gives lvl_shift the ports IN, OUT, OUTB, VDDD, VDD and VSS, and puts the VDDD-good
-detector in pwr_ctl, which has no VDDD port. A detector on VDD that tells 1.08 V from 0 V needs a
-pull-up that conducts while VDDD is good, so the gate in every shifter is armed only while the
-macro is awake. The shifter therefore has one more input, ARMB (VDD level, low to arm). The EN
-shifter arms itself from its own OUTB, and the five trim shifters are armed by the EN shifter's
-OUTB. Asleep no gate is armed and no shifter draws current.
+detector in pwr_ctl, which has no VDDD port. The third revision put a gate in every shifter and
+added an arming port, ARMB; since the fourth round the shifters have the plan's ports again and
+the one gate is a leaf of its own, ``vddd_good``, with the ports ENL (the EN shifter's output),
+ENI (the enable passed to pwr_ctl and en_sense), VDDD, VDD and VSS. A gate on VDD that tells a
+good VDDD from a low one must draw current while VDDD is good, so it is armed by ENL and draws
+2.2 to 4.3 uA while the macro is awake and nothing asleep.

@@ -32,13 +32,13 @@ the threshold part of the output-to-output error.
             ▲  INN ◄──────────────────────────┘
  bm_bias ─VBA┘                          pass drain = VBP
                                                    │
- EN ────► lvl_shift ─ENI─► pwr_ctl ─► EN_H, ENB_H, KICK
+ EN ──► lvl_shift ─ENL─► vddd_good ─ENI─► pwr_ctl ─► EN_H, ENB_H, KICK
  TRIM0..4 ► lvl_shift ×5 ─► T0..T4 (vi_ladder)     │
  (1.2 V logic on VDDD)                             ▼
           dist: PMOS reference (VBP) ─VBP─► 4 cascoded PMOS sources  ISRC0..3
                 PMOS copy ─► NMOS reference ─VBN─► 4 cascoded NMOS sinks  ISNK0..3
           casc_bias: VBP, VBN ─► VBPC, VBNC (cascode gates with the set margin)
- EN_H ─► en_sense ─► AWAKE (VDDD)
+ ENI, EN_H ─► en_sense ─► AWAKE (VDDD)
  CLK, RST_N, EN, AWAKE ─► wattle_seq (VDDD standard cells) ─► READY
 ```
 
@@ -164,8 +164,9 @@ them from their extracted layout. The sequencer is synthesisable SystemVerilog.
 
 | Block | Function |
 |---|---|
-| lvl_shift | 1.2 V to VDD shifter with a VDDD-good gate that forces OUT low while VDDD is off |
-| pwr_ctl | enable buffers and a 0.42 to 0.69 us kick on every wake |
+| lvl_shift | 1.2 V to VDD latching shifter, which keeps its state while VDDD is off |
+| vddd_good | passes the EN shifter's output only while VDDD is above every shifter's flip, with hysteresis |
+| pwr_ctl | enable buffers, a 0.42 to 0.69 us kick on every wake, and a turn-off 12 to 14 ns behind ENI |
 | bm_bias | self-biased beta multiplier, 2 uA a branch, with a DC start-up |
 | vi_amp | two-stage Miller op-amp with a PMOS input pair |
 | vi_ladder | NMOS pass device and the 77-unit rppd ladder with its five trim switches |
@@ -218,12 +219,28 @@ constraints.
 READY counts time and does not sense VDD, so it can only be trusted while VDD is in range. The
 chip's supply supervisor must therefore hold RST_N low from power-up and while VDD is below
 2.5 V. Every output stays within 1 % of its value down to 2.29, 2.35 and 2.23 V (typical, slow,
-fast), so the threshold leaves at least 0.15 V of margin. The `ready_guard` row runs the
-sequencer in Icarus, through ngspice's d_cosim, beside the transistors at every corner through
-a power-up with EN high, a sleep and wake with CLK stopped, a brown-out to 1.0 V and a dip of
-VDDD to 0.6 V with VDD good. It counts the time READY is high with EN high while any output is
-outside 1 %, which was 0 at every corner. At the sleep edge READY and the outputs fall together,
-READY up to 1 ns later, so logic that lowers EN must take that as the end of READY.
+fast), so the threshold leaves at least 0.15 V of margin.
+
+VDDD itself is watched by the macro. The EN shifter's output reaches pwr_ctl only through
+`vddd_good`, which puts the core asleep when VDDD falls below 0.78 to 0.95 V and lets it wake when
+VDDD rises above 0.81 to 0.98 V (fast to slow at 3.6 V). Both levels sit at least 60 mV above
+the flip of every level shifter (47 mV in the worst of 100 mismatch samples), so the core sleeps
+before a shifter can lose a bit and wakes only after every TRIM bit has reached its latch, and at
+least 90 mV below VDDD's 1.08 V minimum (`make review-r28`). The trim shifters are not gated and
+keep their code while VDDD is off. At the gate's trip READY's cells are still fast (READY falls
+0.3 to 1.7 ns after AWAKE), and pwr_ctl turns the core off 12 to 14 ns after the gate, so AWAKE
+and READY fall well before the outputs leave 1 %.
+
+The `ready_guard` row runs the sequencer's flops in Icarus, through ngspice's d_cosim, beside the
+transistors at every corner. READY's gate is the routed netlist's cells (an input buffer each,
+the AND of the clear, READY's AND with the count flag and the output buffer into 30 fF) as the
+kit's transistors on VDDD, so its delay follows VDDD. The main transient covers a power-up with
+EN high, a sleep and wake with CLK stopped, a brown-out to 1.0 V and a dip of VDDD to 0.6 V with
+VDD good. Two more move every trim shifter's flip 19 mV up and the gate's trip 9.5 mV down (three
+sigma of each over 100 samples): VDDD droops from its level to 0.3 V over 1 ms with EN high, and
+VDDD ramps from 0 V over 1 ms with VDD up and EN and every TRIM pin on it (code 31). The row
+counts the time READY is high with EN high while any output is outside 1 % in all three, which
+was 0 at every corner. At the sleep edge READY falls about 10 ns before the outputs.
 
 READY does not cover a change of TRIM while awake. Write TRIM while EN is low; a one-step change
 made while awake (code 16 to 17) takes 0.20, 0.19 and 0.22 us (typical, slow, fast, core
@@ -336,9 +353,9 @@ To run one bench at one corner while you work, use for example
 Every simulation runs with `rshunt=1e13` so that the whole macro reaches its operating point. It
 moves the power-down current by at most 0.34 nA (`doc/failures/core-dc-convergence.md`).
 
-The plan gives the level shifter no input for its VDDD-good gate. A gate that tells 1.08 V from
-0 V must draw current while VDDD is good, so each shifter has one more input, ARMB, that arms it
-only while the macro is awake (`doc/design_review.rst`).
+The plan puts the VDDD-good detector in pwr_ctl, which has no VDDD port. It is a leaf of its own,
+`vddd_good`, between the EN shifter and pwr_ctl, and is armed by the EN shifter's output, so that
+it draws 2.2 to 4.3 uA while the macro is awake and nothing asleep (`doc/design_review.rst`).
 
 ## Repository
 

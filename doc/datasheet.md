@@ -131,28 +131,41 @@ and AWAKE. AWAKE, the core's enable read back on VDDD, follows EN by 12 to 14 ns
 READY rises 5.16 to 5.18 us after EN, and at a slower CLK proportionally later, so READY never
 rises before the outputs have settled. READY falls within 0.69 ns of EN, RST_N or AWAKE falling
 (routed, slow Liberty corner, 5 % derate, driven by sg13g2_buf_2 into 30 fF; the constraint is
-1 ns), even with CLK stopped. The outputs begin to fall within about 1 ns of EN as well, so logic
-that lowers EN must take that as the end of READY.
+1 ns), even with CLK stopped. The core turns off 12 to 14 ns after EN falls, so READY falls about
+10 ns before the outputs leave 1 %.
 
 READY counts time and does not sense VDD. RST_N must therefore be held low from power-up and while
 VDD is below 2.5 V, which is the chip's supply supervisor's task. Every output stays within 1 %
-down to 2.29, 2.35 and 2.23 V (extracted, typical, slow and fast). A dip of VDDD that puts the
-core asleep also drops AWAKE, and READY with it, whatever RST_N does.
+down to 2.29, 2.35 and 2.23 V (extracted, typical, slow and fast).
+
+VDDD is watched by the macro itself. The core sleeps when VDDD falls below the trip level and
+wakes when it rises above the release level, both above the flip of every level shifter, so a
+TRIM bit is never lost or taken late, and the trim shifters keep their code while VDDD is off.
+A dip of VDDD that puts the core asleep also drops AWAKE, and READY with it, whatever RST_N does.
+
+| Figure (V) | Typical | Slow | Fast | Slow at 3.6 V | Mark |
+|---|---|---|---|---|---|
+| VDDD trip, core put asleep | 0.849 | 0.881 | 0.776 | 0.950 | schematic |
+| VDDD release, core let awake | 0.881 | 0.905 | 0.807 | 0.980 | schematic |
+| Highest level shifter flip | 0.776 | 0.822 | 0.696 | 0.872 | schematic |
 
 | Figure (us) | Typical | Slow | Fast | Mark |
 |---|---|---|---|---|
 | READY after the outputs settled, power-up with EN high (50 us ramp) | 6.95 | 6.34 | 7.74 | extracted, RTL |
-| READY after the outputs settled, wake with CLK stopped in the sleep | 3.75 | 3.58 | 3.86 | extracted, RTL |
-| READY low before the first output leaves 1 %, brown-out to 1.0 V | 8.91 | 8.71 | 10.38 | extracted, RTL |
+| READY after the outputs settled, wake with CLK stopped in the sleep | 3.74 | 3.58 | 3.85 | extracted, RTL |
+| READY low before the first output leaves 1 %, brown-out to 1.0 V | 8.91 | 8.72 | 10.39 | extracted, RTL |
 | READY after the outputs settled, return from the brown-out | 12.00 | 11.11 | 13.82 | extracted, RTL |
-| READY low before the first output leaves 1 %, VDDD dip to 0.6 V | 0.026 | 0.003 | core stays awake | extracted, RTL |
-| READY after the outputs settled, return from the VDDD dip | 4.72 | 4.27 | core stays awake | extracted, RTL |
+| READY low before the first output leaves 1 %, VDDD dip to 0.6 V | 0.011 | 0.010 | 0.015 | extracted, RTL |
+| READY after the outputs settled, return from the VDDD dip | 4.29 | 3.94 | 4.58 | extracted, RTL |
+| READY low before the first output leaves 1 %, VDDD droop to 0.3 V over 1 ms | 0.067 | 0.020 | 0.671 | extracted, RTL |
+| READY after the outputs settled, VDDD ramp from 0 V over 1 ms, code 31 | 3.27 | 3.07 | 3.42 | extracted, RTL |
 
-These come from the `seqloop` bench of the `ready_guard` row, with the sequencer in Icarus through
-ngspice's d_cosim and READY delayed by 1 ns to cover the routed path. At the sleep edge READY
-falls 0.6, 0.1 and 0.8 ns after the first output leaves 1 %. At the slow corner, READY falls only
-2.8 ns ahead of the outputs in the VDDD dip, with the bench's 1 ns cell delay; real cells at
-0.6 V are slower, so logic must not take READY as the last word during a VDDD dip.
+These come from the `seqloop` bench of the `ready_guard` row, with the sequencer's flops in
+Icarus through ngspice's d_cosim and READY's gate built from the routed netlist's cells in the
+kit's transistors on VDDD. The droop and the ramp move every trim shifter's flip 19 mV up and the
+trip and release 9.5 mV down, three sigma of each. At the trip READY's cells take 0.3 to 1.7 ns,
+and AWAKE leads the first output out of 1 % by 10.7 to 15.8 ns in the dip and by 21 to 672 ns in
+the droop.
 
 ## Behavioural model
 
