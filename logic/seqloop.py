@@ -72,7 +72,6 @@ TRANSIENT_FILE = "seqloop_tran.txt"
 SWEEP_FILE = "seqloop_sweep.txt"
 DROOP_FILE = "seqloop_droop.txt"
 RETURN_FILE = "seqloop_return.txt"
-GATE_FILE = "seqloop_gate.txt"
 
 
 @dataclass(frozen=True)
@@ -255,10 +254,9 @@ def offset_lines(prefix):
     return lines
 
 
-def macro_lines(title, header, netlist, includes, loads, stdcells):
+def macro_lines(title, header, netlist, includes, loads, stdcells=None):
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{path}"' for path in includes]
-    lines += [f'.include "{loads}"', f'.include "{stdcells}"']
+    lines += [f'.include "{path}"' for path in (*includes, loads, stdcells) if path]
     lines += ["", f"X1 {' '.join(PORTS)} {TOP_CELL}"]
     lines += ["", "* reference", "VREFS vref_src 0 1.2", "RREF vref_src VREF 20k", "CREF VREF 0 1p"]
     return lines
@@ -408,10 +406,7 @@ def gate_deck(header, netlist, case):
 
 
 def sweep_deck(header, netlist, includes, loads, vdd):
-    lines = [f"* wattle-bias supply swept down from {number(vdd)} V", f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{path}"' for path in includes] + [f'.include "{loads}"']
-    lines += ["", f"X1 {' '.join(PORTS)} {TOP_CELL}"]
-    lines += ["", "* reference", "VREFS vref_src 0 1.2", "RREF vref_src VREF 20k", "CREF VREF 0 1p"]
+    lines = macro_lines(f"wattle-bias supply swept down from {number(vdd)} V", header, netlist, includes, loads)
     lines += fixed_pins(CODE)
     lines += ["", "* supplies, the next stages on VDD, awake", "VDD VDD 0 {vdd}", "VLOAD VLOAD VDD 0",
               "VDDD VDDD 0 {vddd}", "VSS VSS 0 0", "REN VDDD EN 1k"]
@@ -679,9 +674,10 @@ def main(argv=None, environ=None, runner=subprocess.run, root=None):
     def say(text):
         print(f"seqloop {corner}: {text}", file=sys.stderr, flush=True)
 
-    def simulate(name, text, data_file):
+    def simulate(name, text, data_file=None):
         (folder / f"{name}.sp").write_text(text)
-        (folder / data_file).unlink(missing_ok=True)
+        if data_file:
+            (folder / data_file).unlink(missing_ok=True)
         return run_logged(["ngspice", "-b", f"{name}.sp"], folder, name, NGSPICE_SECONDS, runner)
 
     # Check the inputs
@@ -743,7 +739,7 @@ def main(argv=None, environ=None, runner=subprocess.run, root=None):
         # Time the gate alone on the return's ramp, then run the return with CLK from just before
         # that wake
         probe = Return(vdd=vdd, vddd=vddd, wake=0.0, supervisor_v=arguments.supervisor_v)
-        log = simulate("seqloop_gate", gate_deck(header, netlist, probe), GATE_FILE)
+        log = simulate("seqloop_gate", gate_deck(header, netlist, probe))
         returning = Return(vdd=vdd, vddd=vddd, wake=read_values(log, ["wake_s"])["wake_s"],
                            supervisor_v=arguments.supervisor_v)
         say(f"VDDD from 0 to {vddd:g} V over {returning.span * 1e3:g} ms from {returning.start * 1e6:g} us, "

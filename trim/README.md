@@ -21,7 +21,7 @@ The bench is a sign-off command bench. Add it to the configuration with every le
 [[bench]]
 name = "trim"
 command = "python3 -B -m trim"
-cell = ["lvl_shift", "pwr_ctl", "bm_bias", "vi_amp", "vi_ladder", "casc_bias", "dist"]
+cell = ["lvl_shift", "vddd_good", "pwr_ctl", "en_sense", "bm_bias", "vi_amp", "vi_ladder", "casc_bias", "dist"]
 ```
 
 signoff then runs it from the project root once for every corner and point of the accuracy row:
