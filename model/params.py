@@ -214,8 +214,11 @@ def mirror_deck(title, header, netlist, iref):
     lines += ["", "* outputs held by their distance from the rail they serve"]
     lines += [f"VK{index} ISNK{index} VSS {{vdd/2}}" for index in range(4)]
     lines += [f"VS{index} VDD ISRC{index} {{vdd/2}}" for index in range(4)]
-    lines += ["", "XCAS VBP VBN VBPC VBNC KICK EN_H ENB_H VDD VSS casc_bias",
-              "XDIST VBP VBP VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VDD VSS dist"]
+    lines += ["", "* the gate-line filter settled, its bias diode drawing from VBP as in the macro",
+              "Vsettled SETTLED VSS 0",
+              "XFIL VBP VBPF SETTLED VDD VBN EN_H VDD VSS gate_filter",
+              "XCAS VBP VBN VBPC VBNC KICK EN_H ENB_H VDD VSS casc_bias",
+              "XDIST VBP VBPF VBN VBPC VBNC ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ISNK3 EN_H ENB_H VDD VSS dist"]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
     for pin, source, table in (("ISNK0", "vk0", "mirror_sink.txt"), ("ISRC0", "vs0", "mirror_source.txt")):
         lines += [f"* sweep {pin} towards its rail",

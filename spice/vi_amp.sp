@@ -23,7 +23,7 @@ xm7a OUT VBA VDD VDD sg13_hv_pmos w=4u l=2u ; two VBA units for 4 uA with V_SD,s
 xm7b OUT VBA VDD VDD sg13_hv_pmos w=4u l=2u ; second VBA unit
 
 * Sink SETTLED while the second stage conducts, which it does only while the loop holds VR
-xms SETTLED X VSS VSS sg13_hv_nmos w=1.5u l=1.5u ; a quarter of one xm6 copy, 0.25 uA
+xms SETTLED X VSS VSS sg13_hv_nmos w=1.5u l=1.5u ; a quarter of one xm6 copy, beats the filter's 0.1 uA pull-up
 
 * Compensate
 * Keep Rz well under 100 kOhm. A larger one flattens the gain past the zero, so the loop crosses

@@ -45,7 +45,7 @@ corner that the sign-off header sets, at code 16, and returns them as a dictiona
 | run | circuit | bench | parameters |
 |---|---|---|---|
 | V-to-I path | bm_bias, vi_amp, vi_ladder | EN_H, ENB_H and T0 to T4 at the shifter levels behind 1 kOhm, VREF 1.2 V behind 20 kOhm, the pass drain held 1.1 V below VDD, at -40, 27 and 105 C at the run's supply and at 2.7 and 3.6 V at the run's temperature | r_unit, tc1, tc2, line |
-| mirrors | dist with casc_bias | the measured I_R drawn out of VBP, ISNK0 and ISRC0 swept from 2.6 V to their rail in 5 mV steps, the other outputs at half supply | k_snk, k_src, va_snk, va_src, knee_snk, knee_src |
+| mirrors | dist with casc_bias and the settled gate-line filter, whose bias diode draws from VBP | the measured I_R drawn out of VBP, ISNK0 and ISRC0 swept from 2.6 V to their rail in 5 mV steps, the other outputs at half supply | k_snk, k_src, va_snk, va_src, knee_snk, knee_src |
 | wake | pwr_ctl with wattle_core | ENI stepped high from sleep with a 2 ns edge behind 1 kOhm, outputs held 1.5 V from their rail, 6 us | tau_wake |
 
 The pass drain sits 1.01 to 1.14 V below VDD in the whole macro, where the PMOS reference diode
