@@ -2,6 +2,7 @@
 """Crossings report"""
 
 import csv
+import datetime
 import re
 import subprocess
 import sys
@@ -60,8 +61,18 @@ def span(values):
     return f"{low:.4g}" if low == high else f"{low:.4g} .. {high:.4g}"
 
 
+def revision():
+    """Return the tree that the run simulates, as git describes it."""
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+    except FileNotFoundError:
+        return "an unknown tree"
+    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "an unknown tree"
+
+
 def main():
     config = tomllib.loads(CONFIG.read_text())
+    tree = revision()
     corners = [corner["name"] for corner in config["corner"]]
     benches = [bench["name"] for bench in config["bench"]]
     specs = {spec["name"]: spec for spec in config["spec"]}
@@ -100,6 +111,8 @@ def main():
         "Do not edit it by hand. The drawn blocks (casc_bias, dist) are simulated from their",
         "extracted layouts, the rest as schematics. Each crossing is a corner that the three",
         "sign-off corners leave out.",
+        "",
+        f"This report was written on {datetime.date.today().isoformat()} from {tree}.",
         "",
         "| crossing | process | resistors | VDD (V) | temperature (C) |",
         "|---|---|---|---|---|",
