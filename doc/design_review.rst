@@ -7,9 +7,9 @@ review of the remaining plan after the first cut added R10 to R13 on the drawn b
 matching and the sequencer's READY. Every finding is listed here with the case that failed, its
 severity, the fix in the design and the run that covers it. Figures quoted come from the runs
 named in the last column, made on 2026-12-25, on the schematic for R1 to R9 and with casc_bias
-and dist extracted for R10 to R13, S1 and S2. The rows of the fourth round (R26, R28 and R29,
-with Q4 and Q5) and the figures marked as since the fourth round come from runs made on
-2026-12-26 with casc_bias and dist extracted.
+and dist extracted for R10 to R13, S1 and S2. The fourth round has its own table below, and the
+figures marked as since the fourth round come from runs made on 2026-12-26 with casc_bias and
+dist extracted.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +28,8 @@ with Q4 and Q5) and the figures marked as since the fourth round come from runs 
        that sensed a dead VBN and pulled VBPC down, in DC; since the third round VBPC's column
        is fed from VBP instead, so a dead VBN cannot hold VBPC up (R15), and KICK pulls VBPC
        and VBNC's column down during the kick. bm_bias has its own DC start-up, preset asleep so that it fires at every wake.
-       KICK reaches bm_bias but is not connected inside, because a kick on VBA dipped I_R by
-       4.5 to 9 % when it ended.
+       A kick on VBA was tried and dipped I_R by 4.5 to 9 % when it ended, so bm_bias has no
+       KICK port since the fourth round (R26).
      - ``wake`` row at every corner. ``make review-r1``: the operating point seeded with VBPC
        at VDD and VBN at 0 reaches 4.99, 4.59 and 5.46 uA (typical, slow, fast), and after a
        brown-out from 3.6 V to 1.0 V and back with EN high the lowest output returns to
@@ -49,7 +49,7 @@ with Q4 and Q5) and the figures marked as since the fourth round come from runs 
        no figure when an output is still outside 1 % at the end.
      - ``wake`` row. The planted fault ``cut_casc_start`` removes the casc_bias start-up and
        KICK from the schematic and the layout. It is not caught, because the parked cascode
-       gates still wake the extracted core in 2.35 us at slow_2p7V_m40C (1.69 us intact), and
+       gates still woke the extracted core in 2.35 us at slow_2p7V_m40C (1.69 us intact), and
        the seeded operating point of R1 still reaches full current. It stays a listed miss in
        ``signoff/pending``. Since the third round it cuts the kick from the redesigned
        casc_bias and aims at the 2 us row ``wake_2us`` (P3).
@@ -317,11 +317,70 @@ with casc_bias and dist extracted.
      - The model matches the transistors only at its fitting point.
      - Not fixed in this revision. It is the next revision's work.
      - none yet
+
+Fourth round: the built third revision
+--------------------------------------
+
+With the third revision built, two reviewers read the analog core as transistors and the
+layouts, logic and documents against a fresh run, and one more read the fourth revision of the
+plan (Q1 to Q5; Q4 and Q5 are covered under R28 and R29). Figures come from
+``signoff run signoff/wattle.toml`` of 2026-12-26 on this tree unless a line names another run,
+with casc_bias and dist extracted and the other blocks as schematics. R22 stays open for the next
+revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - R24
+     - high
+     - No drawing of vi_ladder alone met the 1 MHz row: five paths added up (VBP to VSS about
+       62 fF, VBN to VDD 13 fF, VBPC and VBNC moving 24 % and 17 % of the ripple, VR moving
+       13.2 mV per volt, the source drains).
+     - Each path has its budget and a row of the project's own, printed by the ``psrr`` bench.
+       VBP: the IREF wire estimate is the 2 fF budget of a guarded route, the pass device is
+       4u/2u (9 fF down to under 3 fF), and the 10 fF that no part held was VR's own ripple,
+       which moved the pass current by 55 nA per volt. VBN: VSS guards beside it in dist, a
+       4u/0.5u XMP2C with no Metal2 on its drain, casc_bias redrawn so that lines that follow
+       VDD never face lines that follow VSS. VBPC and VBNC: gate capacitors to their own rails
+       (XMCP 0.6 pF, XMCN 0.26 pF). VR: less capacitance on VBA and more loop gain in vi_amp
+       at 1 MHz. With these the 1 MHz row still read 1.84, 2.22 and 1.60 %/V, so the sources'
+       and the PMOS copy's gates sit on VBPF, filtered from VBP by ``gate_filter`` (a
+       weak-inversion PMOS of 2 to 3.2 MOhm against the line's 1.1 pF to VDD), bypassed asleep
+       and until the V-to-I loop has held VR for 8 to 11 us.
+     - ``psrr_100k`` 0.22, 0.27 and 0.18 %/V; ``psrr_1meg`` 0.86, 0.99 and 0.76 %/V
+       (typical, slow, fast). ``budget_vbn_vdd`` 3.70, 3.93 and 3.56 fF (4), ``budget_vr``
+       1.14, 2.30 and 0.96 mV/V (3), ``budget_vbpc`` 2.20, 2.38 and 2.10 % (3),
+       ``budget_vbnc`` 1.99, 2.15 and 1.91 % (3). ``budget_vbp_vss`` reads 8.34, 9.49 and
+       8.08 fF against 8 and is listed in ``signoff/pending``
+       (``doc/failures/vbp-budget.md``). The floor through the source drains reads 0.80, 0.91
+       and 0.71 %/V. The wake, start-up, brown-out and ``ready_guard`` rows hold (see Q1).
+   * - R25
+     - medium
+     - The margin rows and the stated 127 to 160 mV were taken at code 16 only; the margin goes
+       as 1/(46 + code).
+     - The ``margin`` bench runs the production trim search first and judges the margins at
+       the code that it picks, as the accuracy row does, and prints codes 0 and 31 beside them.
+     - ``margin_sinks`` and ``margin_sources`` at codes 16, 11 and 23 (typical, slow, fast):
+       sinks 154.8, 179.3 and 119.4 mV, sources 146.3, 178.6 and 107.2 mV. At code 0 the
+       margins are 218 to 239 mV (over the 200 mV the rows hold at the production code), at
+       code 31 89 to 120 mV.
    * - R26
      - medium
      - KICKB and XKIN, XKIP, XKBN and XKBP in pwr_ctl drive nothing.
      - Removed, with the KICKB port, from pwr_ctl and from every instance.
      - ``kick`` bench: the kick lasts 0.54, 0.65 and 0.45 us, as before.
+   * - R27
+     - low
+     - Comments and notes claimed what the circuit no longer had.
+     - dist's comments on VBPF and XMP2R, XMPASS's V_DS,sat, the README's VBP capacitance and
+       the source drain note's 0.38 %/V were rewritten to this tree's figures.
+     - Read against the netlists of this tree.
    * - R28
      - high
      - Each shifter had its own VDDD-good gate below its own flip. With 15 mV of offset on
@@ -355,6 +414,50 @@ with casc_bias and dist extracted.
      - ``ready_guard``: at the gate's trip READY falls 0.8 to 1.2 ns after AWAKE in the 1 us
        dip and 0.3 to 1.7 ns after it in the 1 ms droop, and AWAKE leads the first output out
        of 1 % by 10.7 to 15.8 ns in the dip and 20.9 to 672 ns in the droop.
+   * - R30
+     - medium
+     - The datasheet's plots predated the casc_bias redesign, the dist redraw and AWAKE.
+     - Every plot is redrawn by ``make plots`` on this tree, and each names the run and the
+       tree that made it.
+     - ``make plots``.
+   * - R31
+     - medium
+     - The crossings report came from the tree before the redesign and was not listed as
+       stale; the README's 30-sample margin range named no run.
+     - ``make crossings`` is rerun on this tree, and its report names the date and the tree;
+       the psrr bench and the 2 us wake row are among its benches. Every margin figure names
+       its run.
+     - ``doc/crossings.md``.
+   * - R32
+     - low
+     - The READY path was quoted as 0.94 ns (routed 0.693 ns), R3 quoted a wake without the
+       kick of 2.35 us, the block diagram left out en_sense's ENI input, and dist's VBP link
+       ran over the reference's own B-half channels.
+     - Each corrected. VBP reaches the reference's B halves on a track under the row, past
+       the end dummies, with VDD guards beside its column.
+     - The redrawn dist; read at this review.
+   * - Q1
+     - high
+     - Capacitance from VBP to VDD or VBN to VSS slows the wake: 1 pF put the slow wake at
+       2.21 us, since each line is parked on its rail asleep.
+     - No capacitance is added from VBP, VBN or VBA to their own rails. The cascode gate lines
+       get theirs, and the filter is bypassed through the wake.
+     - ``wake_2us``: 1.74, 1.90 and 1.68 us (typical, slow, fast).
+   * - Q2
+     - high
+     - 5 pF from VBA to VDD put the slow wake at 11.2 us.
+     - VBA's capacitance to VSS is cut instead: its wire estimate is the 2 fF budget of a
+       route over the PMOS wells, xmn2 is one four-finger device, and vi_amp's gain at 1 MHz
+       holds VR. bm_bias's KICK port is removed (R26).
+     - ``budget_vr`` and the ``wake`` rows.
+   * - Q3
+     - medium-high
+     - The 8 fF on VBP needed the 10 fF that no part held to be found first; a cascode under
+       the pass device had 0.30 V at code 0, slow, for both V_DSsat.
+     - The 10 fF was VR's ripple through the pass device (see R24). No cascode is fitted; the
+       4u/2u pass device keeps 0.165 V above its V_DSsat at code 0, slow, and vi_amp's output
+       0.15 V above its own.
+     - ``budget_vbp_vss`` (missed, listed), an operating point at code 0, slow.
 
 VDDD-good gate
 --------------
