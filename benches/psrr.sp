@@ -19,6 +19,9 @@ CPINPC VDD xdut.xcore.vbpc 1e-30
 CPINNC xdut.xcore.vbnc 0 1e-30
 CPINN xdut.xcore.vbn 0 1e-30
 
+* Hold the filter's timer high, which keeps its bypass on as in the first 8 to 11 us of a wake.
+IHOLD 0 xdut.xcore.settled dc 0
+
 .control
 set num_threads=1
 op
@@ -86,5 +89,35 @@ foreach name VK0 VK1 VK2 VK3 VS0 VS1 VS2 VS3
   let drain_floor_pct = (change gt drain_floor_pct)*change + (change le drain_floor_pct)*drain_floor_pct
 end
 echo "drain_floor_pct = $&drain_floor_pct"
+
+* the same supply sweep with the filter bypassed
+alter cpinp = 1e-30
+alter cpinpc = 1e-30
+alter cpinnc = 1e-30
+alter cpinn = 1e-30
+alter iprobep acmag=0
+alter iproben acmag=0
+alter ihold dc = 2u
+op
+set bypassed_op = $curplot
+foreach name VK0 VK1 VK2 VK3 VS0 VS1 VS2 VS3
+  let bypassed_$name = abs(i($name))
+end
+ac lin 1 100k 100k
+let bypassed_100k_pct = 0
+foreach name VK0 VK1 VK2 VK3 VS0 VS1 VS2 VS3
+  let change = mag(i($name))/{$bypassed_op}.bypassed_$name*100
+  let bypassed_100k_pct = (change gt bypassed_100k_pct)*change + (change le bypassed_100k_pct)*bypassed_100k_pct
+end
+let bypassed_100k_pct = real(bypassed_100k_pct)
+echo "bypassed_100k_pct = $&bypassed_100k_pct"
+ac lin 1 1meg 1meg
+let bypassed_1meg_pct = 0
+foreach name VK0 VK1 VK2 VK3 VS0 VS1 VS2 VS3
+  let change = mag(i($name))/{$bypassed_op}.bypassed_$name*100
+  let bypassed_1meg_pct = (change gt bypassed_1meg_pct)*change + (change le bypassed_1meg_pct)*bypassed_1meg_pct
+end
+let bypassed_1meg_pct = real(bypassed_1meg_pct)
+echo "bypassed_1meg_pct = $&bypassed_1meg_pct"
 .endc
 .end

@@ -3,7 +3,7 @@
 wattle-bias is a bias-current macro for an IHP SG13G2 power-management chip. It gives four 5 uA
 sinks and four 5 uA sources from one trimmed reference, on sg13_hv devices, over a supply of 2.7
 to 3.6 V and -40 to 105 C. A 5-bit code on the TRIM pins sets the reference once, at 27 C. The
-macro sleeps between bursts with every current off, wakes in about 1.7 us, and a small sequencer
+macro sleeps between bursts with every current off, wakes in 1.7 to 1.9 us, and a small sequencer
 on the 1.2 V logic supply raises READY a fixed 258 clock cycles after the core reports itself
 awake. A Verilog-A
 model of the macro is provided for chip-level simulation, and `doc/datasheet.md` is the
@@ -21,22 +21,30 @@ a column in casc_bias: a copy of the cascode M2 at its own density as a diode, a
 of rppd units carrying a copy of the reference current, and a copy of the mirror device M1 at
 0.91 of its density, which runs in triode. The gate then sits at V_GS2 plus a set fraction of
 V_Dsat1 plus a resistor ratio times VREF, and the realised margin V_DS1 - V_Dsat1 of every output
-is 127 to 160 mV over the three corners. Each mirror device is two devices in series (sinks
-2 x 8u/8u, sources 2 x 14u/3.5u), which doubles its overdrive at the same gate area and halves
-the threshold part of the output-to-output error.
+is 107 to 179 mV over the three corners at each corner's production code. Each mirror device is
+two devices in series (sinks 2 x 8u/8u, sources 2 x 14u/3.5u), which doubles its overdrive at the
+same gate area and halves the threshold part of the output-to-output error.
+
+The sources and the PMOS copy that feeds the NMOS reference take their gates from VBPF, a copy of
+VBP through `gate_filter`: a PMOS of 2 to 3.2 MOhm in weak inversion against the line's 1.1 pF to
+VDD. Ripple on VDD moves VBP by its capacitance to VSS, and the filter keeps that off the outputs
+above about 50 kHz. The filter is bypassed while the macro sleeps and until the V-to-I loop has
+held VR for 8 to 11 us, so a wake, a power-up or a brown-out settles as fast as the unfiltered
+core.
 
 ## Block diagram
 
 ```
  VREF ──► vi_amp ──G──► vi_ladder: pass NMOS ── VR ── rppd 46 + code units ── VSS
             ▲  INN ◄──────────────────────────┘
- bm_bias ─VBA┘                          pass drain = VBP
+ bm_bias ─VBA┘ └─SETTLED─► gate_filter   pass drain = VBP
                                                    │
  EN ──► lvl_shift ─ENL─► vddd_good ─ENI─► pwr_ctl ─► EN_H, ENB_H, KICK
  TRIM0..4 ► lvl_shift ×5 ─► T0..T4 (vi_ladder)     │
  (1.2 V logic on VDDD)                             ▼
-          dist: PMOS reference (VBP) ─VBP─► 4 cascoded PMOS sources  ISRC0..3
-                PMOS copy ─► NMOS reference ─VBN─► 4 cascoded NMOS sinks  ISNK0..3
+          gate_filter: VBP ─► VBPF, bypassed until VR has settled
+          dist: PMOS reference (VBP) ─VBPF─► 4 cascoded PMOS sources  ISRC0..3
+                PMOS copy (VBPF) ─► NMOS reference ─VBN─► 4 cascoded NMOS sinks  ISNK0..3
           casc_bias: VBP, VBN ─► VBPC, VBNC (cascode gates with the set margin)
  ENI, EN_H ─► en_sense ─► AWAKE (VDDD)
  CLK, RST_N, EN, AWAKE ─► wattle_seq (VDDD standard cells) ─► READY
@@ -44,30 +52,30 @@ the threshold part of the output-to-output error.
 
 ## Results
 
-The figures below come from `signoff run signoff/wattle.toml` on 2026-12-25 on this tree (run
+The figures below come from `signoff run signoff/wattle.toml` on 2026-12-26 on this tree (run
 by `make test`). casc_bias and dist are simulated from their extracted layouts (capacitance
 only) and the other analog blocks as schematics. Sign-off prints such a row as "met on the
 schematic", because part of the netlist is still a schematic. The corners are typical (tt,
 3.3 V, 27 C), slow (ss, wcs resistors, 2.7 V, -40 C) and fast (ff, bcs resistors, 3.6 V,
 105 C). Accuracy is the worst over -40, 27 and 105 C and 2.7, 3.3 and 3.6 V at each process
-corner, with the code that the production trim picked at 27 C and 3.3 V. Every row of the
-specification is met. Of the project's own rows, the two supply-rejection rows are missed and
-listed in `signoff/pending`, so the run ends with SIGNOFF OPEN.
+corner, with the code that the production trim picked at 27 C and 3.3 V (16, 11 and 23). Every
+row of the specification is met. Of the project's own rows, the budget of VBP's capacitance to
+VSS is missed and listed in `signoff/pending`, so the run ends with SIGNOFF OPEN.
 
 | Row | Limit | Typical | Slow | Fast | Netlist |
 |---|---|---|---|---|---|
-| Untrimmed error at code 16 (%) | 5 typical, 15 every corner | 0.15 | 8.25 | 9.17 | core extracted |
-| Trimmed accuracy (%) | 5 | 1.42 | 1.61 | 1.83 | core extracted |
-| Regulation, 0.8 to 2.5 V from the rail (%) | 2 | 0.030 | 0.032 | 0.032 | core extracted |
+| Untrimmed error at code 16 (%) | 5 typical, 15 every corner | 0.18 | 7.95 | 9.49 | core extracted |
+| Trimmed accuracy (%) | 5 | 1.16 | 1.90 | 1.57 | core extracted |
+| Regulation, 0.8 to 2.5 V from the rail (%) | 2 | 0.029 | 0.032 | 0.032 | core extracted |
 | Compliance at 0.8 V from the rail (%) | 1 | 0.014 | 0.010 | 0.020 | core extracted |
-| Sink pair sigma, 30 samples (%) | 1 | 0.38 | 0.43 | 0.33 | core extracted |
-| Source pair sigma, 30 samples (%) | 1 | 0.36 | 0.42 | 0.31 | core extracted |
-| Wake from EN to 1 % (us) | 5 (stretch 2) | 1.65 | 1.81 | 1.54 | core extracted |
-| Power-down VDD current (nA) | 100 | 0.80 | 0.64 | 4.96 | core extracted |
-| Active VDD current, outputs excluded (uA) | 60 | 30.6 | | | core extracted |
-| Phase margin at codes 0 and 31 (deg) | 60 | 81.0, 80.6 | 82.8, 82.4 | 78.3, 77.8 | core extracted |
-| Lowest output after a 2 us and a 200 us ramp (uA) | 4 | 4.99 | 4.59 | 5.46 | core extracted |
-| Line regulation, 2.7 to 3.6 V (%/V) | 0.3 (stretch) | 0.021 | 0.013 | 0.032 | core extracted |
+| Sink pair sigma, 30 samples (%) | 1 | 0.44 | 0.50 | 0.37 | core extracted |
+| Source pair sigma, 30 samples (%) | 1 | 0.28 | 0.32 | 0.24 | core extracted |
+| Wake from EN to 1 % (us) | 5 (stretch 2) | 1.74 | 1.90 | 1.68 | core extracted |
+| Power-down VDD current (nA) | 100 | 0.73 | 0.54 | 4.67 | core extracted |
+| Active VDD current, outputs excluded (uA) | 60 | 33.4 | | | core extracted |
+| Phase margin at codes 0 and 31 (deg) | 60 | 85.1, 83.4 | 88.2, 86.6 | 81.4, 79.3 | core extracted |
+| Lowest output after a 2 us and a 200 us ramp (uA) | 4 | 5.01 | 4.60 | 5.47 | core extracted |
+| Line regulation, 2.7 to 3.6 V (%/V) | 0.3 (stretch) | 0.037 | 0.039 | 0.043 | core extracted |
 | Model against transistors at 1.5 V from the rail (%) | 1 | 0.0007 | 0.0008 | 0.0015 | model, core extracted |
 | Failed checks of the logic bench | 0 | 0 | | | RTL, model |
 | Unknown outputs after reset | 0 | 0 | | | RTL |
@@ -79,33 +87,64 @@ The rows of the project's own:
 | Row | Limit | Typical | Slow | Fast | Netlist |
 |---|---|---|---|---|---|
 | READY high with an output outside 1 % (us) | 0 | 0 | 0 | 0 | core extracted, RTL |
-| Margin V_DS1 - V_Dsat1, worst sink (mV) | 80 to 200 | 154 | 159 | 141 | core extracted |
-| Margin V_DS1 - V_Dsat1, worst source (mV) | 80 to 200 | 146 | 160 | 127 | core extracted |
-| XMN2R V_DS - V_DSsat (mV) | 0 min | 371 | 479 | 251 | core extracted |
-| XMP2R V_DS - V_DSsat (mV) | 0 min | 448 | 572 | 303 | core extracted |
-| Wake from EN to 1 % (us) | 2 | 1.65 | 1.81 | 1.54 | core extracted |
-| Output change per volt of VDD at 100 kHz (%/V) | 0.5 | 0.91 | 1.02 | 0.82 | core extracted, missed |
-| Output change per volt of VDD at 1 MHz (%/V) | 2 | 7.5 | 8.7 | 6.7 | core extracted, missed |
+| Margin V_DS1 - V_Dsat1 at the production code, worst sink (mV) | 80 to 200 | 154.8 | 179.3 | 119.4 | core extracted |
+| Margin V_DS1 - V_Dsat1 at the production code, worst source (mV) | 80 to 200 | 146.3 | 178.6 | 107.2 | core extracted |
+| XMN2R V_DS - V_DSsat (mV) | 0 min | 371 | 461 | 266 | core extracted |
+| XMP2R V_DS - V_DSsat (mV) | 0 min | 448 | 556 | 317 | core extracted |
+| Wake from EN to 1 % (us) | 2 | 1.74 | 1.90 | 1.68 | core extracted |
+| Output change per volt of VDD at 100 kHz (%/V) | 0.5 | 0.22 | 0.27 | 0.18 | core extracted |
+| Output change per volt of VDD at 1 MHz (%/V) | 2 | 0.86 | 0.99 | 0.76 | core extracted |
+| The same at 100 kHz, filter bypassed (%/V) | 0.5 | 0.21 | 0.26 | 0.19 | core extracted |
+| The same at 1 MHz, filter bypassed (%/V) | 2 | 1.69 | 1.83 | 1.48 | core extracted |
+| VBP's capacitance to VSS at 1 MHz (fF) | 8 | 8.34 | 9.49 | 8.08 | core extracted, missed |
+| VBN's capacitance to VDD at 1 MHz (fF) | 4 | 3.70 | 3.93 | 3.56 | core extracted |
+| VR's ripple at 1 MHz (mV per V) | 3 | 1.14 | 2.30 | 0.96 | core extracted |
+| VBPC's ripple against VDD at 1 MHz (%) | 3 | 2.20 | 2.38 | 2.10 | core extracted |
+| VBNC's ripple against VSS at 1 MHz (%) | 3 | 1.99 | 2.15 | 1.91 | core extracted |
 | Cells between the synchroniser flops | 0 | 0 | | | routed |
 
 The logic rows are judged once. Their setup and hold slacks are the worst of the slow and fast
 Liberty corners of the stock flow, and the setup slack is that of the 1 ns path from EN, RST_N
-and AWAKE to READY. Of the seven planted faults, six are caught: `dist_sink_width` by the model
-row, `ready_no_async_clear`, `ready_count_short`, `ready_one_stage_sync` and
-`ready_no_count_reset` by the logic bench, and `ready_sync_clear` by the reset test.
-`cut_casc_start` (the kick cut from casc_bias) is missed, because the core still wakes in 1.95 us
-at worst without it, and it is listed in `signoff/pending`.
+and AWAKE to READY. Every one of the seven planted faults is caught: `cut_casc_start` (the kick
+cut from casc_bias) by the 2 us wake row, `dist_sink_width` by the model row,
+`ready_no_async_clear`, `ready_count_short`, `ready_one_stage_sync` and `ready_no_count_reset`
+by the logic bench, and `ready_sync_clear` by the reset test.
 
 The margin is V_DS1 - V_Dsat1 of each output's series mirror stack, where V_Dsat1 is the lower
 half's V_DS plus the upper half's operating-point V_DSsat from the kit's model, taken the same
-way at every corner (`margin/bench.py`). Over 30 samples at slow the margins stay between
-135 and 176 mV, and both reference cascodes keep at least 466 mV.
+way at every corner (`margin/bench.py`). The bench first runs the production trim search at
+27 C and 3.3 V, as the accuracy row does, and judges the margins at the code that it picks. It
+also prints them at both ends of the trim range, where the margin goes as 1/(46 + code): at
+code 0 the sinks keep 235, 239 and 221 mV and the sources 218, 233 and 198 mV (typical, slow,
+fast), over the rows' 200 mV, and at code 31 the sinks keep 111, 116 and 99 mV and the sources
+107, 120 and 89 mV.
 
-The output change per volt of VDD rises 20 dB a decade above about 10 kHz, because VBP has
-about 80 fF to VSS, mostly in the pass device and its wire, against the 33 kOhm of its diode.
-A filter of the source gate line that met the 100 kHz row was tried and could not follow a slow
-power-up (`doc/failures/vbp-filter-ramp.md`), so it is not fitted. dist keeps the source gate
-line VBPF apart from VBP, with VDD guard lines, for the next attempt.
+### Supply rejection
+
+A gate line referred to one rail errs by its capacitance to the other rail, so the supply
+rejection is a budget of capacitances and ripples, one a path. The psrr bench
+(`signoff sim signoff/wattle.toml psrr --corner NAME`) prints each path's figure at 1 MHz beside
+the two rows, and each has a row of its own. A line's capacitance is read as its departure
+from its rail over its own impedance at 1 MHz, with the cascode gate lines pinned to their rails
+in AC by 1 F capacitors that the operating point does not see, so it counts devices and wiring
+alike.
+
+| Path | Budget | Typical | Slow | Fast | What holds it |
+|---|---|---|---|---|---|
+| VBP to VSS (fF) | 8 | 8.34 | 9.49 | 8.08 | pass device 4u/2u, IREF route budget of 2 fF, VR held by vi_amp |
+| VBN to VDD (fF) | 4 | 3.70 | 3.93 | 3.56 | VSS guards beside VBN in dist, a small XMP2C |
+| VR per volt of VDD (mV/V) | 3 | 1.14 | 2.30 | 0.96 | VBA's route budget of 2 fF, vi_amp's gain at 1 MHz |
+| VBPC against VDD (%) | 3 | 2.20 | 2.38 | 2.10 | XMCP, 0.6 pF to VDD |
+| VBNC against VSS (%) | 3 | 1.99 | 2.15 | 1.91 | XMCN, 0.26 pF to VSS |
+| Through the source drains, every line pinned (%/V) | | 0.80 | 0.91 | 0.71 | 10u/1u PMOS cascodes |
+
+VBP stays over its budget (`doc/failures/vbp-budget.md`), by the pass device's 3.2 fF, dist's VBP
+wiring of 2.5 fF and casc_bias's PMOS column of 1.5 fF at slow. The outputs do not see it above
+the filter's pole, because the sources' and the PMOS copy's gates sit on VBPF. IREF's and VBA's
+wire loads are the budgets of guarded routes until vi_ladder and bm_bias are drawn, and the
+drawings must meet them. The filter engages 8 to 11 us after EN. Until then the outputs follow
+VDD as the core without the filter does, by 0.21, 0.26 and 0.19 %/V at 100 kHz and 1.69, 1.83
+and 1.48 %/V at 1 MHz (typical, slow, fast), which two more rows hold to the same limits.
 
 The extraction holds capacitance only, so the DC rows (untrimmed error, accuracy, regulation,
 compliance, matching, margins, start-up level) read the same on the schematic.
