@@ -176,14 +176,17 @@ the 0.8 V compliance point.
 The wake bench (`signoff sim signoff/wattle.toml wake --corner NAME`, core extracted) also
 prints the inrush of the EN edge and the dip of ISRC0 during the wake. The inrush is the peak VDD
 current and the charge drawn in the first 20 ns after EN rises. The dip is the deepest fall of
-ISRC0 below its running peak after EN rises, over its final value.
+ISRC0 below its running peak after EN rises, over its final value. The last two lines come from
+the same deck run to 60 us with the filter's bypass and ISRC0 written out.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Inrush peak (mA) | 0.99 | 0.61 | 1.17 |
-| Inrush charge (pC) | 2.13 | 1.54 | 2.55 |
-| ISRC0 dip (%) | 0.02 | 0.06 | 0.02 |
-| VDDD current asleep (nA) | 0.18 | 0.015 | 17.3 |
+| Inrush peak (mA) | 0.84 | 0.56 | 0.98 |
+| Inrush charge (pC) | 2.04 | 1.54 | 2.34 |
+| ISRC0 dip (%) | 0.006 | 0.004 | 0.09 |
+| VDDD current asleep (nA) | 0.16 | 0.0005 | 17.3 |
+| Filter engaged after EN (us) | 11.1 | 12.0 | 9.2 |
+| Largest output step when the filter engages (%) | 0.08 | 0.05 | 0.10 |
 
 ### Crossings
 
@@ -207,9 +210,10 @@ them from their extracted layout. The sequencer is synthesisable SystemVerilog.
 | vddd_good | passes the EN shifter's output only while VDDD is above every shifter's flip, with hysteresis |
 | pwr_ctl | enable buffers, a 0.42 to 0.69 us kick on every wake, and a turn-off 12 to 14 ns behind ENI |
 | bm_bias | self-biased beta multiplier, 2 uA a branch, with a DC start-up |
-| vi_amp | two-stage Miller op-amp with a PMOS input pair |
+| vi_amp | two-stage Miller op-amp with a PMOS input pair, and SETTLED, which it pulls low while the loop holds VR |
 | vi_ladder | NMOS pass device and the 77-unit rppd ladder with its five trim switches |
-| casc_bias | wide-swing cascode gate bias: M2 copy, margin resistor and triode M1 copy for each gate, and the kick |
+| casc_bias | wide-swing cascode gate bias: M2 copy, margin resistor and triode M1 copy for each gate, gate capacitors to their own rails, and the kick |
+| gate_filter | the sources' and the PMOS copy's gate line VBPF, filtered from VBP and bypassed asleep and until SETTLED has been low for 8 to 11 us |
 | dist | mirror references, four sources, four sinks and the row dummies, each series half in common centroid |
 | en_sense | readback of the core's enable on VDDD (AWAKE), no static current |
 | wattle_seq | READY sequencer on VDDD standard cells (`rtl/wattle_seq.sv`) |
@@ -231,7 +235,7 @@ them from their extracted layout. The sequencer is synthesisable SystemVerilog.
 | AWAKE | output | 1.2 V logic, high while the core is enabled; wired to the sequencer's AWAKE input |
 
 Code 16 gives 240 kOhm and 5 uA at the typical corner. A higher code gives a lower current. The
-production trim (`make trim`, recorded in `doc/records/trim.txt`) picks code 16 at typical, 10
+production trim (`make trim`, recorded in `doc/records/trim.txt`) picks code 16 at typical, 11
 at slow_2p7V_m40C and 23 at fast_3p6V_105C. The TRIM pins drive their level shifters directly,
 so a new code takes effect at once, asleep or awake, with or without CLK.
 
