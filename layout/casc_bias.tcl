@@ -10,9 +10,10 @@ array set size {
     PS    {3.5 3.5}
     CASC  {5 1}
     KN    {1 1}
+    KD    {1 1}
     KP    {1 2}
     OFF   {2 0.5}
-    CAPN  {6 10}
+    CAPN  {3 10}
     CAPP  {7 10}
 }
 set res_w 0.5
@@ -69,7 +70,8 @@ set row(ncap) {
     {XMCN nmos CAPN VSS VBNC VSS 0 - -}
 }
 set row(kickloose) {
-    {XMNK nmos KN nm KICK VSS 0 - -}
+    {XMNKD nmos KD nm nm nk 0 - -}
+    {XMNK nmos KN nk KICK VSS 0 - -}
 }
 set row(pfeed) [matched pmos PS VDD {XDPF1 XDPF2} [pair XMPFA XMPFB pmos PS VBNC nsp pfm VDD pfeed]]
 set row(psense) [matched pmos PS VDD {XDPS1 XDPS2} [pair XMPSA XMPSB pmos PS psn VBP psm VDD psense]]
@@ -96,7 +98,7 @@ set channels {
     {{VBN} {VSS psn ndm}}
     {{psn} {nsm VSS/2 VDD nsp VDD/2 VSS}}
     {{VBN} {nfm VSS/2 VDD VBPC VDD/2 VSS}}
-    {{psn KICK ENB_H} {VSS nm nc0 VBNC}}
+    {{psn KICK ENB_H} {VSS nk nm nc0 VBNC}}
     {{VBNC KICK} {nc0 nm}}
     {{} {VBNC psn VSS VDD pfm psm}}
     {{nsp VBP EN_H} {VDD VBPC pc0 pm pmm}}
@@ -111,7 +113,7 @@ set trunks_vss {VBN KICK nm nc0 psn VBNC}
 set trunks_vdd {VBPC nsp VBP pm pc0 EN_H}
 
 set ports {VBP VBN VBPC VBNC KICK EN_H ENB_H VDD VSS}
-set inner {nm nmm nc0 nsp nsm psn ndm nfm pm pmm pc0 psm pdm pfm}
+set inner {nm nk nmm nc0 nsp nsm psn ndm nfm pm pmm pc0 psm pdm pfm}
 
 # Remove the old placement first, so that a failed run leaves none beside an old GDS
 file delete casc_bias.placement

@@ -46,12 +46,15 @@ XMPDB pdm nsp VDD VDD sg13_hv_pmos w=7u l=3.5u ng=2 ; as XMPDA
 XMPFA VBNC nsp pfm VDD sg13_hv_pmos w=7u l=3.5u ng=2 ; as XMPDA
 XMPFB pfm nsp VDD VDD sg13_hv_pmos w=7u l=3.5u ng=2 ; as XMPDA
 
-* Pull VBNC down to about V_GS2 during the kick, because the replica alone brings it down
-* from its parked VDD at only a tenth of its current.
-XMNK nm KICK VSS VSS sg13_hv_nmos w=1u l=1u ; a few kOhm on, small beside the 116 kOhm margin resistor
+* Pull VBNC down during the kick, because the replica alone brings it down from its parked
+* VDD at only a tenth of its current. The kick stops one V_GS above VSS, which leaves VBNC
+* near its final value; pulled to VSS it fell to about 0.5 V, and the feed then had to charge
+* XMCN back up while the sinks were starved.
+XMNKD nm nm nk VSS sg13_hv_nmos w=1u l=1u ; a diode at well under 1 uA, about one V_GS2
+XMNK nk KICK VSS VSS sg13_hv_nmos w=1u l=1u ; a few kOhm on, small beside the 116 kOhm margin resistor
 
 * Hold VBNC to VSS at high frequency, because the column is about 140 kOhm at 1 MHz.
-XMCN VSS VBNC VSS VSS sg13_hv_nmos w=6u l=10u ; about 0.26 pF, for a VBNC ripple under 3 % of VDD's at 1 MHz
+XMCN VSS VBNC VSS VSS sg13_hv_nmos w=3u l=10u ; about 0.13 pF, for a VBNC ripple under 3 % of VDD's at 1 MHz
 
 * PMOS cascode gate, the mirror image
 XMP2C VBPC VBPC pc0 VDD sg13_hv_pmos w=5u l=1u ; one finger of the source M2 at 2.5 uA
