@@ -7,9 +7,12 @@
 
 .include benches/hold_half.inc
 
-* The two nets are held only while the operating point is solved, so the rest of the core
+* The nets are held only while the operating point is solved, so the rest of the core
 * starts from the state that they force and every net is free from the first time step.
-.ic v(xdut.xcore.vbpc)={vdd} v(xdut.xcore.vbn)=0
+* Hold VBNC at VDD, where the sleep parks it, because with VBN at 0 its column carries no
+* current and XMCN leaves it with no DC level. Left free, the held operating point failed at
+* fast_3p6V_105C, and the transient operating point that followed dropped the hold.
+.ic v(xdut.xcore.vbpc)={vdd} v(xdut.xcore.vbn)=0 v(xdut.xcore.vbnc)={vdd}
 
 .control
 set num_threads=1
@@ -48,6 +51,12 @@ foreach name VK0 VK1 VK2 VK3 VS0 VS1 VS2 VS3
   if t_out > t_last
     let t_last = t_out
   end
+end
+
+* refuse a start that is not the zero state
+if start_ua > 0.05
+  echo "zero_state: the core did not start at zero current"
+  let measured = 0
 end
 
 if measured eq 0
