@@ -16,8 +16,8 @@ Every figure below says where it comes from:
 | RTL, routed | the sequencer in Icarus, or its netlist routed by the stock OpenROAD flow |
 
 Unless a line says otherwise, a figure comes from `signoff run signoff/wattle.toml` of
-2026-12-25 on this tree, which met every row of the specification and missed the project's own
-two supply-rejection rows (see Supply rejection). The corners are typical (tt, 3.3 V, 27 C), slow (ss,
+2026-12-26 on this tree, which met every row of the specification and every row of the project's
+own but the budget of VBP's capacitance to VSS (see Supply rejection). The corners are typical (tt, 3.3 V, 27 C), slow (ss,
 wcs resistors, 2.7 V, -40 C) and fast (ff, bcs resistors, 3.6 V, 105 C).
 
 ## Pins
@@ -59,23 +59,25 @@ Figures per corner, typical / slow / fast.
 
 | Parameter | Condition | Limit | Typical | Slow | Fast | Mark |
 |---|---|---|---|---|---|---|
-| Untrimmed error (%) | code 16, outputs at half supply | 5 typical, 15 | 0.15 | 8.25 | 9.17 | extracted |
-| Trimmed accuracy (%) | corner's trim code, worst of -40, 27, 105 C and 2.7, 3.3, 3.6 V | 5 | 1.42 | 1.61 | 1.83 | extracted |
-| Regulation (%) | span from 0.8 to 2.5 V from the rail, over the half-supply value | 2 | 0.030 | 0.032 | 0.032 | extracted |
+| Untrimmed error (%) | code 16, outputs at half supply | 5 typical, 15 | 0.18 | 7.95 | 9.49 | extracted |
+| Trimmed accuracy (%) | corner's trim code, worst of -40, 27, 105 C and 2.7, 3.3, 3.6 V | 5 | 1.16 | 1.90 | 1.57 | extracted |
+| Regulation (%) | span from 0.8 to 2.5 V from the rail, over the half-supply value | 2 | 0.029 | 0.032 | 0.032 | extracted |
 | Compliance (%) | at 0.8 V from the rail, against half supply | 1 | 0.014 | 0.010 | 0.020 | extracted |
-| Sink pair sigma (%) | ISNK0 - ISNK3, 30 fixed-seed samples | 1 | 0.38 | 0.43 | 0.33 | extracted |
-| Source pair sigma (%) | ISRC0 - ISRC3, 30 fixed-seed samples | 1 | 0.36 | 0.42 | 0.31 | extracted |
-| Wake time (us) | EN high to every output within 1 % | 5 (own row 2) | 1.65 | 1.81 | 1.54 | extracted |
-| Power-down current (nA) | VDD current asleep | 100 | 0.80 | 0.64 | 4.96 | extracted |
-| VDDD current asleep (nA) | shifters and readback | | 0.18 | 0.015 | 17.3 | extracted |
-| Active current (uA) | VDD current awake, outputs excluded | 60, typical | 30.6 | | | extracted |
-| Phase margin (deg) | V-to-I loop at codes 0 and 31 | 60 | 81.0, 80.6 | 82.8, 82.4 | 78.3, 77.8 | extracted |
-| Start-up (uA) | lowest output after a 2 us and a 200 us VDD ramp | 4 | 4.99 | 4.59 | 5.46 | extracted |
-| Line regulation (%/V) | 2.7 to 3.6 V, outputs 1.2 V from the rail | 0.3 (stretch) | 0.021 | 0.013 | 0.032 | extracted |
-| Supply rejection at 100 kHz (%/V) | worst output, outputs at half supply | 0.5 (own row, missed) | 0.91 | 1.02 | 0.82 | extracted |
-| Supply rejection at 1 MHz (%/V) | the same | 2 (own row, missed) | 7.5 | 8.7 | 6.7 | extracted |
-| Cascode margin, sinks (mV) | V_DS1 - V_Dsat1, worst output | 80 to 200 (own row) | 154 | 159 | 141 | extracted |
-| Cascode margin, sources (mV) | the same | 80 to 200 (own row) | 146 | 160 | 127 | extracted |
+| Sink pair sigma (%) | ISNK0 - ISNK3, 30 fixed-seed samples | 1 | 0.44 | 0.50 | 0.37 | extracted |
+| Source pair sigma (%) | ISRC0 - ISRC3, 30 fixed-seed samples | 1 | 0.28 | 0.32 | 0.24 | extracted |
+| Wake time (us) | EN high to every output within 1 % | 5 (own row 2) | 1.74 | 1.90 | 1.68 | extracted |
+| Power-down current (nA) | VDD current asleep | 100 | 0.73 | 0.54 | 4.67 | extracted |
+| VDDD current asleep (nA) | shifters and readback | | 0.16 | 0.0005 | 17.3 | extracted |
+| Active current (uA) | VDD current awake, outputs excluded | 60, typical | 33.4 | 28.4 | 39.2 | extracted |
+| Phase margin (deg) | V-to-I loop at codes 0 and 31 | 60 | 85.1, 83.4 | 88.2, 86.6 | 81.4, 79.3 | extracted |
+| Start-up (uA) | lowest output after a 2 us and a 200 us VDD ramp | 4 | 5.01 | 4.60 | 5.47 | extracted |
+| Line regulation (%/V) | 2.7 to 3.6 V, outputs 1.2 V from the rail | 0.3 (stretch) | 0.037 | 0.039 | 0.043 | extracted |
+| Supply rejection at 100 kHz (%/V) | worst output, outputs at half supply, filter engaged | 0.5 (own row) | 0.22 | 0.27 | 0.18 | extracted |
+| Supply rejection at 1 MHz (%/V) | the same | 2 (own row) | 0.86 | 0.99 | 0.76 | extracted |
+| Supply rejection at 100 kHz (%/V) | filter bypassed, the first 8 to 11 us after EN | 0.5 (own row) | 0.21 | 0.26 | 0.19 | extracted |
+| Supply rejection at 1 MHz (%/V) | the same | 2 (own row) | 1.69 | 1.83 | 1.48 | extracted |
+| Cascode margin, sinks (mV) | V_DS1 - V_Dsat1, worst output, corner's trim code | 80 to 200 (own row) | 155 | 179 | 119 | extracted |
+| Cascode margin, sources (mV) | the same | 80 to 200 (own row) | 146 | 179 | 107 | extracted |
 | Model error (%) | model against transistors at 1.5 V from the rail, worst output | 1 | 0.0007 | 0.0008 | 0.0015 | model, extracted |
 | READY ahead of the outputs (us) | time READY is high with EN high and an output outside 1 % | 0 | 0 | 0 | 0 | extracted, RTL |
 | Logic bench failures | self-checking bench around the model | 0 | 0 | | | RTL, model |
@@ -87,29 +89,45 @@ Figures per corner, typical / slow / fast.
 The matching figures cover random mismatch only. Neither the extraction nor the mismatch run
 knows where a finger sits, so the common centroid of dist is checked on its GDS by the project's
 own script (`make layout-check`), and gradients are not simulated. On 300 samples at slow
-(`make mc300`, extracted) the pair sigma is 0.469 % for the sinks and 0.390 % for the
-sources. Over 30 samples at slow the cascode margins stay between 135 and 176 mV.
+(`make mc300`, extracted) the pair sigma is MC300SNK % for the sinks and MC300SRC % for the
+sources. At codes 0 and 31 the cascode margins are 198 to 239 mV and 89 to 120 mV.
 
 The extraction holds capacitance only, so the DC figures read the same on the schematic.
 
 ## Supply rejection
 
-The outputs follow VDD ripple by 0.08 to 0.10 %/V at 10 kHz, rising 20 dB a decade above that
-to the figures in the table at 100 kHz and 1 MHz (`signoff sim signoff/wattle.toml psrr`,
-extracted). The ripple enters through about 80 fF from VBP to VSS, mostly in the pass device and
-its wire, against the 33 kOhm of the reference diode, and is copied to every output. Both rows
-of the project's own are missed and listed in `signoff/pending`. Where the macro sits beside a
-switching converter, filter VDD below about 10 kHz or budget the error from the figures above.
+A gate line referred to one rail errs by its capacitance to the other rail, and the error is
+copied to every output, so the rejection is held path by path. The sources' and the PMOS copy's
+gates sit on VBPF, which `gate_filter` keeps at VBP's DC level through 2 to 3.2 MOhm against the
+line's 1.1 pF to VDD, so ripple that reaches VBP is filtered above about 50 kHz. The filter is
+bypassed while the macro sleeps and until the V-to-I loop has held VR for 8 to 11 us (11.1, 12.0
+and 9.2 us after EN, typical, slow, fast, extracted), and the outputs then move by 0.05 to 0.10 %.
+Both rows hold with the filter bypassed as well (see the table above).
+
+The psrr bench (`signoff sim signoff/wattle.toml psrr --corner NAME`, extracted) prints each
+path's figure at 1 MHz, and each is a row of the project's own:
+
+| Path | Budget | Typical | Slow | Fast |
+|---|---|---|---|---|
+| VBP's capacitance to VSS (fF) | 8 | 8.34 | 9.49 | 8.08 |
+| VBN's capacitance to VDD (fF) | 4 | 3.70 | 3.93 | 3.56 |
+| VR per volt of VDD (mV/V) | 3 | 1.14 | 2.30 | 0.96 |
+| VBPC against VDD (% of the ripple) | 3 | 2.20 | 2.38 | 2.10 |
+| VBNC against VSS (% of the ripple) | 3 | 1.99 | 2.15 | 1.91 |
+| Through the source drains, every line pinned (%/V) | | 0.80 | 0.91 | 0.71 |
+
+VBP's budget is missed and listed in `signoff/pending`; the outputs see VBP only below the
+filter's pole. Where the macro sits beside a switching converter, budget the error from the
+figures above at the converter's frequency.
 
 ## Trim
 
 The reference resistor is (46 + code) units of about 3.87 kOhm, so a higher code gives a lower
 current. Code 0 gives about 6.7 uA and code 31 about 4.0 uA at typical. The production trim
 measures ISNK0 at 27 C and 3.3 V, sets the bits from the MSB by successive approximation, and then
-keeps the nearer of the two codes around 5 uA. `make trim` (extracted, 2026-12-25,
-`doc/records/trim.txt`, on the tree before the redesign of casc_bias) recorded the codes below;
-the accuracy row of this tree's run picked the same codes, with ISNK0 trimmed to 4.9932, 5.0430
-and 4.9694 uA.
+keeps the nearer of the two codes around 5 uA. `make trim` (extracted, TRIMDATE,
+`doc/records/trim.txt`, this tree) recorded the codes below, and the accuracy row of this tree's
+run picked the same codes.
 
 | Corner | ISNK0 at code 16 (uA) | Code | ISNK0 trimmed (uA) |
 |---|---|---|---|
@@ -124,7 +142,7 @@ step from code 16 to 17 while awake brings every output back within 1 % of its n
 
 ## Wake and READY
 
-A rising EN wakes the core, and every output is within 1 % of its settled value 1.54 to 1.81 us
+A rising EN wakes the core, and every output is within 1 % of its settled value 1.68 to 1.90 us
 later (extracted). The sequencer clears while EN, RST_N or AWAKE is low, synchronises EN in two
 flops, and raises READY 256 CLK cycles later, on the 258th rising CLK edge after the later of EN
 and AWAKE. AWAKE, the core's enable read back on VDDD, follows EN by 12 to 14 ns, so at 50 MHz
@@ -206,7 +224,8 @@ model bench also prints errors that no row judges:
 The temperature terms are fitted exactly at -40, 27 and 105 C and are not compared with the
 transistors in between, and the mirror ratio is taken at the corner's temperature only. The wake
 is fitted to reach 1 % at the transistors' time; its early edge is faster, because it has no
-start-up delay and no dip of ISRC0. The model draws no supply current.
+start-up delay and no dip of ISRC0. The model draws no supply current. The mirror ratios
+include the 15 nA that the gate-line filter's bias diode draws from VBP, about 0.3 %.
 
 The model records (`make records`, `doc/records/`) run the model at each corner's trim code.
 They were made on the tree before the redesign of casc_bias and have not been run again on this
