@@ -471,10 +471,12 @@ puts "dist: park switches and pads"
 park sg13_hv_pmos $x_ppark $y_pmirror_b [dict get $pmid VBP] $y_vdd_low EN_H
 park sg13_hv_nmos $x_npark $y_ncasc [dict get $nout VBN] $y_vss_low ENB_H
 
-# output pads over the middle cascode fingers
+# output pads
+# Each source pad rises straight above its own drain in the right half of the cascode row,
+# right of VBP's track and its drain links, so that no output runs beside or over VBP.
 set pad_pitch [pitch $pcasc_l]
-foreach net {ISRC0 ISRC1 ISRC2 ISRC3} offset {-1.5 -0.5 0.5 1.5} {
-    set x [expr {$offset * $pad_pitch}]
+foreach net {ISRC3 ISRC2 ISRC1 ISRC0} offset {1.5 2.5 3.5 4.5} {
+    set x [snap [expr {$offset * $pad_pitch - $pcasc_l / 2.0 - 0.19}]]
     link $x [dict get $pout $net] [expr {$y_top - 0.5}] {1 0}
     paint_box metal3 [expr {$x - 0.5}] [expr {$y_top - 1}] [expr {$x + 0.5}] $y_top
     port_label $net metal3 $x [expr {$y_top - 0.5}]
