@@ -331,13 +331,18 @@ set y_vdd_mid [snap [expr {[dict get $pmid VBP] + $rail_clear}]]
 set y_pmirror_a [expr {$y_vdd_mid + $rail_clear + 0.4 + $pmirror_w / 2.0}]
 set y_pline [expr {$y_pmirror_a + $pmirror_w / 2.0 + 0.19 + $line_width}]
 set plow [zone [expr {$y_pline + 0.4 + $track_width / 2.0}] $track_pitch [list VDD {*}$ptops]]
+# XMP2R's drains come down to VBP's track between two VDD tracks under the cascode gate line,
+# among the source tracks that follow VDD, and stay off the output tracks above the row.
 set phigh [zone [expr {[dict get $plow pr] + $track_pitch}] $track_pitch $ptops]
-set y_pline [expr {[dict get $phigh pr] + $track_width / 2.0 + 0.4 + $line_width / 2.0}]
+set pvbp [zone [expr {[dict get $phigh pr] + $track_pitch}] $track_pitch {VDD VBP}]
+set y_vdd_over [snap [expr {[dict get $pvbp VBP] + $track_pitch}]]
+track VDD $y_vdd_over $track_width {}
+set y_pline [expr {$y_vdd_over + $track_width / 2.0 + 0.4 + $line_width / 2.0}]
 set y_pcasc [row_centre $y_pline $pcasc_w bottom]
-set pout [zone [expr {$y_pcasc + $pcasc_w / 2.0 + $row_clear}] $track_pitch {ISRC0 ISRC1 ISRC2 ISRC3 VDD VBP}]
+set pout [zone [expr {$y_pcasc + $pcasc_w / 2.0 + $row_clear}] $track_pitch {ISRC0 ISRC1 ISRC2 ISRC3}]
 
 # VBN leaves XMP2C's drain on a track between two VSS guards
-set y_guard_low [snap [expr {[dict get $pout VBP] + $track_pitch}]]
+set y_guard_low [snap [expr {[dict get $pout ISRC3] + $track_pitch}]]
 set y_vbn_run [snap [expr {$y_guard_low + $track_pitch}]]
 set y_guard_high [snap [expr {$y_vbn_run + $track_pitch}]]
 track VSS $y_guard_low $track_width {}
@@ -356,7 +361,7 @@ rail VDD $y_vdd_high -$half_width $half_width [expr {$well_left + 1}] [expr {$x_
 
 # PMOS cascodes
 puts "dist: drawing the six rows"
-set targets [dict merge $pout $phigh [dict create VDD $y_vdd_high]]
+set targets [dict merge $pout $phigh [dict create VDD $y_vdd_high VBP [dict get $pvbp VBP]]]
 set line_vbpc [row pcasc sg13_hv_pmos $pcasc_w $pcasc_l bottom $y_pcasc $pcasc_row $targets VBPC]
 
 # PMOS mirror, A halves over B halves
@@ -404,14 +409,15 @@ box values [snap $x_notch]um [snap $y_copy]um [snap $well_right]um [snap [expr {
 erase nwell
 
 # VBP, VBPF and VBN gate lines joined
-link $x_vbp [dict get $pout VBP] [dict get $pmid VBP]
+link $x_vbp [dict get $pvbp VBP] [dict get $pmid VBP]
 link $x_vbp [dict get $pmid VBP] $y_vbp_low
 
-# VDD guards beside VBP's column and under its top track
+# VDD guards beside VBP's column and its top track
 foreach x [list [expr {$x_vbp - $guard_offset}] [expr {$x_vbp + $guard_offset}]] {
     link $x $y_vdd_low $y_vdd_mid
-    link $x $y_vdd_mid [dict get $pout VDD]
-    link $x [dict get $pout VDD] $y_vdd_high
+    link $x $y_vdd_mid [dict get $pvbp VDD]
+    link $x [dict get $pvbp VDD] $y_vdd_over
+    link $x $y_vdd_over $y_vdd_high
 }
 link $x_vbpf $line_pa $line_pb
 link $x_vbn $y_vbn_run $line_nb
@@ -454,6 +460,7 @@ foreach x [list $ring_left $ring_right] {
         paint_box via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
 }
+grow [dict get $pmid VDD] [expr {$x_ppark - 1.0}]
 foreach heights [list $plow $pmid] {
     grow [dict get $heights VDD] -$pmirror_reach
     grow [dict get $heights VDD] $ring_right
@@ -491,7 +498,10 @@ foreach net {ISNK0 ISNK1 ISNK2 ISNK3} offset {-1.5 -0.5 0.5 1.5} {
 
 # The guards under VBN and VBP reach as far as those tracks
 grow [dict get $nout VSS] [lindex [lsort -real [lindex [dict get $tracks [dict get $nout VBN]] 2]] 0]
-grow [dict get $pout VDD] [lindex [lsort -real [lindex [dict get $tracks [dict get $pout VBP]] 2]] end]
+set vbp_end [lindex [lsort -real [lindex [dict get $tracks [dict get $pvbp VBP]] 2]] end]
+foreach y [list [dict get $pvbp VDD] $y_vdd_over] {
+    grow $y $vbp_end
+}
 
 # Metal2 tracks, then the Metal3 links over them, then the vias
 puts "dist: [dict size $tracks] tracks, [llength $uplinks] links"
