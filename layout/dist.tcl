@@ -476,6 +476,13 @@ foreach y [list $line_pa $line_pb] {
 # park switches
 puts "dist: park switches and pads"
 park sg13_hv_pmos $x_ppark $y_pmirror_b [dict get $pmid VBP] $y_vdd_low EN_H
+
+# VDD guard left of XMOFFP's drain and its link up to VBP, which would otherwise face the substrate
+set x_park_guard [snap [expr {$x_ppark - $park_l / 2.0 - 0.19 - $guard_offset}]]
+link $x_park_guard $y_vdd_low $y_vdd_mid
+set y_park_low [expr {$y_pmirror_b - $park_w / 2.0}]
+paint_box metal2 [expr {$x_park_guard - 0.15}] $y_park_low [expr {$x_park_guard + 0.15}] [expr {$y_park_low + $park_w + 0.6}]
+paint_box via2 [expr {$x_park_guard - 0.1}] [expr {$y_pmirror_b - 0.1}] [expr {$x_park_guard + 0.1}] [expr {$y_pmirror_b + 0.1}]
 park sg13_hv_nmos $x_npark $y_ncasc [dict get $nout VBN] $y_vss_low ENB_H
 
 # output pads
