@@ -8,7 +8,7 @@ XMP1RB prm VBP VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
 XMP2R VBP VBPC pr VDD sg13_hv_pmos w=10u l=1u ng=2 ; moderate inversion, sized as the source cascodes so that XMP1RA sits at their V_DS
 
 * PMOS sources, gates on VBPF
-* VBPF has a line of its own in the layout, but wattle_core ties it to VBP.
+* VBPF is the filtered line from gate_filter, on a guarded line of its own in the layout
 XMP1S0A ps0 VBPF ps0m VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
 XMP1S0B ps0m VBPF VDD VDD sg13_hv_pmos w=14u l=3.5u ; as XMP1RA
 XMP2S0 ISRC0 VBPC ps0 VDD sg13_hv_pmos w=10u l=1u ng=2 ; small drain, so that the output couples little to the VDD well
