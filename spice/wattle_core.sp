@@ -21,9 +21,10 @@ C2 SETTLED VSS 10f
 .ends wl_gate_filter
 
 .subckt wl_vi_ladder IREF T0 T1 T2 T3 T4 VSS
-* IREF is the budget of a route guarded as dist's VBPF is, because VBP errs by its capacitance
-* to VSS; the drawn ladder must meet it.
-C1 IREF VSS 2f
+* IREF is the budget of a route guarded as dist's VBP and VBPF are, because VBP errs by its
+* capacitance to VSS. Those lines extract at 0.06 and 0.33 fF to VSS, and the drawn ladder must
+* meet the budget.
+C1 IREF VSS 1f
 C2 T0 VSS 20f
 C3 T1 VSS 20f
 C4 T2 VSS 20f
