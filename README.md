@@ -327,15 +327,22 @@ and the cascodes in a row beside them. In every row each output's, the reference
 copy's two fingers sit at mirror positions about the row's centre, so each half of each stack
 centres on the row, and a rail-tied dummy ends each side of each row. The gate lines run the
 length of each row in Metal2, with VDD guard lines beside the source gate line VBPF. VBN comes
-down a column past the right-hand end dummies and crosses no channel. In casc_bias every series
-pair is drawn A B B A, two fingers a half, with a dummy at each row end, and the 54 margin units
-form one rppd array with a dummy unit at each end. Each script also writes the placement that it
-intends beside its GDS (`build/gds/BLOCK.placement`).
+down a column past the right-hand end dummies, between VSS guards, and crosses no channel. VBP
+reaches the reference's B halves on a track between two VDD tracks under the cascode gate line,
+past the end dummies, and no output pad crosses it.
+
+In casc_bias every series pair is drawn A B B A, two fingers a half, with a dummy at each row end.
+The rows sit in bands with routing channels between them, and in every channel a strap that
+follows VDD never faces one that follows VSS: supply straps stand between them. The NMOS margin
+string (30 units) lies on the substrate and the PMOS margin string (24 units) in the VDD well,
+each between two dummy units, and the gate capacitors XMCP (VBPC to VDD) and XMCN (VBNC to VSS)
+sit in the bands of their columns. Each script also writes the placement that it intends beside
+its GDS (`build/gds/BLOCK.placement`).
 
 | Block | Size (um) | Area (um2) |
 |---|---|---|
-| casc_bias | 64.8 x 69.8 | 4524 |
-| dist | 114.5 x 85.3 | 9769 |
+| casc_bias | 81.3 x 83.5 | 6786 |
+| dist | 116.9 x 89.6 | 10477 |
 | wattle_seq (routed die, 1009 um2 of cells) | 43.2 x 41.6 | 1796 |
 
 `signoff/casc_bias.toml` and `signoff/dist.toml` sign off each drawn block on its own: zero

@@ -252,14 +252,16 @@ Each plot is drawn by `doc/plots.py` (`make plots`) from the outputs of the run 
 
 casc_bias and dist are drawn in Magic from the kit's device generators. dist places each half of
 every series mirror stack in common centroid, in rows of their own with a dummy at each row end,
-and casc_bias draws every series pair A B B A with dummies. Both pass DRC and LVS in
+and casc_bias draws every series pair A B B A with dummies. The gate lines that follow VDD are
+drawn between VDD guards and those that follow VSS between VSS guards, so that neither takes
+capacitance from the other rail. Both pass DRC and LVS in
 `signoff/casc_bias.toml` and `signoff/dist.toml`, and the project's own check compares every
 finger with the placement that the script intends.
 
 | Block | Size (um) | Area (um2) |
 |---|---|---|
-| casc_bias | 64.8 x 69.8 | 4524 |
-| dist | 114.5 x 85.3 | 9769 |
+| casc_bias | 81.3 x 83.5 | 6786 |
+| dist | 116.9 x 89.6 | 10477 |
 | wattle_seq (routed die, 1009 um2 of cells) | 43.2 x 41.6 | 1796 |
 
 ![casc_bias layout](img/casc_bias-layout.png)
