@@ -50,9 +50,9 @@ dist extracted.
      - ``wake`` row. The planted fault ``cut_casc_start`` removes the casc_bias start-up and
        KICK from the schematic and the layout. It is not caught, because the parked cascode
        gates still woke the extracted core in 2.35 us at slow_2p7V_m40C (1.69 us intact), and
-       the seeded operating point of R1 still reaches full current. It stays a listed miss in
-       ``signoff/pending``. Since the third round it cuts the kick from the redesigned
-       casc_bias and aims at the 2 us row ``wake_2us`` (P3).
+       the seeded operating point of R1 still reaches full current. Since the third round it
+       cuts the kick from the redesigned casc_bias and aims at the 2 us row ``wake_2us`` (P3),
+       which catches it since the fourth round.
    * - R4
      - medium
      - With VDDD at 0 V both shifter inputs are low and the latch holds its state, so the macro
@@ -112,7 +112,7 @@ dist extracted.
      - ``dist_sink_gate`` (one sink's cascode gate on VBN in both views, caught by the
        ``dist_dc`` row at every corner) and ``dist_open_vbn`` (a VBN link left out of the
        dist script alone, caught by LVS) in ``signoff/dist.toml``. ``cut_casc_start`` in
-       ``signoff/wattle.toml`` stays a listed miss. ``dist_sink_width`` (ISNK2's mirror devices
+       ``signoff/wattle.toml`` is caught by ``wake_2us`` (P3). ``dist_sink_width`` (ISNK2's mirror devices
        8.6 um wide in both views, apart from the branch that the model reads) is caught by the
        ``model_agreement`` row.
    * - R11
@@ -225,8 +225,11 @@ with casc_bias and dist extracted.
      - Without the kick the wake at slow is about 2.3 us, over the specification's stretch
        row of 2 us, and a stretch row's miss catches no planted fault.
      - The kick stays, and the 2 us wake is the project's own row ``wake_2us``.
-     - The planted fault ``cut_casc_start`` cuts XMSUK and XMNK from the schematic and the
-       layout. It is missed: without the kick the core wakes in 1.90, 1.90 and 1.95 us (1.65, 1.81 and 1.54 us intact), inside the 2 us row. It was caught only while a gate-line filter was fitted (see R16), and it is listed in ``signoff/pending``.
+     - The planted fault ``cut_casc_start`` cuts the kick devices (XMSUK, and since the fourth
+       round XMNKD and XMNK) from the schematic and the layout. In the third round it was
+       missed (1.90, 1.90 and 1.95 us without the kick). Since the fourth round, with the gate
+       capacitors on VBPC and VBNC, the core wakes without the kick in 2.87, 2.25 and 3.04 us
+       (typical, slow, fast) against 1.39, 1.84 and 1.56 us intact, so ``wake_2us`` catches it.
    * - P1
      - high
      - A 0.3 V knee needs 2.6 times the sink W/L and 5.6 pF on VBN.
