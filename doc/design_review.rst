@@ -252,7 +252,7 @@ with casc_bias and dist extracted.
        on VDD, bypassed from every wake on its own timer) was tried in three forms, recorded
        in ``doc/failures/vbp-filter-*.md``. None is fitted, so VBPF is tied to VBP.
      - ``psrr_100k`` (0.5 %/V) and ``psrr_1meg`` (2 %/V) at every corner, from the ``psrr``
-       bench. Not met: 0.91, 1.02 and 0.82 %/V at 100 kHz and 7.5, 8.7 and 6.7 %/V at 1 MHz (typical, slow, fast). The filter met the 100 kHz row (0.34, 0.40 and 0.31 %/V) but missed 1 MHz (2.9, 3.2 and 2.7 %/V) and broke the power-up of the ``ready_guard`` bench, and a 20 us bypass broke its brown-out return at fast, so the filter is not fitted and both rows stand in ``signoff/pending``. The smaller PMOS cascodes and the guarded VBPF line stay.
+       bench. Not met: 0.91, 1.02 and 0.82 %/V at 100 kHz and 7.5, 8.7 and 6.7 %/V at 1 MHz (typical, slow, fast). The filter met the 100 kHz row (0.34, 0.40 and 0.31 %/V) but missed 1 MHz (2.9, 3.2 and 2.7 %/V) and broke the power-up of the ``ready_guard`` bench, and a 20 us bypass broke its brown-out return at fast, so the filter is not fitted and both rows stand in ``signoff/pending``. The smaller PMOS cascodes and the guarded VBPF line stay. Since the fourth round both rows are met, with another filter (R24).
    * - P4
      - high
      - A filter bypassed only during KICK leaves the wake at about 14 us.
@@ -347,22 +347,24 @@ revision.
        13.2 mV per volt, the source drains).
      - Each path has its budget and a row of the project's own, printed by the ``psrr`` bench.
        VBP: the IREF wire estimate is the 2 fF budget of a guarded route, the pass device is
-       4u/2u (9 fF down to under 3 fF), and the 10 fF that no part held was VR's own ripple,
-       which moved the pass current by 55 nA per volt. VBN: VSS guards beside it in dist, a
+       4u/2u (9 fF down to under 3 fF), dist's VBP track runs between VDD guards, and the
+       10 fF that no part held was VR's own ripple, which moved the pass current by 55 nA per
+       volt. VBN: VSS guards beside it in dist, a
        4u/0.5u XMP2C with no Metal2 on its drain, casc_bias redrawn so that lines that follow
        VDD never face lines that follow VSS. VBPC and VBNC: gate capacitors to their own rails
-       (XMCP 0.6 pF, XMCN 0.26 pF). VR: less capacitance on VBA and more loop gain in vi_amp
-       at 1 MHz. With these the 1 MHz row still read 1.84, 2.22 and 1.60 %/V, so the sources'
-       and the PMOS copy's gates sit on VBPF, filtered from VBP by ``gate_filter`` (a
-       weak-inversion PMOS of 2 to 3.2 MOhm against the line's 1.1 pF to VDD), bypassed asleep
-       and until the V-to-I loop has held VR for 8 to 11 us.
-     - ``psrr_100k`` 0.22, 0.27 and 0.18 %/V; ``psrr_1meg`` 0.86, 0.99 and 0.76 %/V
-       (typical, slow, fast). ``budget_vbn_vdd`` 3.70, 3.93 and 3.56 fF (4), ``budget_vr``
-       1.14, 2.30 and 0.96 mV/V (3), ``budget_vbpc`` 2.20, 2.38 and 2.10 % (3),
-       ``budget_vbnc`` 1.99, 2.15 and 1.91 % (3). ``budget_vbp_vss`` reads 8.34, 9.49 and
-       8.08 fF against 8 and is listed in ``signoff/pending``
-       (``doc/failures/vbp-budget.md``). The floor through the source drains reads 0.80, 0.91
-       and 0.71 %/V. The wake, start-up, brown-out and ``ready_guard`` rows hold (see Q1).
+       (XMCP 0.6 pF, XMCN 0.13 pF). VR: less capacitance on VBA and more loop gain in vi_amp
+       at 1 MHz. Midway through this work the 1 MHz row read 1.84, 2.22 and 1.60 %/V, so the
+       sources' and the PMOS copy's gates sit on VBPF, filtered from VBP by ``gate_filter`` (a
+       weak-inversion PMOS of 3.5 to 5.7 MOhm against the line's 1.1 pF to VDD), bypassed
+       asleep and until the V-to-I loop has held VR for 8 to 11 us.
+     - ``psrr_100k`` 0.19, 0.24 and 0.16 %/V and ``psrr_1meg`` 0.83, 0.95 and 0.73 %/V
+       (typical, slow, fast), and with the filter bypassed 0.18, 0.22 and 0.16 and 1.45, 1.61
+       and 1.26 %/V (``psrr_100k_bypassed``, ``psrr_1meg_bypassed``). ``budget_vbp_vss``
+       5.94, 7.10 and 5.68 fF (8), ``budget_vbn_vdd`` 3.60, 3.83 and 3.46 fF (4),
+       ``budget_vr`` 1.14, 2.30 and 0.96 mV/V (3), ``budget_vbpc`` 2.15, 2.32 and 2.05 % (3),
+       ``budget_vbnc`` 2.46, 2.63 and 2.38 % (3). The floor through the source drains reads
+       0.77, 0.88 and 0.68 %/V. The wake, start-up, brown-out and ``ready_guard`` rows hold
+       (see Q1).
    * - R25
      - medium
      - The margin rows and the stated 127 to 160 mV were taken at code 16 only; the margin goes
@@ -370,9 +372,9 @@ revision.
      - The ``margin`` bench runs the production trim search first and judges the margins at
        the code that it picks, as the accuracy row does, and prints codes 0 and 31 beside them.
      - ``margin_sinks`` and ``margin_sources`` at codes 16, 11 and 23 (typical, slow, fast):
-       sinks 154.8, 179.3 and 119.4 mV, sources 146.3, 178.6 and 107.2 mV. At code 0 the
-       margins are 218 to 239 mV (over the 200 mV the rows hold at the production code), at
-       code 31 89 to 120 mV.
+       sinks 154.4, 178.8 and 119.1 mV, sources 145.9, 178.1 and 106.9 mV. At code 0 the
+       margins are 197 to 238 mV (over the 200 mV that the rows hold at the production code),
+       at code 31 88 to 119 mV.
    * - R26
      - medium
      - KICKB and XKIN, XKIP, XKBN and XKBP in pwr_ctl drive nothing.
@@ -445,7 +447,9 @@ revision.
        2.21 us, since each line is parked on its rail asleep.
      - No capacitance is added from VBP, VBN or VBA to their own rails. The cascode gate lines
        get theirs, and the filter is bypassed through the wake.
-     - ``wake_2us``: 1.74, 1.90 and 1.68 us (typical, slow, fast).
+     - ``wake_2us``: 1.39, 1.84 and 1.56 us (typical, slow, fast); the kick now holds
+       VBNC's column one V_GS above VSS instead of at VSS, so that XMCN need not be charged
+       back (``doc/failures/casc-bias-wake-kick.md``).
    * - Q2
      - high
      - 5 pF from VBA to VDD put the slow wake at 11.2 us.
@@ -460,7 +464,7 @@ revision.
      - The 10 fF was VR's ripple through the pass device (see R24). No cascode is fitted; the
        4u/2u pass device keeps 0.165 V above its V_DSsat at code 0, slow, and vi_amp's output
        0.15 V above its own.
-     - ``budget_vbp_vss`` (missed, listed), an operating point at code 0, slow.
+     - ``budget_vbp_vss``, an operating point at code 0, slow.
 
 VDDD-good gate
 --------------

@@ -3,7 +3,7 @@
 wattle-bias is a bias-current macro for an IHP SG13G2 power-management chip. It gives four 5 uA
 sinks and four 5 uA sources from one trimmed reference, on sg13_hv devices, over a supply of 2.7
 to 3.6 V and -40 to 105 C. A 5-bit code on the TRIM pins sets the reference once, at 27 C. The
-macro sleeps between bursts with every current off, wakes in 1.7 to 1.9 us, and a small sequencer
+macro sleeps between bursts with every current off, wakes in 1.4 to 1.9 us, and a small sequencer
 on the 1.2 V logic supply raises READY a fixed 258 clock cycles after the core reports itself
 awake. A Verilog-A
 model of the macro is provided for chip-level simulation, and `doc/datasheet.md` is the
@@ -26,9 +26,9 @@ two devices in series (sinks 2 x 8u/8u, sources 2 x 14u/3.5u), which doubles its
 same gate area and halves the threshold part of the output-to-output error.
 
 The sources and the PMOS copy that feeds the NMOS reference take their gates from VBPF, a copy of
-VBP through `gate_filter`: a PMOS of 2 to 3.2 MOhm in weak inversion against the line's 1.1 pF to
-VDD. Ripple on VDD moves VBP by its capacitance to VSS, and the filter keeps that off the outputs
-above about 50 kHz. The filter is bypassed while the macro sleeps and until the V-to-I loop has
+VBP through `gate_filter`: a PMOS of 3.5 to 5.7 MOhm in weak inversion against the line's 1.1 pF
+to VDD. Ripple on VDD moves VBP by its capacitance to VSS, and the filter keeps that off the
+outputs above about 30 kHz. The filter is bypassed while the macro sleeps and until the V-to-I loop has
 held VR for 8 to 11 us, so a wake, a power-up or a brown-out settles as fast as the unfiltered
 core.
 
@@ -59,23 +59,23 @@ schematic", because part of the netlist is still a schematic. The corners are ty
 3.3 V, 27 C), slow (ss, wcs resistors, 2.7 V, -40 C) and fast (ff, bcs resistors, 3.6 V,
 105 C). Accuracy is the worst over -40, 27 and 105 C and 2.7, 3.3 and 3.6 V at each process
 corner, with the code that the production trim picked at 27 C and 3.3 V (16, 11 and 23). Every
-row of the specification is met. Of the project's own rows, the budget of VBP's capacitance to
-VSS is missed and listed in `signoff/pending`, so the run ends with SIGNOFF OPEN.
+row of the specification and every row of the project's own is met, `signoff/pending` lists
+nothing, and the run ends with SIGNOFF PASS.
 
 | Row | Limit | Typical | Slow | Fast | Netlist |
 |---|---|---|---|---|---|
-| Untrimmed error at code 16 (%) | 5 typical, 15 every corner | 0.18 | 7.95 | 9.49 | core extracted |
-| Trimmed accuracy (%) | 5 | 1.16 | 1.90 | 1.57 | core extracted |
-| Regulation, 0.8 to 2.5 V from the rail (%) | 2 | 0.029 | 0.032 | 0.032 | core extracted |
+| Untrimmed error at code 16 (%) | 5 typical, 15 every corner | 0.02 | 8.14 | 9.34 | core extracted |
+| Trimmed accuracy (%) | 5 | 1.30 | 2.04 | 1.71 | core extracted |
+| Regulation, 0.8 to 2.5 V from the rail (%) | 2 | 0.030 | 0.032 | 0.032 | core extracted |
 | Compliance at 0.8 V from the rail (%) | 1 | 0.014 | 0.010 | 0.020 | core extracted |
-| Sink pair sigma, 30 samples (%) | 1 | 0.44 | 0.50 | 0.37 | core extracted |
-| Source pair sigma, 30 samples (%) | 1 | 0.28 | 0.32 | 0.24 | core extracted |
-| Wake from EN to 1 % (us) | 5 (stretch 2) | 1.74 | 1.90 | 1.68 | core extracted |
-| Power-down VDD current (nA) | 100 | 0.73 | 0.54 | 4.67 | core extracted |
+| Sink pair sigma, 30 samples (%) | 1 | 0.36 | 0.41 | 0.31 | core extracted |
+| Source pair sigma, 30 samples (%) | 1 | 0.34 | 0.40 | 0.29 | core extracted |
+| Wake from EN to 1 % (us) | 5 (stretch 2) | 1.39 | 1.84 | 1.56 | core extracted |
+| Power-down VDD current (nA) | 100 | 0.73 | 0.53 | 4.66 | core extracted |
 | Active VDD current, outputs excluded (uA) | 60 | 33.4 | | | core extracted |
 | Phase margin at codes 0 and 31 (deg) | 60 | 85.1, 83.4 | 88.2, 86.6 | 81.4, 79.3 | core extracted |
-| Lowest output after a 2 us and a 200 us ramp (uA) | 4 | 5.01 | 4.60 | 5.47 | core extracted |
-| Line regulation, 2.7 to 3.6 V (%/V) | 0.3 (stretch) | 0.037 | 0.039 | 0.043 | core extracted |
+| Lowest output after a 2 us and a 200 us ramp (uA) | 4 | 4.99 | 4.59 | 5.44 | core extracted |
+| Line regulation, 2.7 to 3.6 V (%/V) | 0.3 (stretch) | 0.031 | 0.026 | 0.041 | core extracted |
 | Model against transistors at 1.5 V from the rail (%) | 1 | 0.0007 | 0.0008 | 0.0015 | model, core extracted |
 | Failed checks of the logic bench | 0 | 0 | | | RTL, model |
 | Unknown outputs after reset | 0 | 0 | | | RTL |
@@ -87,20 +87,20 @@ The rows of the project's own:
 | Row | Limit | Typical | Slow | Fast | Netlist |
 |---|---|---|---|---|---|
 | READY high with an output outside 1 % (us) | 0 | 0 | 0 | 0 | core extracted, RTL |
-| Margin V_DS1 - V_Dsat1 at the production code, worst sink (mV) | 80 to 200 | 154.8 | 179.3 | 119.4 | core extracted |
-| Margin V_DS1 - V_Dsat1 at the production code, worst source (mV) | 80 to 200 | 146.3 | 178.6 | 107.2 | core extracted |
-| XMN2R V_DS - V_DSsat (mV) | 0 min | 371 | 461 | 266 | core extracted |
+| Margin V_DS1 - V_Dsat1 at the production code, worst sink (mV) | 80 to 200 | 154.4 | 178.8 | 119.1 | core extracted |
+| Margin V_DS1 - V_Dsat1 at the production code, worst source (mV) | 80 to 200 | 145.9 | 178.1 | 106.9 | core extracted |
+| XMN2R V_DS - V_DSsat (mV) | 0 min | 371 | 462 | 266 | core extracted |
 | XMP2R V_DS - V_DSsat (mV) | 0 min | 448 | 556 | 317 | core extracted |
-| Wake from EN to 1 % (us) | 2 | 1.74 | 1.90 | 1.68 | core extracted |
-| Output change per volt of VDD at 100 kHz (%/V) | 0.5 | 0.22 | 0.27 | 0.18 | core extracted |
-| Output change per volt of VDD at 1 MHz (%/V) | 2 | 0.86 | 0.99 | 0.76 | core extracted |
-| The same at 100 kHz, filter bypassed (%/V) | 0.5 | 0.21 | 0.26 | 0.19 | core extracted |
-| The same at 1 MHz, filter bypassed (%/V) | 2 | 1.69 | 1.83 | 1.48 | core extracted |
-| VBP's capacitance to VSS at 1 MHz (fF) | 8 | 8.34 | 9.49 | 8.08 | core extracted, missed |
-| VBN's capacitance to VDD at 1 MHz (fF) | 4 | 3.70 | 3.93 | 3.56 | core extracted |
+| Wake from EN to 1 % (us) | 2 | 1.39 | 1.84 | 1.56 | core extracted |
+| Output change per volt of VDD at 100 kHz (%/V) | 0.5 | 0.19 | 0.24 | 0.16 | core extracted |
+| Output change per volt of VDD at 1 MHz (%/V) | 2 | 0.83 | 0.95 | 0.73 | core extracted |
+| The same at 100 kHz, filter bypassed (%/V) | 0.5 | 0.18 | 0.22 | 0.16 | core extracted |
+| The same at 1 MHz, filter bypassed (%/V) | 2 | 1.45 | 1.61 | 1.26 | core extracted |
+| VBP's capacitance to VSS at 1 MHz (fF) | 8 | 5.94 | 7.10 | 5.68 | core extracted |
+| VBN's capacitance to VDD at 1 MHz (fF) | 4 | 3.60 | 3.83 | 3.46 | core extracted |
 | VR's ripple at 1 MHz (mV per V) | 3 | 1.14 | 2.30 | 0.96 | core extracted |
-| VBPC's ripple against VDD at 1 MHz (%) | 3 | 2.20 | 2.38 | 2.10 | core extracted |
-| VBNC's ripple against VSS at 1 MHz (%) | 3 | 1.99 | 2.15 | 1.91 | core extracted |
+| VBPC's ripple against VDD at 1 MHz (%) | 3 | 2.15 | 2.32 | 2.05 | core extracted |
+| VBNC's ripple against VSS at 1 MHz (%) | 3 | 2.46 | 2.63 | 2.38 | core extracted |
 | Cells between the synchroniser flops | 0 | 0 | | | routed |
 
 The logic rows are judged once. Their setup and hold slacks are the worst of the slow and fast
@@ -115,9 +115,9 @@ half's V_DS plus the upper half's operating-point V_DSsat from the kit's model, 
 way at every corner (`margin/bench.py`). The bench first runs the production trim search at
 27 C and 3.3 V, as the accuracy row does, and judges the margins at the code that it picks. It
 also prints them at both ends of the trim range, where the margin goes as 1/(46 + code): at
-code 0 the sinks keep 235, 239 and 221 mV and the sources 218, 233 and 198 mV (typical, slow,
+code 0 the sinks keep 234, 238 and 221 mV and the sources 218, 232 and 197 mV (typical, slow,
 fast), over the rows' 200 mV, and at code 31 the sinks keep 111, 116 and 99 mV and the sources
-107, 120 and 89 mV.
+106, 119 and 88 mV.
 
 ### Supply rejection
 
@@ -131,20 +131,20 @@ alike.
 
 | Path | Budget | Typical | Slow | Fast | What holds it |
 |---|---|---|---|---|---|
-| VBP to VSS (fF) | 8 | 8.34 | 9.49 | 8.08 | pass device 4u/2u, IREF route budget of 2 fF, VR held by vi_amp |
-| VBN to VDD (fF) | 4 | 3.70 | 3.93 | 3.56 | VSS guards beside VBN in dist, a small XMP2C |
+| VBP to VSS (fF) | 8 | 5.94 | 7.10 | 5.68 | pass device 4u/2u, IREF route budget of 1 fF, VR held by vi_amp, guarded VBP track in dist |
+| VBN to VDD (fF) | 4 | 3.60 | 3.83 | 3.46 | VSS guards beside VBN in dist, a small XMP2C |
 | VR per volt of VDD (mV/V) | 3 | 1.14 | 2.30 | 0.96 | VBA's route budget of 2 fF, vi_amp's gain at 1 MHz |
-| VBPC against VDD (%) | 3 | 2.20 | 2.38 | 2.10 | XMCP, 0.6 pF to VDD |
-| VBNC against VSS (%) | 3 | 1.99 | 2.15 | 1.91 | XMCN, 0.26 pF to VSS |
-| Through the source drains, every line pinned (%/V) | | 0.80 | 0.91 | 0.71 | 10u/1u PMOS cascodes |
+| VBPC against VDD (%) | 3 | 2.15 | 2.32 | 2.05 | XMCP, 0.6 pF to VDD |
+| VBNC against VSS (%) | 3 | 2.46 | 2.63 | 2.38 | XMCN, 0.13 pF to VSS |
+| Through the source drains, every line pinned (%/V) | | 0.77 | 0.88 | 0.68 | 10u/1u PMOS cascodes |
 
-VBP stays over its budget (`doc/failures/vbp-budget.md`), by the pass device's 3.2 fF, dist's VBP
-wiring of 2.5 fF and casc_bias's PMOS column of 1.5 fF at slow. The outputs do not see it above
-the filter's pole, because the sources' and the PMOS copy's gates sit on VBPF. IREF's and VBA's
-wire loads are the budgets of guarded routes until vi_ladder and bm_bias are drawn, and the
+Of VBP's 7.10 fF at slow the pass device holds about 3.2 fF and casc_bias's PMOS column 1.5 fF
+(`doc/failures/vbp-budget.md` has the steps that took it from 20.7 fF). The outputs see VBP only
+below the filter's pole, because the sources' and the PMOS copy's gates sit on VBPF. IREF's and
+VBA's wire loads are the budgets of guarded routes until vi_ladder and bm_bias are drawn, and the
 drawings must meet them. The filter engages 8 to 11 us after EN. Until then the outputs follow
-VDD as the core without the filter does, by 0.21, 0.26 and 0.19 %/V at 100 kHz and 1.69, 1.83
-and 1.48 %/V at 1 MHz (typical, slow, fast), which two more rows hold to the same limits.
+VDD as the core without the filter does, by 0.18, 0.22 and 0.16 %/V at 100 kHz and 1.45, 1.61
+and 1.26 %/V at 1 MHz (typical, slow, fast), which two more rows hold to the same limits.
 
 The extraction holds capacitance only, so the DC rows (untrimmed error, accuracy, regulation,
 compliance, matching, margins, start-up level) read the same on the schematic.
@@ -182,11 +182,11 @@ the same deck run to 60 us with the filter's bypass and ISRC0 written out.
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Inrush peak (mA) | 0.84 | 0.56 | 0.98 |
-| Inrush charge (pC) | 2.04 | 1.54 | 2.34 |
-| ISRC0 dip (%) | 0.006 | 0.004 | 0.09 |
+| Inrush charge (pC) | 2.03 | 1.53 | 2.34 |
+| ISRC0 dip (%) | 0.004 | 0.004 | 0.09 |
 | VDDD current asleep (nA) | 0.16 | 0.0005 | 17.3 |
 | Filter engaged after EN (us) | 11.1 | 12.0 | 9.2 |
-| Largest output step when the filter engages (%) | 0.08 | 0.05 | 0.10 |
+| Largest output move after the filter engages (%) | 0.09 | 0.06 | 0.11 |
 
 ### Crossings
 

@@ -17,7 +17,7 @@ Every figure below says where it comes from:
 
 Unless a line says otherwise, a figure comes from `signoff run signoff/wattle.toml` of
 2026-12-26 on this tree, which met every row of the specification and every row of the project's
-own but the budget of VBP's capacitance to VSS (see Supply rejection). The corners are typical (tt, 3.3 V, 27 C), slow (ss,
+own, and ended SIGNOFF PASS. The corners are typical (tt, 3.3 V, 27 C), slow (ss,
 wcs resistors, 2.7 V, -40 C) and fast (ff, bcs resistors, 3.6 V, 105 C).
 
 ## Pins
@@ -59,25 +59,25 @@ Figures per corner, typical / slow / fast.
 
 | Parameter | Condition | Limit | Typical | Slow | Fast | Mark |
 |---|---|---|---|---|---|---|
-| Untrimmed error (%) | code 16, outputs at half supply | 5 typical, 15 | 0.18 | 7.95 | 9.49 | extracted |
-| Trimmed accuracy (%) | corner's trim code, worst of -40, 27, 105 C and 2.7, 3.3, 3.6 V | 5 | 1.16 | 1.90 | 1.57 | extracted |
-| Regulation (%) | span from 0.8 to 2.5 V from the rail, over the half-supply value | 2 | 0.029 | 0.032 | 0.032 | extracted |
+| Untrimmed error (%) | code 16, outputs at half supply | 5 typical, 15 | 0.02 | 8.14 | 9.34 | extracted |
+| Trimmed accuracy (%) | corner's trim code, worst of -40, 27, 105 C and 2.7, 3.3, 3.6 V | 5 | 1.30 | 2.04 | 1.71 | extracted |
+| Regulation (%) | span from 0.8 to 2.5 V from the rail, over the half-supply value | 2 | 0.030 | 0.032 | 0.032 | extracted |
 | Compliance (%) | at 0.8 V from the rail, against half supply | 1 | 0.014 | 0.010 | 0.020 | extracted |
-| Sink pair sigma (%) | ISNK0 - ISNK3, 30 fixed-seed samples | 1 | 0.44 | 0.50 | 0.37 | extracted |
-| Source pair sigma (%) | ISRC0 - ISRC3, 30 fixed-seed samples | 1 | 0.28 | 0.32 | 0.24 | extracted |
-| Wake time (us) | EN high to every output within 1 % | 5 (own row 2) | 1.74 | 1.90 | 1.68 | extracted |
-| Power-down current (nA) | VDD current asleep | 100 | 0.73 | 0.54 | 4.67 | extracted |
+| Sink pair sigma (%) | ISNK0 - ISNK3, 30 fixed-seed samples | 1 | 0.36 | 0.41 | 0.31 | extracted |
+| Source pair sigma (%) | ISRC0 - ISRC3, 30 fixed-seed samples | 1 | 0.34 | 0.40 | 0.29 | extracted |
+| Wake time (us) | EN high to every output within 1 % | 5 (own row 2) | 1.39 | 1.84 | 1.56 | extracted |
+| Power-down current (nA) | VDD current asleep | 100 | 0.73 | 0.53 | 4.66 | extracted |
 | VDDD current asleep (nA) | shifters and readback | | 0.16 | 0.0005 | 17.3 | extracted |
 | Active current (uA) | VDD current awake, outputs excluded | 60, typical | 33.4 | 28.4 | 39.2 | extracted |
 | Phase margin (deg) | V-to-I loop at codes 0 and 31 | 60 | 85.1, 83.4 | 88.2, 86.6 | 81.4, 79.3 | extracted |
-| Start-up (uA) | lowest output after a 2 us and a 200 us VDD ramp | 4 | 5.01 | 4.60 | 5.47 | extracted |
-| Line regulation (%/V) | 2.7 to 3.6 V, outputs 1.2 V from the rail | 0.3 (stretch) | 0.037 | 0.039 | 0.043 | extracted |
-| Supply rejection at 100 kHz (%/V) | worst output, outputs at half supply, filter engaged | 0.5 (own row) | 0.22 | 0.27 | 0.18 | extracted |
-| Supply rejection at 1 MHz (%/V) | the same | 2 (own row) | 0.86 | 0.99 | 0.76 | extracted |
-| Supply rejection at 100 kHz (%/V) | filter bypassed, the first 8 to 11 us after EN | 0.5 (own row) | 0.21 | 0.26 | 0.19 | extracted |
-| Supply rejection at 1 MHz (%/V) | the same | 2 (own row) | 1.69 | 1.83 | 1.48 | extracted |
-| Cascode margin, sinks (mV) | V_DS1 - V_Dsat1, worst output, corner's trim code | 80 to 200 (own row) | 155 | 179 | 119 | extracted |
-| Cascode margin, sources (mV) | the same | 80 to 200 (own row) | 146 | 179 | 107 | extracted |
+| Start-up (uA) | lowest output after a 2 us and a 200 us VDD ramp | 4 | 4.99 | 4.59 | 5.44 | extracted |
+| Line regulation (%/V) | 2.7 to 3.6 V, outputs 1.2 V from the rail | 0.3 (stretch) | 0.031 | 0.026 | 0.041 | extracted |
+| Supply rejection at 100 kHz (%/V) | worst output, outputs at half supply, filter engaged | 0.5 (own row) | 0.19 | 0.24 | 0.16 | extracted |
+| Supply rejection at 1 MHz (%/V) | the same | 2 (own row) | 0.83 | 0.95 | 0.73 | extracted |
+| Supply rejection at 100 kHz (%/V) | filter bypassed, the first 8 to 11 us after EN | 0.5 (own row) | 0.18 | 0.22 | 0.16 | extracted |
+| Supply rejection at 1 MHz (%/V) | the same | 2 (own row) | 1.45 | 1.61 | 1.26 | extracted |
+| Cascode margin, sinks (mV) | V_DS1 - V_Dsat1, worst output, corner's trim code | 80 to 200 (own row) | 154 | 179 | 119 | extracted |
+| Cascode margin, sources (mV) | the same | 80 to 200 (own row) | 146 | 178 | 107 | extracted |
 | Model error (%) | model against transistors at 1.5 V from the rail, worst output | 1 | 0.0007 | 0.0008 | 0.0015 | model, extracted |
 | READY ahead of the outputs (us) | time READY is high with EN high and an output outside 1 % | 0 | 0 | 0 | 0 | extracted, RTL |
 | Logic bench failures | self-checking bench around the model | 0 | 0 | | | RTL, model |
@@ -90,7 +90,7 @@ The matching figures cover random mismatch only. Neither the extraction nor the 
 knows where a finger sits, so the common centroid of dist is checked on its GDS by the project's
 own script (`make layout-check`), and gradients are not simulated. On 300 samples at slow
 (`make mc300`, extracted) the pair sigma is MC300SNK % for the sinks and MC300SRC % for the
-sources. At codes 0 and 31 the cascode margins are 198 to 239 mV and 89 to 120 mV.
+sources. At codes 0 and 31 the cascode margins are 197 to 238 mV and 88 to 119 mV.
 
 The extraction holds capacitance only, so the DC figures read the same on the schematic.
 
@@ -98,10 +98,10 @@ The extraction holds capacitance only, so the DC figures read the same on the sc
 
 A gate line referred to one rail errs by its capacitance to the other rail, and the error is
 copied to every output, so the rejection is held path by path. The sources' and the PMOS copy's
-gates sit on VBPF, which `gate_filter` keeps at VBP's DC level through 2 to 3.2 MOhm against the
-line's 1.1 pF to VDD, so ripple that reaches VBP is filtered above about 50 kHz. The filter is
+gates sit on VBPF, which `gate_filter` keeps at VBP's DC level through 3.5 to 5.7 MOhm against the
+line's 1.1 pF to VDD, so ripple that reaches VBP is filtered above about 30 kHz. The filter is
 bypassed while the macro sleeps and until the V-to-I loop has held VR for 8 to 11 us (11.1, 12.0
-and 9.2 us after EN, typical, slow, fast, extracted), and the outputs then move by 0.05 to 0.10 %.
+and 9.2 us after EN, typical, slow, fast, extracted), and the outputs then move by 0.06 to 0.11 %.
 Both rows hold with the filter bypassed as well (see the table above).
 
 The psrr bench (`signoff sim signoff/wattle.toml psrr --corner NAME`, extracted) prints each
@@ -109,15 +109,14 @@ path's figure at 1 MHz, and each is a row of the project's own:
 
 | Path | Budget | Typical | Slow | Fast |
 |---|---|---|---|---|
-| VBP's capacitance to VSS (fF) | 8 | 8.34 | 9.49 | 8.08 |
-| VBN's capacitance to VDD (fF) | 4 | 3.70 | 3.93 | 3.56 |
+| VBP's capacitance to VSS (fF) | 8 | 5.94 | 7.10 | 5.68 |
+| VBN's capacitance to VDD (fF) | 4 | 3.60 | 3.83 | 3.46 |
 | VR per volt of VDD (mV/V) | 3 | 1.14 | 2.30 | 0.96 |
-| VBPC against VDD (% of the ripple) | 3 | 2.20 | 2.38 | 2.10 |
-| VBNC against VSS (% of the ripple) | 3 | 1.99 | 2.15 | 1.91 |
-| Through the source drains, every line pinned (%/V) | | 0.80 | 0.91 | 0.71 |
+| VBPC against VDD (% of the ripple) | 3 | 2.15 | 2.32 | 2.05 |
+| VBNC against VSS (% of the ripple) | 3 | 2.46 | 2.63 | 2.38 |
+| Through the source drains, every line pinned (%/V) | | 0.77 | 0.88 | 0.68 |
 
-VBP's budget is missed and listed in `signoff/pending`; the outputs see VBP only below the
-filter's pole. Where the macro sits beside a switching converter, budget the error from the
+Where the macro sits beside a switching converter, budget the error from the
 figures above at the converter's frequency.
 
 ## Trim
@@ -142,7 +141,7 @@ step from code 16 to 17 while awake brings every output back within 1 % of its n
 
 ## Wake and READY
 
-A rising EN wakes the core, and every output is within 1 % of its settled value 1.68 to 1.90 us
+A rising EN wakes the core, and every output is within 1 % of its settled value 1.39 to 1.84 us
 later (extracted). The sequencer clears while EN, RST_N or AWAKE is low, synchronises EN in two
 flops, and raises READY 256 CLK cycles later, on the 258th rising CLK edge after the later of EN
 and AWAKE. AWAKE, the core's enable read back on VDDD, follows EN by 12 to 14 ns, so at 50 MHz
@@ -199,15 +198,15 @@ parameter from block runs at the corner, and these are the parameters of the sig
 
 | Parameter | Typical | Slow | Fast | Block run |
 |---|---|---|---|---|
-| I_R at code 16 (uA) | 4.9927 | 4.5875 | 5.4577 | V-to-I path |
-| r_unit (kOhm) | 3.8767 | 4.2508 | 3.5030 | V-to-I path at -40, 27, 105 C |
+| I_R at code 16 (uA) | 4.9925 | 4.5873 | 5.4575 | V-to-I path |
+| r_unit (kOhm) | 3.8768 | 4.2509 | 3.5031 | V-to-I path at -40, 27, 105 C |
 | tc1 (ppm/K) | 133.1 | 137.4 | 128.6 | the same |
 | tc2 (ppm/K2) | 0.389 | 0.391 | 0.387 | the same |
-| k_snk, k_src | 1.00010, 1.00001 | 1.00004, 1.00000 | 1.00014, 1.00001 | dist with casc_bias |
-| va_snk, va_src (V) | 5696, 82533 | 5282, 107194 | 5216, 46157 | the same, 0.8 to 2.5 V from the rail |
-| knee_snk, knee_src (V) | 0.388, 0.337 | 0.339, 0.283 | 0.456, 0.406 | the same |
-| line (%/V) | 0.0199 | 0.0118 | 0.0307 | V-to-I path at 2.7 and 3.6 V |
-| tau_wake (us) | 0.359 | 0.404 | 0.327 | pwr_ctl and the core from sleep |
+| k_snk, k_src | 1.00158, 1.00132 | 1.00144, 1.00129 | 1.00170, 1.00131 | dist with casc_bias and the settled gate-line filter |
+| va_snk, va_src (V) | 5708, 82577 | 5292, 107262 | 5226, 46157 | the same, 0.8 to 2.5 V from the rail |
+| knee_snk, knee_src (V) | 0.388, 0.337 | 0.339, 0.284 | 0.456, 0.406 | the same |
+| line (%/V) | 0.0199 | 0.0118 | 0.0309 | V-to-I path at 2.7 and 3.6 V |
+| tau_wake (us) | 0.360 | 0.391 | 0.351 | pwr_ctl and the core from sleep |
 
 The model_agreement row compares the model with the whole transistor circuit at code 16 with
 every output 1.5 V from its rail. There the early-voltage and knee terms move the current by well
@@ -216,16 +215,16 @@ model bench also prints errors that no row judges:
 
 | Model error (%) | Typical | Slow | Fast |
 |---|---|---|---|
-| outputs 0.8 V from the rail | 0.0045 | 0.0015 | 0.0177 |
-| outputs 2.5 V from the rail | 0.0009 | 0.0008 | 0.0009 |
-| VDD 2.7 V | 0.0019 | 0.0008 | 0.0006 |
-| VDD 3.6 V | 0.0019 | 0.0001 | 0.0015 |
+| outputs 0.8 V from the rail | 0.0045 | 0.0015 | 0.0178 |
+| outputs 2.5 V from the rail | 0.0009 | 0.0007 | 0.0009 |
+| VDD 2.7 V | 0.0085 | 0.0008 | 0.0076 |
+| VDD 3.6 V | 0.0018 | 0.0123 | 0.0015 |
 
 The temperature terms are fitted exactly at -40, 27 and 105 C and are not compared with the
 transistors in between, and the mirror ratio is taken at the corner's temperature only. The wake
 is fitted to reach 1 % at the transistors' time; its early edge is faster, because it has no
 start-up delay and no dip of ISRC0. The model draws no supply current. The mirror ratios
-include the 15 nA that the gate-line filter's bias diode draws from VBP, about 0.3 %.
+include the 6 nA that the gate-line filter's bias diode draws from VBP, about 0.13 %.
 
 The model records (`make records`, `doc/records/`) run the model at each corner's trim code.
 They were made on the tree before the redesign of casc_bias and have not been run again on this
