@@ -124,15 +124,15 @@ figures above at the converter's frequency.
 The reference resistor is (46 + code) units of about 3.87 kOhm, so a higher code gives a lower
 current. Code 0 gives about 6.7 uA and code 31 about 4.0 uA at typical. The production trim
 measures ISNK0 at 27 C and 3.3 V, sets the bits from the MSB by successive approximation, and then
-keeps the nearer of the two codes around 5 uA. `make trim` (extracted, TRIMDATE,
-`doc/records/trim.txt`, this tree) recorded the codes below, and the accuracy row of this tree's
-run picked the same codes.
+keeps the nearer of the two codes around 5 uA. `make trim` (extracted, 2026-12-26,
+`doc/records/trim.txt`, this tree with the documents being edited) recorded the codes below, and
+the accuracy row of this tree's run picked the same codes.
 
 | Corner | ISNK0 at code 16 (uA) | Code | ISNK0 trimmed (uA) |
 |---|---|---|---|
-| typical | 4.9929 | 16 | 4.9929 |
-| slow | 4.5541 | 10 | 5.0428 |
-| fast | 5.5254 | 23 | 4.9691 |
+| typical | 5.0004 | 16 | 5.0004 |
+| slow | 4.5608 | 11 | 4.9630 |
+| fast | 5.5337 | 23 | 4.9769 |
 
 A new code reaches the ladder through the TRIM level shifters at once, awake or asleep, and with
 or without CLK. READY does not cover a change made while awake, so write TRIM while EN is low. A
