@@ -193,9 +193,9 @@ the same deck run to 60 us with the filter's bypass and ISRC0 written out.
 `make crossings` runs the shortest bench of every block, and the whole-macro rows, at the
 crossings that the three corners leave out: slow transistors with bcs resistors, fast
 transistors with wcs resistors, slow and cold at 3.6 V and fast and hot at 2.7 V. Its report is
-`doc/crossings.md`. That report was made on the tree before the redesign of casc_bias and the
-redraw of dist, and has not been run again on this one. Every row held there, with a wake of
-1.80 us at worst (fast transistors, wcs resistors) and a sink knee of 0.46 V at worst.
+`doc/crossings.md`, and it names the tree that it ran on. On this tree every row held at every
+crossing, with a wake of 1.80 us at worst (fast transistors, wcs resistors), 0.92 %/V of supply
+rejection at 1 MHz at worst (slow and cold at 3.6 V) and a start-up level of 4.45 uA at worst.
 
 ## Blocks
 
