@@ -20,7 +20,7 @@ def main():
         ".subckt vi_ladder G VR IREF T0 T1 T2 T3 T4 EN_H ENB_H VDD VSS",
         "",
         "* pass device",
-        "XMPASS IREF G VR VSS sg13_hv_nmos w=4u l=2u ng=2 ; small drain on VBP, V_DS,sat near 0.25 V",
+        "XMPASS IREF G VR VSS sg13_hv_nmos w=4u l=1u ng=2 ; small drain on VBP, 0.22 V above V_DS,sat at code 0, slow",
         "",
         "* hold the pass gate low asleep",
         "XMOFF G ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ; only discharges the pass gate",
