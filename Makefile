@@ -11,6 +11,9 @@ SIM = $(SIGNOFF) sim $(CONFIG)
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 
+# tree that the records, the plots and the crossings report name
+TREE = $(shell git describe --always --dirty 2>/dev/null || echo an unknown tree)
+
 .PHONY: all deps test pytest signoff layout layout-check pictures model records plots trim mc300 knee crossings ladder review review-r1 review-r4 review-r5 review-r7 review-r23 review-r28 review-blocks
 
 # whole macro at typical, every output's current
@@ -59,12 +62,13 @@ build/model/wattle_bias.osdi: model/wattle_bias.va
 
 # datasheet plots from the runs' outputs, committed under doc/img
 plots: knee
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(SIM) seqloop --corner $(TYPICAL) --out build/seqloop/$(TYPICAL)
 	test -d build/mc300/spec/mc || $(MAKE) mc300
-	$(PYTHON) doc/plots.py curves --output doc/img/output-curves.png
-	$(PYTHON) doc/plots.py matching --output doc/img/matching.png
-	$(PYTHON) doc/plots.py temperature --output doc/img/trim-temperature.png
-	$(PYTHON) doc/plots.py wake --output doc/img/wake-ready.png
+	$(PYTHON) doc/plots.py curves --output doc/img/output-curves.png --tree "$(TREE)"
+	$(PYTHON) doc/plots.py matching --output doc/img/matching.png --tree "$(TREE)"
+	$(PYTHON) doc/plots.py temperature --output doc/img/trim-temperature.png --tree "$(TREE)"
+	$(PYTHON) doc/plots.py wake --output doc/img/wake-ready.png --tree "$(TREE)"
 
 # own checks of the drawn blocks: LU.b, wide-line space, common centroid
 layout-check: layout
@@ -87,12 +91,11 @@ signoff: layout
 trim: layout
 	mkdir -p build/trim doc/records
 	rm -f build/trim/record.txt
-	revision=$$(git describe --always --dirty 2>/dev/null || echo an unknown tree); \
 	status=0; for corner in $(TYPICAL) $(SLOW) $(FAST); do \
 	  TRIM_RECORD=$(CURDIR)/build/trim/record.txt $(SIM) trim --corner $$corner --at temp=27 --at vdd=3.3 --out build/trim/$$corner; \
 	  grep -q "^corner=$$corner " build/trim/record.txt 2>/dev/null || { echo "corner=$$corner failed, see build/trim/$$corner" >> build/trim/record.txt; status=1; }; \
 	done; \
-	{ echo "# Written by make trim on $$(date -u +%Y-%m-%d) from $$revision"; cat build/trim/record.txt; } > doc/records/trim.txt; \
+	{ echo "# Written by make trim on $$(date -u +%Y-%m-%d) from $(TREE)"; cat build/trim/record.txt; } > doc/records/trim.txt; \
 	cat doc/records/trim.txt; exit $$status
 
 # long records on the model at each corner, written to doc/records, failures too
@@ -100,7 +103,6 @@ RECORD_TABLES := temperature bursts
 
 records: layout
 	mkdir -p build/records doc/records
-	revision=$$(git describe --always --dirty 2>/dev/null || echo an unknown tree); \
 	status=0; \
 	for corner in $(TYPICAL) $(SLOW) $(FAST); do \
 	  rm -f $(RECORD_TABLES:%=build/records/$$corner/spec/records/$$corner/%.csv); \
@@ -108,7 +110,7 @@ records: layout
 	done; \
 	for table in $(RECORD_TABLES); do \
 	  record=doc/records/model_$$table.csv; first=1; \
-	  echo "# Written by make records on $$(date -u +%Y-%m-%d) from $$revision, Verilog-A model" > $$record; \
+	  echo "# Written by make records on $$(date -u +%Y-%m-%d) from $(TREE), Verilog-A model" > $$record; \
 	  for corner in $(TYPICAL) $(SLOW) $(FAST); do \
 	    run=build/records/$$corner/spec/records/$$corner/$$table.csv; \
 	    if test -s $$run; then \
@@ -128,7 +130,7 @@ knee: layout
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: layout
-	$(PYTHON) crossings/run.py
+	$(PYTHON) crossings/run.py --tree "$(TREE)"
 
 ladder:
 	$(PYTHON) spice/gen_vi_ladder.py

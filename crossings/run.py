@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Crossings report"""
 
+import argparse
 import csv
 import datetime
 import re
@@ -61,18 +62,11 @@ def span(values):
     return f"{low:.4g}" if low == high else f"{low:.4g} .. {high:.4g}"
 
 
-def revision():
-    """Return the tree that the run simulates, as git describes it."""
-    try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    except FileNotFoundError:
-        return "an unknown tree"
-    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "an unknown tree"
-
-
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run every crossing and write the report.")
+    parser.add_argument("--tree", default="an unknown tree", help="the tree that the runs simulate")
+    tree = parser.parse_args(argv).tree
     config = tomllib.loads(CONFIG.read_text())
-    tree = revision()
     corners = [corner["name"] for corner in config["corner"]]
     benches = [bench["name"] for bench in config["bench"]]
     specs = {spec["name"]: spec for spec in config["spec"]}

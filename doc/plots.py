@@ -4,7 +4,6 @@ import argparse
 import csv
 import datetime
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -43,18 +42,12 @@ def read_columns(path, names):
     return {name: [row[header.index(name)] for row in table] for name in names}
 
 
-def tree():
-    """Return the tree that the plotted runs simulated, as git describes it."""
-    try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    except FileNotFoundError:
-        return "an unknown tree"
-    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "an unknown tree"
+TREE = "an unknown tree"
 
 
 def finish(figure, axes, source, output):
     axes.grid(True, alpha=0.3)
-    figure.text(0.01, 0.01, f"{source[:-1]}, tree {tree()}.", fontsize=7, color="0.35")
+    figure.text(0.01, 0.01, f"{source[:-1]}, tree {TREE}.", fontsize=7, color="0.35")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(output, dpi=DPI)
     plt.close(figure)
@@ -174,7 +167,10 @@ def main(argv=None):
     parser.add_argument("--record", default="doc/records/model_temperature.csv")
     parser.add_argument("--output", required=True)
     parser.add_argument("--date", default=datetime.date.today().isoformat())
+    parser.add_argument("--tree", default="an unknown tree", help="the tree that the runs simulated")
     arguments = parser.parse_args(argv)
+    global TREE
+    TREE = arguments.tree
     try:
         if arguments.plot == "curves":
             curves(arguments.build, arguments.output, arguments.date)
