@@ -145,9 +145,10 @@ dist extracted.
        EN high, or a brown-out, READY can be high while the outputs are near zero.
      - RST_N must be held low from power-up and while VDD is below 2.5 V (the chip's supply
        supervisor), which the README and the datasheet state. Every output holds 1 % down to
-       2.29, 2.35 and 2.23 V (typical, slow, fast), so the threshold sits at least 0.15 V above
-       that and 0.2 V below the specified minimum. READY is gated by the clear, and falls
-       0.94 ns after EN or RST_N on the routed sequencer at the slow Liberty corner.
+       VMIN_T, VMIN_S and VMIN_F V (typical, slow, fast, since the fourth round), so the
+       threshold sits at least VMARGIN V above that and 0.2 V below the specified minimum. READY
+       is gated by the clear, and falls 0.69 ns after EN or RST_N on the routed sequencer at the
+       slow Liberty corner.
      - ``ready_guard`` row of ``signoff/wattle.toml`` (the sequencer in Icarus through d_cosim
        beside the extracted core, through a power-up with EN high, a sleep and wake with CLK
        stopped and a brown-out to 1.0 V): READY is never high with EN high while an output is
@@ -347,7 +348,7 @@ revision.
        13.2 mV per volt, the source drains).
      - Each path has its budget and a row of the project's own, printed by the ``psrr`` bench.
        VBP: the IREF wire estimate is the 2 fF budget of a guarded route, the pass device is
-       4u/2u (9 fF down to under 3 fF), dist's VBP track runs between VDD guards, and the
+       4u/1u (9 fF down to about 3 fF), dist's VBP track runs between VDD guards, and the
        10 fF that no part held was VR's own ripple, which moved the pass current by 55 nA per
        volt. VBN: VSS guards beside it in dist, a
        4u/0.5u XMP2C with no Metal2 on its drain, casc_bias redrawn so that lines that follow
@@ -462,8 +463,8 @@ revision.
      - The 8 fF on VBP needed the 10 fF that no part held to be found first; a cascode under
        the pass device had 0.30 V at code 0, slow, for both V_DSsat.
      - The 10 fF was VR's ripple through the pass device (see R24). No cascode is fitted; the
-       4u/2u pass device keeps 0.165 V above its V_DSsat at code 0, slow, and vi_amp's output
-       0.15 V above its own.
+       4u/1u pass device keeps 0.22 V above its V_DSsat at code 0, slow, and vi_amp's output
+       0.24 V above its own.
      - ``budget_vbp_vss``, an operating point at code 0, slow.
 
 VDDD-good gate

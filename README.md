@@ -131,7 +131,7 @@ alike.
 
 | Path | Budget | Typical | Slow | Fast | What holds it |
 |---|---|---|---|---|---|
-| VBP to VSS (fF) | 8 | 5.94 | 7.10 | 5.68 | pass device 4u/2u, IREF route budget of 1 fF, VR held by vi_amp, guarded VBP track in dist |
+| VBP to VSS (fF) | 8 | 5.94 | 7.10 | 5.68 | pass device 4u/1u, IREF route budget of 1 fF, VR held by vi_amp, guarded VBP track in dist |
 | VBN to VDD (fF) | 4 | 3.60 | 3.83 | 3.46 | VSS guards beside VBN in dist, a small XMP2C |
 | VR per volt of VDD (mV/V) | 3 | 1.14 | 2.30 | 0.96 | VBA's route budget of 2 fF, vi_amp's gain at 1 MHz |
 | VBPC against VDD (%) | 3 | 2.15 | 2.32 | 2.05 | XMCP, 0.6 pF to VDD |
@@ -261,8 +261,8 @@ constraints.
 
 READY counts time and does not sense VDD, so it can only be trusted while VDD is in range. The
 chip's supply supervisor must therefore hold RST_N low from power-up and while VDD is below
-2.5 V. Every output stays within 1 % of its value down to 2.29, 2.35 and 2.23 V (typical, slow,
-fast), so the threshold leaves at least 0.15 V of margin.
+2.5 V. Every output stays within 1 % of its value down to VMIN_T, VMIN_S and VMIN_F V (typical,
+slow, fast), so the threshold leaves at least VMARGIN V of margin.
 
 VDDD itself is watched by the macro. The EN shifter's output reaches pwr_ctl only through
 `vddd_good`, which puts the core asleep when VDDD falls below 0.78 to 0.95 V and lets it wake when

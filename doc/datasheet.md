@@ -153,7 +153,7 @@ rises before the outputs have settled. READY falls within 0.69 ns of EN, RST_N o
 
 READY counts time and does not sense VDD. RST_N must therefore be held low from power-up and while
 VDD is below 2.5 V, which is the chip's supply supervisor's task. Every output stays within 1 %
-down to 2.29, 2.35 and 2.23 V (extracted, typical, slow and fast).
+down to VMIN_T, VMIN_S and VMIN_F V (extracted, typical, slow and fast).
 
 VDDD is watched by the macro itself. The core sleeps when VDDD falls below the trip level and
 wakes when it rises above the release level, both above the flip of every level shifter, so a
