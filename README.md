@@ -194,7 +194,7 @@ the same deck run to 60 us with the filter's bypass and ISRC0 written out.
 crossings that the three corners leave out: slow transistors with bcs resistors, fast
 transistors with wcs resistors, slow and cold at 3.6 V and fast and hot at 2.7 V. Its report is
 `doc/crossings.md`, and it names the tree that it ran on. On this tree every row held at every
-crossing, with a wake of 1.80 us at worst (fast transistors, wcs resistors), 0.92 %/V of supply
+crossing, with a wake of 1.79 us at worst (fast transistors, wcs resistors), 0.92 %/V of supply
 rejection at 1 MHz at worst (slow and cold at 3.6 V) and a start-up level of 4.45 uA at worst.
 
 ## Blocks

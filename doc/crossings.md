@@ -6,7 +6,7 @@ Do not edit it by hand. The drawn blocks (casc_bias, dist) are simulated from th
 extracted layouts, the rest as schematics. Each crossing is a corner that the three
 sign-off corners leave out.
 
-This report was written on 2026-12-26 from 5292c4b.
+This report was written on 2026-12-26 from 512ed70.
 
 | crossing | process | resistors | VDD (V) | temperature (C) |
 |---|---|---|---|---|
@@ -21,18 +21,18 @@ Each row holds the specification's limit. A missed row is listed under Misses.
 
 | row | limit | ss_bcs_2p7V_m40C | ff_wcs_3p6V_105C | ss_wcs_3p6V_m40C | ff_bcs_2p7V_105C |
 |---|---|---|---|---|---|
-| function | at most 15 % | 11.4 (met) | 9.956 (met) | 8.116 (met) | 9.288 (met) |
+| function | at most 15 % | 11.4 (met) | 9.955 (met) | 8.116 (met) | 9.288 (met) |
 | regulation | at most 2 % | 0.03105 (met) | 0.02905 (met) | 0.03113 (met) | 0.03345 (met) |
 | compliance | at most 1 % | 0.01005 (met) | 0.0167 (met) | 0.0153 (met) | 0.01376 (met) |
-| wake | at most 5 us | 1.683 (met) | 1.795 (met) | 1.633 (met) | 1.587 (met) |
-| power_down | at most 100 nA | 0.5347 (met) | 4.657 (met) | 0.6053 (met) | 3.372 (met) |
-| stability | at least 60 deg | 80.47 (met) | 85.03 (met) | 87.08 (met) | 79.08 (met) |
-| startup | at least 4 uA | 5.568 (met) | 4.449 (met) | 4.593 (met) | 5.027 (met) |
+| wake | at most 5 us | 1.672 (met) | 1.787 (met) | 1.622 (met) | 1.58 (met) |
+| power_down | at most 100 nA | 0.5346 (met) | 4.662 (met) | 0.6052 (met) | 3.376 (met) |
+| stability | at least 60 deg | 81.9 (met) | 86.11 (met) | 88.39 (met) | 80.3 (met) |
+| startup | at least 4 uA | 5.568 (met) | 4.449 (met) | 4.593 (met) | 5.018 (met) |
 | casc_dc | at most 1 % | 0.01123 (met) | 0.01536 (met) | 0.01398 (met) | 0.01506 (met) |
 | dist_dc | at most 1 % | 0.01077 (met) | 0.02177 (met) | 0.01653 (met) | 0.01738 (met) |
-| wake_2us | at most 2 us | 1.683 (met) | 1.795 (met) | 1.633 (met) | 1.587 (met) |
-| psrr_100k | at most 0.5 %/V | 0.2158 (met) | 0.1812 (met) | 0.2264 (met) | 0.1716 (met) |
-| psrr_1meg | at most 2 %/V | 0.7926 (met) | 0.8774 (met) | 0.9217 (met) | 0.7553 (met) |
+| wake_2us | at most 2 us | 1.672 (met) | 1.787 (met) | 1.622 (met) | 1.58 (met) |
+| psrr_100k | at most 0.5 %/V | 0.2141 (met) | 0.1817 (met) | 0.2272 (met) | 0.1716 (met) |
+| psrr_1meg | at most 2 %/V | 0.792 (met) | 0.8775 (met) | 0.922 (met) | 0.7553 (met) |
 
 ## Figures of each bench
 
@@ -40,7 +40,7 @@ Each row holds the specification's limit. A missed row is listed under Misses.
 
 | figure | ss_bcs_2p7V_m40C | ff_wcs_3p6V_105C | ss_wcs_3p6V_m40C | ff_bcs_2p7V_105C |
 |---|---|---|---|---|
-| ierr_pct | 11.4 | 9.956 | 8.116 | 9.288 |
+| ierr_pct | 11.4 | 9.955 | 8.116 | 9.288 |
 | isnk0_ua | 5.57 | 4.504 | 4.595 | 5.464 |
 | isnk1_ua | 5.57 | 4.504 | 4.595 | 5.464 |
 | isnk2_ua | 5.57 | 4.504 | 4.595 | 5.464 |
@@ -68,30 +68,30 @@ Each row holds the specification's limit. A missed row is listed under Misses.
 
 | figure | ss_bcs_2p7V_m40C | ff_wcs_3p6V_105C | ss_wcs_3p6V_m40C | ff_bcs_2p7V_105C |
 |---|---|---|---|---|
-| iact_ua | 35.09 | 31.65 | 31 | 37.23 |
-| iact_vdd_loads_ua | 57.37 | 49.67 | 49.38 | 59.09 |
-| inrush_ma | 0.5576 | 0.9771 | 0.9519 | 0.5599 |
-| inrush_pc | 1.537 | 2.325 | 2.307 | 1.647 |
-| ipd_na | 0.5347 | 4.657 | 0.6053 | 3.372 |
-| ipd_vdd_loads_na | 7.891 | 17.03 | 7.958 | 15.76 |
-| ipd_vddd_na | 0.0004791 | 17.33 | 0.0004729 | 17.33 |
-| src_dip_pct | 0.04574 | 0.02009 | 0.00424 | 0.05481 |
-| t_us | 1.683 | 1.795 | 1.633 | 1.587 |
+| iact_ua | 35.1 | 31.65 | 31 | 37.24 |
+| iact_vdd_loads_ua | 57.38 | 49.67 | 49.39 | 59.1 |
+| inrush_ma | 0.5576 | 0.9769 | 0.9519 | 0.5617 |
+| inrush_pc | 1.537 | 2.325 | 2.307 | 1.646 |
+| ipd_na | 0.5346 | 4.662 | 0.6052 | 3.376 |
+| ipd_vdd_loads_na | 7.891 | 17.03 | 7.957 | 15.76 |
+| ipd_vddd_na | 0.0004792 | 17.33 | 0.0004744 | 17.33 |
+| src_dip_pct | 0.04587 | 0.02017 | 0.004299 | 0.0547 |
+| t_us | 1.672 | 1.787 | 1.622 | 1.58 |
 
 ### loop
 
 | figure | ss_bcs_2p7V_m40C | ff_wcs_3p6V_105C | ss_wcs_3p6V_m40C | ff_bcs_2p7V_105C |
 |---|---|---|---|---|
-| dc_gain_db | 80.61 .. 84.55 | 86.35 .. 86.58 | 87.37 .. 87.57 | 81.94 .. 83.92 |
-| phase_at_ugf | -99.53 .. -97.21 | -94.97 .. -93.38 | -92.92 .. -91.37 | -100.9 .. -98.73 |
-| pm_deg | 80.47 .. 82.79 | 85.03 .. 86.62 | 87.08 .. 88.63 | 79.08 .. 81.27 |
-| ugf_hz | 1.2e+07 .. 1.277e+07 | 7.374e+06 .. 7.482e+06 | 8.951e+06 .. 9.066e+06 | 1.042e+07 .. 1.074e+07 |
+| dc_gain_db | 85.25 .. 85.95 | 86.73 .. 86.87 | 87.76 .. 87.88 | 84.25 .. 84.86 |
+| phase_at_ugf | -98.1 .. -96.52 | -93.89 .. -92.65 | -91.61 .. -90.51 | -99.7 .. -98.02 |
+| pm_deg | 81.9 .. 83.48 | 86.11 .. 87.35 | 88.39 .. 89.49 | 80.3 .. 81.98 |
+| ugf_hz | 1.292e+07 .. 1.328e+07 | 7.653e+06 .. 7.734e+06 | 9.306e+06 .. 9.388e+06 | 1.091e+07 .. 1.113e+07 |
 
 ### startup
 
 | figure | ss_bcs_2p7V_m40C | ff_wcs_3p6V_105C | ss_wcs_3p6V_m40C | ff_bcs_2p7V_105C |
 |---|---|---|---|---|
-| iout_min_ua | 5.568 .. 5.569 | 4.449 .. 4.502 | 4.593 .. 4.594 | 5.027 .. 5.463 |
+| iout_min_ua | 5.568 .. 5.569 | 4.449 .. 4.502 | 4.593 .. 4.594 | 5.018 .. 5.463 |
 
 ### lvl_shift_cross
 
@@ -209,18 +209,18 @@ Each row holds the specification's limit. A missed row is listed under Misses.
 
 | figure | ss_bcs_2p7V_m40C | ff_wcs_3p6V_105C | ss_wcs_3p6V_m40C | ff_bcs_2p7V_105C |
 |---|---|---|---|---|
-| bypassed_100k_pct | 0.1948 | 0.1885 | 0.19 | 0.1788 |
-| bypassed_1meg_pct | 1.366 | 1.492 | 1.636 | 1.286 |
+| bypassed_100k_pct | 0.1886 | 0.1923 | 0.1933 | 0.1783 |
+| bypassed_1meg_pct | 1.331 | 1.517 | 1.661 | 1.284 |
 | drain_floor_pct | 0.7264 | 0.8242 | 0.8525 | 0.7033 |
-| psrr_100k_pct | 0.2158 | 0.1812 | 0.2264 | 0.1716 |
-| psrr_10k_pct | 0.0807 | 0.08962 | 0.07193 | 0.09353 |
-| psrr_1meg_pct | 0.7926 | 0.8774 | 0.9217 | 0.7553 |
-| vba_mv_per_v | 14.26 | 16.78 | 15.05 | 15.41 |
+| psrr_100k_pct | 0.2141 | 0.1817 | 0.2272 | 0.1716 |
+| psrr_10k_pct | 0.0798 | 0.08995 | 0.07224 | 0.09332 |
+| psrr_1meg_pct | 0.792 | 0.8775 | 0.922 | 0.7553 |
+| vba_mv_per_v | 14.14 | 16.78 | 15.06 | 15.36 |
 | vbn_vdd_ff | 3.89 | 3.421 | 3.619 | 3.675 |
 | vbnc_ripple_pct | 2.452 | 2.511 | 2.529 | 2.476 |
-| vbp_vss_ff | 7.548 | 5.777 | 5.904 | 6.645 |
-| vbpc_ripple_pct | 2.292 | 2.07 | 2.193 | 2.16 |
-| vr_mv_per_v | 1.988 | 1.469 | 1.198 | 1.614 |
+| vbp_vss_ff | 7.005 | 6.052 | 6.146 | 6.61 |
+| vbpc_ripple_pct | 2.277 | 2.076 | 2.199 | 2.159 |
+| vr_mv_per_v | 1.93 | 1.911 | 1.585 | 1.815 |
 
 ## Misses
 
