@@ -145,8 +145,8 @@ dist extracted.
        EN high, or a brown-out, READY can be high while the outputs are near zero.
      - RST_N must be held low from power-up and while VDD is below 2.5 V (the chip's supply
        supervisor), which the README and the datasheet state. Every output holds 1 % down to
-       VMIN_T, VMIN_S and VMIN_F V (typical, slow, fast, since the fourth round), so the
-       threshold sits at least VMARGIN V above that and 0.2 V below the specified minimum. READY
+       2.32, 2.37 and 2.26 V (typical, slow, fast, since the fourth round), so the
+       threshold sits at least 0.13 V above that and 0.2 V below the specified minimum. READY
        is gated by the clear, and falls 0.69 ns after EN or RST_N on the routed sequencer at the
        slow Liberty corner.
      - ``ready_guard`` row of ``signoff/wattle.toml`` (the sequencer in Icarus through d_cosim
@@ -230,7 +230,7 @@ with casc_bias and dist extracted.
        round XMNKD and XMNK) from the schematic and the layout. In the third round it was
        missed (1.90, 1.90 and 1.95 us without the kick). Since the fourth round, with the gate
        capacitors on VBPC and VBNC, the core wakes without the kick in 2.87, 2.25 and 3.04 us
-       (typical, slow, fast) against 1.39, 1.84 and 1.56 us intact, so ``wake_2us`` catches it.
+       (typical, slow, fast) against 1.38, 1.83 and 1.56 us intact, so ``wake_2us`` catches it.
    * - P1
      - high
      - A 0.3 V knee needs 2.6 times the sink W/L and 5.6 pF on VBN.
@@ -359,10 +359,10 @@ revision.
        weak-inversion PMOS of 3.5 to 5.7 MOhm against the line's 1.1 pF to VDD), bypassed
        asleep and until the V-to-I loop has held VR for 8 to 11 us.
      - ``psrr_100k`` 0.19, 0.24 and 0.16 %/V and ``psrr_1meg`` 0.83, 0.95 and 0.73 %/V
-       (typical, slow, fast), and with the filter bypassed 0.18, 0.22 and 0.16 and 1.45, 1.61
-       and 1.26 %/V (``psrr_100k_bypassed``, ``psrr_1meg_bypassed``). ``budget_vbp_vss``
-       5.94, 7.10 and 5.68 fF (8), ``budget_vbn_vdd`` 3.60, 3.83 and 3.46 fF (4),
-       ``budget_vr`` 1.14, 2.30 and 0.96 mV/V (3), ``budget_vbpc`` 2.15, 2.32 and 2.05 % (3),
+       (typical, slow, fast), and with the filter bypassed 0.18, 0.22 and 0.16 and 1.47, 1.60
+       and 1.28 %/V (``psrr_100k_bypassed``, ``psrr_1meg_bypassed``). ``budget_vbp_vss``
+       6.17, 7.00 and 5.90 fF (8), ``budget_vbn_vdd`` 3.60, 3.83 and 3.46 fF (4),
+       ``budget_vr`` 1.49, 2.53 and 1.27 mV/V (3), ``budget_vbpc`` 2.16, 2.32 and 2.06 % (3),
        ``budget_vbnc`` 2.46, 2.63 and 2.38 % (3). The floor through the source drains reads
        0.77, 0.88 and 0.68 %/V. The wake, start-up, brown-out and ``ready_guard`` rows hold
        (see Q1).
@@ -448,7 +448,7 @@ revision.
        2.21 us, since each line is parked on its rail asleep.
      - No capacitance is added from VBP, VBN or VBA to their own rails. The cascode gate lines
        get theirs, and the filter is bypassed through the wake.
-     - ``wake_2us``: 1.39, 1.84 and 1.56 us (typical, slow, fast); the kick now holds
+     - ``wake_2us``: 1.38, 1.83 and 1.56 us (typical, slow, fast); the kick now holds
        VBNC's column one V_GS above VSS instead of at VSS, so that XMCN need not be charged
        back (``doc/failures/casc-bias-wake-kick.md``).
    * - Q2

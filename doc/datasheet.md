@@ -65,17 +65,17 @@ Figures per corner, typical / slow / fast.
 | Compliance (%) | at 0.8 V from the rail, against half supply | 1 | 0.014 | 0.010 | 0.020 | extracted |
 | Sink pair sigma (%) | ISNK0 - ISNK3, 30 fixed-seed samples | 1 | 0.36 | 0.41 | 0.31 | extracted |
 | Source pair sigma (%) | ISRC0 - ISRC3, 30 fixed-seed samples | 1 | 0.34 | 0.40 | 0.29 | extracted |
-| Wake time (us) | EN high to every output within 1 % | 5 (own row 2) | 1.39 | 1.84 | 1.56 | extracted |
+| Wake time (us) | EN high to every output within 1 % | 5 (own row 2) | 1.38 | 1.83 | 1.56 | extracted |
 | Power-down current (nA) | VDD current asleep | 100 | 0.73 | 0.53 | 4.66 | extracted |
 | VDDD current asleep (nA) | shifters and readback | | 0.16 | 0.0005 | 17.3 | extracted |
 | Active current (uA) | VDD current awake, outputs excluded | 60, typical | 33.4 | 28.4 | 39.2 | extracted |
-| Phase margin (deg) | V-to-I loop at codes 0 and 31 | 60 | 85.1, 83.4 | 88.2, 86.6 | 81.4, 79.3 | extracted |
+| Phase margin (deg) | V-to-I loop at codes 0 and 31 | 60 | 85.9, 84.6 | 89.0, 87.9 | 82.2, 80.6 | extracted |
 | Start-up (uA) | lowest output after a 2 us and a 200 us VDD ramp | 4 | 4.99 | 4.59 | 5.44 | extracted |
 | Line regulation (%/V) | 2.7 to 3.6 V, outputs 1.2 V from the rail | 0.3 (stretch) | 0.031 | 0.026 | 0.041 | extracted |
 | Supply rejection at 100 kHz (%/V) | worst output, outputs at half supply, filter engaged | 0.5 (own row) | 0.19 | 0.24 | 0.16 | extracted |
 | Supply rejection at 1 MHz (%/V) | the same | 2 (own row) | 0.83 | 0.95 | 0.73 | extracted |
 | Supply rejection at 100 kHz (%/V) | filter bypassed, the first 8 to 11 us after EN | 0.5 (own row) | 0.18 | 0.22 | 0.16 | extracted |
-| Supply rejection at 1 MHz (%/V) | the same | 2 (own row) | 1.45 | 1.61 | 1.26 | extracted |
+| Supply rejection at 1 MHz (%/V) | the same | 2 (own row) | 1.47 | 1.60 | 1.28 | extracted |
 | Cascode margin, sinks (mV) | V_DS1 - V_Dsat1, worst output, corner's trim code | 80 to 200 (own row) | 154 | 179 | 119 | extracted |
 | Cascode margin, sources (mV) | the same | 80 to 200 (own row) | 146 | 178 | 107 | extracted |
 | Model error (%) | model against transistors at 1.5 V from the rail, worst output | 1 | 0.0007 | 0.0008 | 0.0015 | model, extracted |
@@ -89,7 +89,7 @@ Figures per corner, typical / slow / fast.
 The matching figures cover random mismatch only. Neither the extraction nor the mismatch run
 knows where a finger sits, so the common centroid of dist is checked on its GDS by the project's
 own script (`make layout-check`), and gradients are not simulated. On 300 samples at slow
-(`make mc300`, extracted) the pair sigma is MC300SNK % for the sinks and MC300SRC % for the
+(`make mc300`, extracted) the pair sigma is 0.467 % for the sinks and 0.393 % for the
 sources. At codes 0 and 31 the cascode margins are 197 to 238 mV and 88 to 119 mV.
 
 The extraction holds capacitance only, so the DC figures read the same on the schematic.
@@ -100,8 +100,8 @@ A gate line referred to one rail errs by its capacitance to the other rail, and 
 copied to every output, so the rejection is held path by path. The sources' and the PMOS copy's
 gates sit on VBPF, which `gate_filter` keeps at VBP's DC level through 3.5 to 5.7 MOhm against the
 line's 1.1 pF to VDD, so ripple that reaches VBP is filtered above about 30 kHz. The filter is
-bypassed while the macro sleeps and until the V-to-I loop has held VR for 8 to 11 us (11.1, 12.0
-and 9.2 us after EN, typical, slow, fast, extracted), and the outputs then move by 0.06 to 0.11 %.
+bypassed while the macro sleeps and until the V-to-I loop has held VR for 8 to 11 us (11.0, 11.8
+and 9.1 us after EN, typical, slow, fast, extracted), and the outputs then move by 0.06 to 0.11 %.
 Both rows hold with the filter bypassed as well (see the table above).
 
 The psrr bench (`signoff sim signoff/wattle.toml psrr --corner NAME`, extracted) prints each
@@ -109,10 +109,10 @@ path's figure at 1 MHz, and each is a row of the project's own:
 
 | Path | Budget | Typical | Slow | Fast |
 |---|---|---|---|---|
-| VBP's capacitance to VSS (fF) | 8 | 5.94 | 7.10 | 5.68 |
+| VBP's capacitance to VSS (fF) | 8 | 6.17 | 7.00 | 5.90 |
 | VBN's capacitance to VDD (fF) | 4 | 3.60 | 3.83 | 3.46 |
-| VR per volt of VDD (mV/V) | 3 | 1.14 | 2.30 | 0.96 |
-| VBPC against VDD (% of the ripple) | 3 | 2.15 | 2.32 | 2.05 |
+| VR per volt of VDD (mV/V) | 3 | 1.49 | 2.53 | 1.27 |
+| VBPC against VDD (% of the ripple) | 3 | 2.16 | 2.32 | 2.06 |
 | VBNC against VSS (% of the ripple) | 3 | 2.46 | 2.63 | 2.38 |
 | Through the source drains, every line pinned (%/V) | | 0.77 | 0.88 | 0.68 |
 
@@ -141,7 +141,7 @@ step from code 16 to 17 while awake brings every output back within 1 % of its n
 
 ## Wake and READY
 
-A rising EN wakes the core, and every output is within 1 % of its settled value 1.39 to 1.84 us
+A rising EN wakes the core, and every output is within 1 % of its settled value 1.38 to 1.83 us
 later (extracted). The sequencer clears while EN, RST_N or AWAKE is low, synchronises EN in two
 flops, and raises READY 256 CLK cycles later, on the 258th rising CLK edge after the later of EN
 and AWAKE. AWAKE, the core's enable read back on VDDD, follows EN by 12 to 14 ns, so at 50 MHz
@@ -153,7 +153,7 @@ rises before the outputs have settled. READY falls within 0.69 ns of EN, RST_N o
 
 READY counts time and does not sense VDD. RST_N must therefore be held low from power-up and while
 VDD is below 2.5 V, which is the chip's supply supervisor's task. Every output stays within 1 %
-down to VMIN_T, VMIN_S and VMIN_F V (extracted, typical, slow and fast).
+down to 2.32, 2.37 and 2.26 V (extracted, typical, slow and fast).
 
 VDDD is watched by the macro itself. The core sleeps when VDDD falls below the trip level and
 wakes when it rises above the release level, both above the flip of every level shifter, so a
