@@ -137,7 +137,7 @@ def temperature(record, output, date):
 def wake(build, output, date):
     corner = CORNERS[0][0]
     path = Path(build, "seqloop", corner, "spec", "seqloop", corner, "seqloop_tran.txt")
-    data = read_columns(path, ("time", "v(vdd)", "v(en)", "v(rst_n)", "v(ready)", "isnk0", "isrc0"))
+    data = read_columns(path, ("time", "v(vdd)", "v(en)", "v(rst_n)", "v(awake)", "v(ready)", "isnk0", "isrc0"))
     time_us = [value * 1e6 for value in data["time"]]
     figure, (whole, zoom) = plt.subplots(2, 1, figsize=(6.4, 6.0))
     for axes, span in ((whole, None), (zoom, (84, 92))):
@@ -149,12 +149,13 @@ def wake(build, output, date):
         axes.plot(times, pick("v(vdd)"), label="VDD (V)")
         axes.plot(times, pick("v(rst_n)"), label="RST_N (V)")
         axes.plot(times, pick("v(en)"), label="EN (V)")
+        axes.plot(times, pick("v(awake)"), ":", label="AWAKE (V)")
         axes.plot(times, pick("v(ready)"), label="READY (V)")
         axes.set_xlabel("time (us)")
         axes.set_ylim(-0.5, 6.5)
         axes.grid(True, alpha=0.3)
-    whole.set_title("power-up with EN high, sleep, wake, brown-out to 1.0 V (the sleep edge's spike is clipped)",
-                    fontsize=9)
+    whole.set_title("power-up with EN high, sleep, wake, brown-out to 1.0 V, VDDD dip to 0.6 V "
+                    "(the sleep edges' spikes are clipped)", fontsize=9)
     zoom.set_title("the wake, EN rising at 85 us", fontsize=9)
     whole.legend(fontsize=7, ncol=3, loc="upper right")
     finish(figure, zoom, f"Core extracted, sequencer in Icarus through d_cosim: seqloop at {corner}, {date}.", output)

@@ -226,14 +226,12 @@ is fitted to reach 1 % at the transistors' time; its early edge is faster, becau
 start-up delay and no dip of ISRC0. The model draws no supply current. The mirror ratios
 include the 6 nA that the gate-line filter's bias diode draws from VBP, about 0.13 %.
 
-The model records (`make records`, `doc/records/`) run the model at each corner's trim code.
-They were made on the tree before the redesign of casc_bias and have not been run again on this
-one. The
-worst trimmed error over -40 to 105 C in 5 C steps and the three supplies is 1.42, 1.60 and
-1.96 % (typical, slow, fast), against 1.42, 1.61 and 1.83 % on the transistors at -40, 27 and
-105 C. Through 100 bursts of 6 to 12 us awake and 0.2 to 10 us asleep, with the sequencer at
-50 MHz, READY rose 3.42 us or more after every output had settled and cleared within 2.5 ns of
-every sleep.
+The model records (`make records`, `doc/records/`, 2026-12-26, this tree with the documents being
+edited) run the model at each corner's trim code. The worst trimmed error over -40 to 105 C in
+5 C steps and the three supplies is 1.29, 2.10 and 1.82 % (typical, slow, fast), against 1.30,
+2.04 and 1.71 % on the transistors at -40, 27 and 105 C. Through 100 bursts of 6 to 12 us awake
+and 0.2 to 10 us asleep, with the sequencer at 50 MHz, READY rose 3.35 us or more after every
+output had settled and cleared within 2.5 ns of every sleep.
 
 ## Plots
 
