@@ -19,7 +19,7 @@ CPINPC VDD xdut.xcore.vbpc 1e-30
 CPINNC xdut.xcore.vbnc 0 1e-30
 CPINN xdut.xcore.vbn 0 1e-30
 
-* Hold the filter's timer high, which keeps its bypass on as in the first 8 to 11 us of a wake.
+* Hold the filter's timer high, which keeps its bypass on as in the first 10 to 17 us of a wake.
 IHOLD 0 xdut.xcore.settled dc 0
 
 .control

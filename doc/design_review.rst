@@ -357,7 +357,8 @@ revision.
        at 1 MHz. Midway through this work the 1 MHz row read 1.84, 2.22 and 1.60 %/V, so the
        sources' and the PMOS copy's gates sit on VBPF, filtered from VBP by ``gate_filter`` (a
        weak-inversion PMOS of 3.5 to 5.7 MOhm against the line's 1.1 pF to VDD), bypassed
-       asleep and until the V-to-I loop has held VR for 8 to 11 us.
+       asleep, through every power-up and until the V-to-I loop has held VR for 9 to 16 us
+       (``doc/failures/gate-filter-power-up.md``).
      - ``psrr_100k`` 0.19, 0.24 and 0.16 %/V and ``psrr_1meg`` 0.83, 0.95 and 0.73 %/V
        (typical, slow, fast), and with the filter bypassed 0.18, 0.22 and 0.16 and 1.47, 1.60
        and 1.28 %/V (``psrr_100k_bypassed``, ``psrr_1meg_bypassed``). ``budget_vbp_vss``

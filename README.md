@@ -28,9 +28,9 @@ same gate area and halves the threshold part of the output-to-output error.
 The sources and the PMOS copy that feeds the NMOS reference take their gates from VBPF, a copy of
 VBP through `gate_filter`: a PMOS of 3.5 to 5.7 MOhm in weak inversion against the line's 1.1 pF
 to VDD. Ripple on VDD moves VBP by its capacitance to VSS, and the filter keeps that off the
-outputs above about 30 kHz. The filter is bypassed while the macro sleeps and until the V-to-I loop has
-held VR for 8 to 11 us, so a wake, a power-up or a brown-out settles as fast as the unfiltered
-core.
+outputs above about 30 kHz. The filter is bypassed while the macro sleeps, through every power-up and
+until the V-to-I loop has held VR for 9 to 16 us, so a wake or a power-up settles as fast as the
+unfiltered core.
 
 ## Block diagram
 
@@ -142,7 +142,7 @@ Of VBP's 7.00 fF at slow the pass device holds about 3.1 fF and casc_bias's PMOS
 (`doc/failures/vbp-budget.md` has the steps that took it from 20.7 fF). The outputs see VBP only
 below the filter's pole, because the sources' and the PMOS copy's gates sit on VBPF. IREF's and
 VBA's wire loads are the budgets of guarded routes until vi_ladder and bm_bias are drawn, and the
-drawings must meet them. The filter engages 8 to 11 us after EN. Until then the outputs follow
+drawings must meet them. The filter engages 10 to 17 us after EN. Until then the outputs follow
 VDD as the core without the filter does, by 0.18, 0.22 and 0.16 %/V at 100 kHz and 1.47, 1.60
 and 1.28 %/V at 1 MHz (typical, slow, fast), which two more rows hold to the same limits.
 
@@ -186,8 +186,8 @@ the same deck run to 60 us with the filter's bypass and ISRC0 written out.
 | Inrush charge (pC) | 2.03 | 1.53 | 2.34 |
 | ISRC0 dip (%) | 0.004 | 0.003 | 0.09 |
 | VDDD current asleep (nA) | 0.16 | 0.0005 | 17.3 |
-| Filter engaged after EN (us) | 11.0 | 11.8 | 9.1 |
-| Largest output move after the filter engages (%) | 0.09 | 0.06 | 0.11 |
+| Filter engaged after EN (us) | 14.0 | 17.0 | 10.2 |
+| Largest output move after the filter engages (%) | 0.09 | 0.05 | 0.10 |
 
 ### Crossings
 
@@ -214,7 +214,7 @@ them from their extracted layout. The sequencer is synthesisable SystemVerilog.
 | vi_amp | two-stage Miller op-amp with a PMOS input pair, and SETTLED, which it pulls low while the loop holds VR |
 | vi_ladder | NMOS pass device and the 77-unit rppd ladder with its five trim switches |
 | casc_bias | wide-swing cascode gate bias: M2 copy, margin resistor and triode M1 copy for each gate, gate capacitors to their own rails, and the kick |
-| gate_filter | the sources' and the PMOS copy's gate line VBPF, filtered from VBP and bypassed asleep and until SETTLED has been low for 8 to 11 us |
+| gate_filter | the sources' and the PMOS copy's gate line VBPF, filtered from VBP and bypassed asleep, through every power-up and until SETTLED has been low for 9 to 16 us |
 | dist | mirror references, four sources, four sinks and the row dummies, each series half in common centroid |
 | en_sense | readback of the core's enable on VDDD (AWAKE), no static current |
 | wattle_seq | READY sequencer on VDDD standard cells (`rtl/wattle_seq.sv`) |

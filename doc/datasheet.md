@@ -74,7 +74,7 @@ Figures per corner, typical / slow / fast.
 | Line regulation (%/V) | 2.7 to 3.6 V, outputs 1.2 V from the rail | 0.3 (stretch) | 0.031 | 0.026 | 0.041 | extracted |
 | Supply rejection at 100 kHz (%/V) | worst output, outputs at half supply, filter engaged | 0.5 (own row) | 0.19 | 0.24 | 0.16 | extracted |
 | Supply rejection at 1 MHz (%/V) | the same | 2 (own row) | 0.83 | 0.95 | 0.73 | extracted |
-| Supply rejection at 100 kHz (%/V) | filter bypassed, the first 8 to 11 us after EN | 0.5 (own row) | 0.18 | 0.22 | 0.16 | extracted |
+| Supply rejection at 100 kHz (%/V) | filter bypassed, the first 10 to 17 us after EN | 0.5 (own row) | 0.18 | 0.22 | 0.16 | extracted |
 | Supply rejection at 1 MHz (%/V) | the same | 2 (own row) | 1.47 | 1.60 | 1.28 | extracted |
 | Cascode margin, sinks (mV) | V_DS1 - V_Dsat1, worst output, corner's trim code | 80 to 200 (own row) | 154 | 179 | 119 | extracted |
 | Cascode margin, sources (mV) | the same | 80 to 200 (own row) | 146 | 178 | 107 | extracted |
@@ -100,8 +100,9 @@ A gate line referred to one rail errs by its capacitance to the other rail, and 
 copied to every output, so the rejection is held path by path. The sources' and the PMOS copy's
 gates sit on VBPF, which `gate_filter` keeps at VBP's DC level through 3.5 to 5.7 MOhm against the
 line's 1.1 pF to VDD, so ripple that reaches VBP is filtered above about 30 kHz. The filter is
-bypassed while the macro sleeps and until the V-to-I loop has held VR for 8 to 11 us (11.0, 11.8
-and 9.1 us after EN, typical, slow, fast, extracted), and the outputs then move by 0.06 to 0.11 %.
+bypassed while the macro sleeps, through every power-up, and until the V-to-I loop has held VR for
+9 to 16 us (14.0, 17.0 and 10.2 us after EN, typical, slow, fast, extracted), and the outputs
+then move by 0.05 to 0.10 %.
 Both rows hold with the filter bypassed as well (see the table above).
 
 The psrr bench (`signoff sim signoff/wattle.toml psrr --corner NAME`, extracted) prints each

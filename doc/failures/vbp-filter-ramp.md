@@ -4,4 +4,4 @@ With the filter's gate bias copied from VBP (see the start-up note), the short b
 
 The filter is therefore not fitted: VBPF is tied to VBP in `wattle_core`, dist keeps the separate, guarded VBPF line, and the two supply-rejection rows stay in `signoff/pending` with the figures of this tree. A bypass that lasts until the reference stack has its headroom, rather than a fixed time from EN, and decoupling of the cascode gates are the next steps.
 
-Since the fourth round a filter is fitted again (`spice/gate_filter.sp`). Its resistor is ten times smaller against the line's capacitance to VDD, and its bypass lasts until the V-to-I loop has held VR for 9 to 12 us, so it restarts on every power-up, brown-out and wake (see `gate-filter-hold.md`).
+Since the fourth round a filter is fitted again (`spice/gate_filter.sp`). Its resistor is ten times smaller against the line's capacitance to VDD, and its bypass is on asleep, through every power-up and until the V-to-I loop has held VR for 9 to 16 us (see `gate-filter-hold.md` and `gate-filter-power-up.md`).
