@@ -230,7 +230,7 @@ with casc_bias and dist extracted.
        round XMNKD and XMNK) from the schematic and the layout. In the third round it was
        missed (1.90, 1.90 and 1.95 us without the kick). Since the fourth round, with the gate
        capacitors on VBPC and VBNC, the core wakes without the kick in 2.87, 2.25 and 3.04 us
-       (typical, slow, fast) against 1.38, 1.83 and 1.56 us intact, so ``wake_2us`` catches it.
+       (typical, slow, fast) against 1.38, 1.82 and 1.55 us intact, so ``wake_2us`` catches it.
    * - P1
      - high
      - A 0.3 V knee needs 2.6 times the sink W/L and 5.6 pF on VBN.
@@ -362,8 +362,8 @@ revision.
      - ``psrr_100k`` 0.19, 0.24 and 0.16 %/V and ``psrr_1meg`` 0.83, 0.95 and 0.73 %/V
        (typical, slow, fast), and with the filter bypassed 0.18, 0.22 and 0.16 and 1.47, 1.60
        and 1.28 %/V (``psrr_100k_bypassed``, ``psrr_1meg_bypassed``). ``budget_vbp_vss``
-       6.17, 7.00 and 5.90 fF (8), ``budget_vbn_vdd`` 3.60, 3.83 and 3.46 fF (4),
-       ``budget_vr`` 1.49, 2.53 and 1.27 mV/V (3), ``budget_vbpc`` 2.16, 2.32 and 2.06 % (3),
+       5.68, 6.52 and 5.42 fF (8), ``budget_vbn_vdd`` 3.60, 3.83 and 3.46 fF (4),
+       ``budget_vr`` 0.64, 1.67 and 0.46 mV/V (3), ``budget_vbpc`` 2.14, 2.30 and 2.04 % (3),
        ``budget_vbnc`` 2.46, 2.63 and 2.38 % (3). The floor through the source drains reads
        0.77, 0.88 and 0.68 %/V. The wake, start-up, brown-out and ``ready_guard`` rows hold
        (see Q1).
@@ -449,7 +449,7 @@ revision.
        2.21 us, since each line is parked on its rail asleep.
      - No capacitance is added from VBP, VBN or VBA to their own rails. The cascode gate lines
        get theirs, and the filter is bypassed through the wake.
-     - ``wake_2us``: 1.38, 1.83 and 1.56 us (typical, slow, fast); the kick now holds
+     - ``wake_2us``: 1.38, 1.82 and 1.55 us (typical, slow, fast); the kick now holds
        VBNC's column one V_GS above VSS instead of at VSS, so that XMCN need not be charged
        back (``doc/failures/casc-bias-wake-kick.md``).
    * - Q2

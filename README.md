@@ -68,13 +68,13 @@ nothing, and the run ends with SIGNOFF PASS.
 | Trimmed accuracy (%) | 5 | 1.30 | 2.04 | 1.71 | core extracted |
 | Regulation, 0.8 to 2.5 V from the rail (%) | 2 | 0.030 | 0.032 | 0.032 | core extracted |
 | Compliance at 0.8 V from the rail (%) | 1 | 0.014 | 0.010 | 0.020 | core extracted |
-| Sink pair sigma, 30 samples (%) | 1 | 0.36 | 0.41 | 0.31 | core extracted |
-| Source pair sigma, 30 samples (%) | 1 | 0.34 | 0.40 | 0.29 | core extracted |
-| Wake from EN to 1 % (us) | 5 (stretch 2) | 1.38 | 1.83 | 1.56 | core extracted |
+| Sink pair sigma, 30 samples (%) | 1 | 0.44 | 0.50 | 0.38 | core extracted |
+| Source pair sigma, 30 samples (%) | 1 | 0.28 | 0.33 | 0.24 | core extracted |
+| Wake from EN to 1 % (us) | 5 (stretch 2) | 1.38 | 1.82 | 1.55 | core extracted |
 | Power-down VDD current (nA) | 100 | 0.73 | 0.53 | 4.66 | core extracted |
 | Active VDD current, outputs excluded (uA) | 60 | 33.4 | | | core extracted |
 | Phase margin at codes 0 and 31 (deg) | 60 | 85.9, 84.6 | 89.0, 87.9 | 82.2, 80.6 | core extracted |
-| Lowest output after a 2 us and a 200 us ramp (uA) | 4 | 4.99 | 4.59 | 5.44 | core extracted |
+| Lowest output after a 2 us and a 200 us ramp (uA) | 4 | 5.00 | 4.59 | 5.46 | core extracted |
 | Line regulation, 2.7 to 3.6 V (%/V) | 0.3 (stretch) | 0.031 | 0.026 | 0.041 | core extracted |
 | Model against transistors at 1.5 V from the rail (%) | 1 | 0.0007 | 0.0008 | 0.0015 | model, core extracted |
 | Failed checks of the logic bench | 0 | 0 | | | RTL, model |
@@ -91,15 +91,15 @@ The rows of the project's own:
 | Margin V_DS1 - V_Dsat1 at the production code, worst source (mV) | 80 to 200 | 145.9 | 178.1 | 106.9 | core extracted |
 | XMN2R V_DS - V_DSsat (mV) | 0 min | 371 | 462 | 266 | core extracted |
 | XMP2R V_DS - V_DSsat (mV) | 0 min | 448 | 556 | 317 | core extracted |
-| Wake from EN to 1 % (us) | 2 | 1.38 | 1.83 | 1.56 | core extracted |
+| Wake from EN to 1 % (us) | 2 | 1.38 | 1.82 | 1.55 | core extracted |
 | Output change per volt of VDD at 100 kHz (%/V) | 0.5 | 0.19 | 0.24 | 0.16 | core extracted |
 | Output change per volt of VDD at 1 MHz (%/V) | 2 | 0.83 | 0.95 | 0.73 | core extracted |
 | The same at 100 kHz, filter bypassed (%/V) | 0.5 | 0.18 | 0.22 | 0.16 | core extracted |
 | The same at 1 MHz, filter bypassed (%/V) | 2 | 1.47 | 1.60 | 1.28 | core extracted |
-| VBP's capacitance to VSS at 1 MHz (fF) | 8 | 6.17 | 7.00 | 5.90 | core extracted |
+| VBP's capacitance to VSS at 1 MHz (fF) | 8 | 5.68 | 6.52 | 5.42 | core extracted |
 | VBN's capacitance to VDD at 1 MHz (fF) | 4 | 3.60 | 3.83 | 3.46 | core extracted |
-| VR's ripple at 1 MHz (mV per V) | 3 | 1.49 | 2.53 | 1.27 | core extracted |
-| VBPC's ripple against VDD at 1 MHz (%) | 3 | 2.16 | 2.32 | 2.06 | core extracted |
+| VR's ripple at 1 MHz (mV per V) | 3 | 0.64 | 1.67 | 0.46 | core extracted |
+| VBPC's ripple against VDD at 1 MHz (%) | 3 | 2.14 | 2.30 | 2.04 | core extracted |
 | VBNC's ripple against VSS at 1 MHz (%) | 3 | 2.46 | 2.63 | 2.38 | core extracted |
 | Cells between the synchroniser flops | 0 | 0 | | | routed |
 
@@ -131,14 +131,14 @@ alike.
 
 | Path | Budget | Typical | Slow | Fast | What holds it |
 |---|---|---|---|---|---|
-| VBP to VSS (fF) | 8 | 6.17 | 7.00 | 5.90 | pass device 4u/1u, IREF route budget of 1 fF, VR held by vi_amp, guarded VBP track in dist |
+| VBP to VSS (fF) | 8 | 5.68 | 6.52 | 5.42 | pass device 4u/1u, IREF route budget of 1 fF, VR held by vi_amp, guarded VBP track in dist |
 | VBN to VDD (fF) | 4 | 3.60 | 3.83 | 3.46 | VSS guards beside VBN in dist, a small XMP2C |
-| VR per volt of VDD (mV/V) | 3 | 1.49 | 2.53 | 1.27 | VBA's route budget of 2 fF, vi_amp's gain at 1 MHz |
-| VBPC against VDD (%) | 3 | 2.16 | 2.32 | 2.06 | XMCP, 0.6 pF to VDD |
+| VR per volt of VDD (mV/V) | 3 | 0.64 | 1.67 | 0.46 | VBA's route budget of 2 fF, vi_amp's gain at 1 MHz |
+| VBPC against VDD (%) | 3 | 2.14 | 2.30 | 2.04 | XMCP, 0.6 pF to VDD |
 | VBNC against VSS (%) | 3 | 2.46 | 2.63 | 2.38 | XMCN, 0.13 pF to VSS |
 | Through the source drains, every line pinned (%/V) | | 0.77 | 0.88 | 0.68 | 10u/1u PMOS cascodes |
 
-Of VBP's 7.00 fF at slow the pass device holds about 3.1 fF and casc_bias's PMOS column 1.5 fF
+Of VBP's 6.52 fF at slow the pass device holds about 3 fF and casc_bias's PMOS column 1.5 fF
 (`doc/failures/vbp-budget.md` has the steps that took it from 20.7 fF). The outputs see VBP only
 below the filter's pole, because the sources' and the PMOS copy's gates sit on VBPF. IREF's and
 VBA's wire loads are the budgets of guarded routes until vi_ladder and bm_bias are drawn, and the
@@ -165,7 +165,7 @@ its half-supply value (`make knee`).
 | two 8u/8u, two 14u/3.5u in series, schematic | 0.446 | 0.413 | 0.40 / 0.35 / 0.46 | 0.32 / 0.27 / 0.38 |
 | the same, core extracted, halves side by side | 0.484 | 0.365 | 0.40 / 0.35 / 0.46 | 0.32 / 0.27 / 0.38 |
 | the same, core extracted, each half in common centroid, new casc_bias | 0.469 | 0.390 | 0.39 / 0.34 / 0.46 | 0.34 / 0.29 / 0.41 |
-| the same, casc_bias and dist redrawn for supply rejection, gate-line filter (2026-12-26) | 0.467 | 0.393 | 0.39 / 0.35 / 0.46 | 0.34 / 0.29 / 0.41 |
+| the same, casc_bias and dist redrawn for supply rejection, gate-line filter (2026-12-26) | 0.470 | 0.352 | 0.39 / 0.35 / 0.46 | 0.34 / 0.29 / 0.41 |
 
 The draws change when the extraction splits devices into fingers, which moves a sigma by about
 10 %, so each run is kept. The knee stays within V_Dsat1 + 50 mV of the rail at every corner
@@ -182,9 +182,9 @@ the same deck run to 60 us with the filter's bypass and ISRC0 written out.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Inrush peak (mA) | 0.84 | 0.56 | 0.98 |
-| Inrush charge (pC) | 2.03 | 1.53 | 2.34 |
-| ISRC0 dip (%) | 0.004 | 0.003 | 0.09 |
+| Inrush peak (mA) | 0.83 | 0.55 | 0.96 |
+| Inrush charge (pC) | 2.03 | 1.53 | 2.33 |
+| ISRC0 dip (%) | 0.004 | 0.003 | 0.016 |
 | VDDD current asleep (nA) | 0.16 | 0.0005 | 17.3 |
 | Filter engaged after EN (us) | 14.0 | 17.0 | 10.2 |
 | Largest output move after the filter engages (%) | 0.09 | 0.05 | 0.10 |
@@ -196,7 +196,7 @@ crossings that the three corners leave out: slow transistors with bcs resistors,
 transistors with wcs resistors, slow and cold at 3.6 V and fast and hot at 2.7 V. Its report is
 `doc/crossings.md`, and it names the tree that it ran on. On this tree every row held at every
 crossing, with a wake of 1.79 us at worst (fast transistors, wcs resistors), 0.92 %/V of supply
-rejection at 1 MHz at worst (slow and cold at 3.6 V) and a start-up level of 4.45 uA at worst.
+rejection at 1 MHz at worst (slow and cold at 3.6 V) and a start-up level of 4.50 uA at worst.
 
 ## Blocks
 

@@ -6,7 +6,7 @@ Do not edit it by hand. The drawn blocks (casc_bias, dist) are simulated from th
 extracted layouts, the rest as schematics. Each crossing is a corner that the three
 sign-off corners leave out.
 
-This report was written on 2026-12-26 from 512ed70.
+This report was written on 2026-12-26 from 29f71cc.
 
 | crossing | process | resistors | VDD (V) | temperature (C) |
 |---|---|---|---|---|
@@ -24,15 +24,15 @@ Each row holds the specification's limit. A missed row is listed under Misses.
 | function | at most 15 % | 11.4 (met) | 9.955 (met) | 8.116 (met) | 9.288 (met) |
 | regulation | at most 2 % | 0.03105 (met) | 0.02905 (met) | 0.03113 (met) | 0.03345 (met) |
 | compliance | at most 1 % | 0.01005 (met) | 0.0167 (met) | 0.0153 (met) | 0.01376 (met) |
-| wake | at most 5 us | 1.672 (met) | 1.787 (met) | 1.622 (met) | 1.58 (met) |
-| power_down | at most 100 nA | 0.5346 (met) | 4.662 (met) | 0.6052 (met) | 3.376 (met) |
-| stability | at least 60 deg | 81.9 (met) | 86.11 (met) | 88.39 (met) | 80.3 (met) |
-| startup | at least 4 uA | 5.568 (met) | 4.449 (met) | 4.593 (met) | 5.018 (met) |
+| wake | at most 5 us | 1.671 (met) | 1.786 (met) | 1.618 (met) | 1.581 (met) |
+| power_down | at most 100 nA | 0.5352 (met) | 4.662 (met) | 0.6053 (met) | 3.376 (met) |
+| stability | at least 60 deg | 81.89 (met) | 86.11 (met) | 88.39 (met) | 80.3 (met) |
+| startup | at least 4 uA | 5.568 (met) | 4.498 (met) | 4.593 (met) | 5.462 (met) |
 | casc_dc | at most 1 % | 0.01123 (met) | 0.01536 (met) | 0.01398 (met) | 0.01506 (met) |
 | dist_dc | at most 1 % | 0.01077 (met) | 0.02177 (met) | 0.01653 (met) | 0.01738 (met) |
-| wake_2us | at most 2 us | 1.672 (met) | 1.787 (met) | 1.622 (met) | 1.58 (met) |
-| psrr_100k | at most 0.5 %/V | 0.2141 (met) | 0.1817 (met) | 0.2272 (met) | 0.1716 (met) |
-| psrr_1meg | at most 2 %/V | 0.792 (met) | 0.8775 (met) | 0.922 (met) | 0.7553 (met) |
+| wake_2us | at most 2 us | 1.671 (met) | 1.786 (met) | 1.618 (met) | 1.581 (met) |
+| psrr_100k | at most 0.5 %/V | 0.2139 (met) | 0.1815 (met) | 0.2269 (met) | 0.1715 (met) |
+| psrr_1meg | at most 2 %/V | 0.7903 (met) | 0.8768 (met) | 0.9206 (met) | 0.7543 (met) |
 
 ## Figures of each bench
 
@@ -70,28 +70,28 @@ Each row holds the specification's limit. A missed row is listed under Misses.
 |---|---|---|---|---|
 | iact_ua | 35.1 | 31.65 | 31 | 37.24 |
 | iact_vdd_loads_ua | 57.38 | 49.67 | 49.39 | 59.1 |
-| inrush_ma | 0.5576 | 0.9769 | 0.9519 | 0.5617 |
-| inrush_pc | 1.537 | 2.325 | 2.307 | 1.646 |
-| ipd_na | 0.5346 | 4.662 | 0.6052 | 3.376 |
-| ipd_vdd_loads_na | 7.891 | 17.03 | 7.957 | 15.76 |
-| ipd_vddd_na | 0.0004792 | 17.33 | 0.0004744 | 17.33 |
-| src_dip_pct | 0.04587 | 0.02017 | 0.004299 | 0.0547 |
-| t_us | 1.672 | 1.787 | 1.622 | 1.58 |
+| inrush_ma | 0.5509 | 0.9645 | 0.941 | 0.5545 |
+| inrush_pc | 1.535 | 2.321 | 2.304 | 1.644 |
+| ipd_na | 0.5352 | 4.662 | 0.6053 | 3.376 |
+| ipd_vdd_loads_na | 7.89 | 17.03 | 7.957 | 15.75 |
+| ipd_vddd_na | 0.0004837 | 17.33 | 0.0004748 | 17.33 |
+| src_dip_pct | 0.01296 | 0.01998 | 0.004224 | 0.05444 |
+| t_us | 1.671 | 1.786 | 1.618 | 1.581 |
 
 ### loop
 
 | figure | ss_bcs_2p7V_m40C | ff_wcs_3p6V_105C | ss_wcs_3p6V_m40C | ff_bcs_2p7V_105C |
 |---|---|---|---|---|
 | dc_gain_db | 85.25 .. 85.95 | 86.73 .. 86.87 | 87.76 .. 87.88 | 84.25 .. 84.86 |
-| phase_at_ugf | -98.1 .. -96.52 | -93.89 .. -92.65 | -91.61 .. -90.51 | -99.7 .. -98.02 |
-| pm_deg | 81.9 .. 83.48 | 86.11 .. 87.35 | 88.39 .. 89.49 | 80.3 .. 81.98 |
-| ugf_hz | 1.292e+07 .. 1.328e+07 | 7.653e+06 .. 7.734e+06 | 9.306e+06 .. 9.388e+06 | 1.091e+07 .. 1.113e+07 |
+| phase_at_ugf | -98.11 .. -96.52 | -93.89 .. -92.65 | -91.61 .. -90.51 | -99.7 .. -98.02 |
+| pm_deg | 81.89 .. 83.48 | 86.11 .. 87.35 | 88.39 .. 89.49 | 80.3 .. 81.98 |
+| ugf_hz | 1.292e+07 .. 1.328e+07 | 7.655e+06 .. 7.735e+06 | 9.309e+06 .. 9.391e+06 | 1.092e+07 .. 1.113e+07 |
 
 ### startup
 
 | figure | ss_bcs_2p7V_m40C | ff_wcs_3p6V_105C | ss_wcs_3p6V_m40C | ff_bcs_2p7V_105C |
 |---|---|---|---|---|
-| iout_min_ua | 5.568 .. 5.569 | 4.449 .. 4.502 | 4.593 .. 4.594 | 5.018 .. 5.463 |
+| iout_min_ua | 5.568 .. 5.569 | 4.498 .. 4.502 | 4.593 .. 4.594 | 5.462 .. 5.463 |
 
 ### lvl_shift_cross
 
@@ -210,17 +210,17 @@ Each row holds the specification's limit. A missed row is listed under Misses.
 | figure | ss_bcs_2p7V_m40C | ff_wcs_3p6V_105C | ss_wcs_3p6V_m40C | ff_bcs_2p7V_105C |
 |---|---|---|---|---|
 | bypassed_100k_pct | 0.1886 | 0.1923 | 0.1933 | 0.1783 |
-| bypassed_1meg_pct | 1.331 | 1.517 | 1.661 | 1.284 |
+| bypassed_1meg_pct | 1.327 | 1.514 | 1.655 | 1.28 |
 | drain_floor_pct | 0.7264 | 0.8242 | 0.8525 | 0.7033 |
-| psrr_100k_pct | 0.2141 | 0.1817 | 0.2272 | 0.1716 |
-| psrr_10k_pct | 0.0798 | 0.08995 | 0.07224 | 0.09332 |
-| psrr_1meg_pct | 0.792 | 0.8775 | 0.922 | 0.7553 |
-| vba_mv_per_v | 14.14 | 16.78 | 15.06 | 15.36 |
+| psrr_100k_pct | 0.2139 | 0.1815 | 0.2269 | 0.1715 |
+| psrr_10k_pct | 0.07981 | 0.08996 | 0.07224 | 0.09333 |
+| psrr_1meg_pct | 0.7903 | 0.8768 | 0.9206 | 0.7543 |
+| vba_mv_per_v | 14.05 | 16.64 | 14.93 | 15.24 |
 | vbn_vdd_ff | 3.89 | 3.421 | 3.619 | 3.675 |
 | vbnc_ripple_pct | 2.452 | 2.511 | 2.529 | 2.476 |
-| vbp_vss_ff | 7.005 | 6.052 | 6.146 | 6.61 |
-| vbpc_ripple_pct | 2.277 | 2.076 | 2.199 | 2.159 |
-| vr_mv_per_v | 1.93 | 1.911 | 1.585 | 1.815 |
+| vbp_vss_ff | 6.573 | 5.515 | 5.671 | 6.133 |
+| vbpc_ripple_pct | 2.263 | 2.062 | 2.184 | 2.144 |
+| vr_mv_per_v | 1.241 | 0.9265 | 0.7372 | 1.01 |
 
 ## Misses
 

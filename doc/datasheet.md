@@ -63,14 +63,14 @@ Figures per corner, typical / slow / fast.
 | Trimmed accuracy (%) | corner's trim code, worst of -40, 27, 105 C and 2.7, 3.3, 3.6 V | 5 | 1.30 | 2.04 | 1.71 | extracted |
 | Regulation (%) | span from 0.8 to 2.5 V from the rail, over the half-supply value | 2 | 0.030 | 0.032 | 0.032 | extracted |
 | Compliance (%) | at 0.8 V from the rail, against half supply | 1 | 0.014 | 0.010 | 0.020 | extracted |
-| Sink pair sigma (%) | ISNK0 - ISNK3, 30 fixed-seed samples | 1 | 0.36 | 0.41 | 0.31 | extracted |
-| Source pair sigma (%) | ISRC0 - ISRC3, 30 fixed-seed samples | 1 | 0.34 | 0.40 | 0.29 | extracted |
-| Wake time (us) | EN high to every output within 1 % | 5 (own row 2) | 1.38 | 1.83 | 1.56 | extracted |
+| Sink pair sigma (%) | ISNK0 - ISNK3, 30 fixed-seed samples | 1 | 0.44 | 0.50 | 0.38 | extracted |
+| Source pair sigma (%) | ISRC0 - ISRC3, 30 fixed-seed samples | 1 | 0.28 | 0.33 | 0.24 | extracted |
+| Wake time (us) | EN high to every output within 1 % | 5 (own row 2) | 1.38 | 1.82 | 1.55 | extracted |
 | Power-down current (nA) | VDD current asleep | 100 | 0.73 | 0.53 | 4.66 | extracted |
 | VDDD current asleep (nA) | shifters and readback | | 0.16 | 0.0005 | 17.3 | extracted |
 | Active current (uA) | VDD current awake, outputs excluded | 60, typical | 33.4 | 28.4 | 39.2 | extracted |
 | Phase margin (deg) | V-to-I loop at codes 0 and 31 | 60 | 85.9, 84.6 | 89.0, 87.9 | 82.2, 80.6 | extracted |
-| Start-up (uA) | lowest output after a 2 us and a 200 us VDD ramp | 4 | 4.99 | 4.59 | 5.44 | extracted |
+| Start-up (uA) | lowest output after a 2 us and a 200 us VDD ramp | 4 | 5.00 | 4.59 | 5.46 | extracted |
 | Line regulation (%/V) | 2.7 to 3.6 V, outputs 1.2 V from the rail | 0.3 (stretch) | 0.031 | 0.026 | 0.041 | extracted |
 | Supply rejection at 100 kHz (%/V) | worst output, outputs at half supply, filter engaged | 0.5 (own row) | 0.19 | 0.24 | 0.16 | extracted |
 | Supply rejection at 1 MHz (%/V) | the same | 2 (own row) | 0.83 | 0.95 | 0.73 | extracted |
@@ -89,7 +89,7 @@ Figures per corner, typical / slow / fast.
 The matching figures cover random mismatch only. Neither the extraction nor the mismatch run
 knows where a finger sits, so the common centroid of dist is checked on its GDS by the project's
 own script (`make layout-check`), and gradients are not simulated. On 300 samples at slow
-(`make mc300`, extracted) the pair sigma is 0.467 % for the sinks and 0.393 % for the
+(`make mc300`, extracted) the pair sigma is 0.470 % for the sinks and 0.352 % for the
 sources. At codes 0 and 31 the cascode margins are 197 to 238 mV and 88 to 119 mV.
 
 The extraction holds capacitance only, so the DC figures read the same on the schematic.
@@ -110,10 +110,10 @@ path's figure at 1 MHz, and each is a row of the project's own:
 
 | Path | Budget | Typical | Slow | Fast |
 |---|---|---|---|---|
-| VBP's capacitance to VSS (fF) | 8 | 6.17 | 7.00 | 5.90 |
+| VBP's capacitance to VSS (fF) | 8 | 5.68 | 6.52 | 5.42 |
 | VBN's capacitance to VDD (fF) | 4 | 3.60 | 3.83 | 3.46 |
-| VR per volt of VDD (mV/V) | 3 | 1.49 | 2.53 | 1.27 |
-| VBPC against VDD (% of the ripple) | 3 | 2.16 | 2.32 | 2.06 |
+| VR per volt of VDD (mV/V) | 3 | 0.64 | 1.67 | 0.46 |
+| VBPC against VDD (% of the ripple) | 3 | 2.14 | 2.30 | 2.04 |
 | VBNC against VSS (% of the ripple) | 3 | 2.46 | 2.63 | 2.38 |
 | Through the source drains, every line pinned (%/V) | | 0.77 | 0.88 | 0.68 |
 
@@ -142,7 +142,7 @@ step from code 16 to 17 while awake brings every output back within 1 % of its n
 
 ## Wake and READY
 
-A rising EN wakes the core, and every output is within 1 % of its settled value 1.38 to 1.83 us
+A rising EN wakes the core, and every output is within 1 % of its settled value 1.38 to 1.82 us
 later (extracted). The sequencer clears while EN, RST_N or AWAKE is low, synchronises EN in two
 flops, and raises READY 256 CLK cycles later, on the 258th rising CLK edge after the later of EN
 and AWAKE. AWAKE, the core's enable read back on VDDD, follows EN by 12 to 14 ns, so at 50 MHz
