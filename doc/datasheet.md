@@ -204,10 +204,10 @@ parameter from block runs at the corner, and these are the parameters of the sig
 | tc1 (ppm/K) | 133.1 | 137.4 | 128.6 | the same |
 | tc2 (ppm/K2) | 0.389 | 0.391 | 0.387 | the same |
 | k_snk, k_src | 1.00158, 1.00132 | 1.00144, 1.00129 | 1.00170, 1.00131 | dist with casc_bias and the settled gate-line filter |
-| va_snk, va_src (V) | 5708, 82577 | 5292, 107262 | 5226, 46157 | the same, 0.8 to 2.5 V from the rail |
+| va_snk, va_src (V) | 5708, 82585 | 5292, 107257 | 5226, 46159 | the same, 0.8 to 2.5 V from the rail |
 | knee_snk, knee_src (V) | 0.388, 0.337 | 0.339, 0.284 | 0.456, 0.406 | the same |
-| line (%/V) | 0.0199 | 0.0118 | 0.0309 | V-to-I path at 2.7 and 3.6 V |
-| tau_wake (us) | 0.360 | 0.391 | 0.351 | pwr_ctl and the core from sleep |
+| line (%/V) | 0.0199 | 0.0118 | 0.0308 | V-to-I path at 2.7 and 3.6 V |
+| tau_wake (us) | 0.358 | 0.389 | 0.350 | pwr_ctl and the core from sleep |
 
 The model_agreement row compares the model with the whole transistor circuit at code 16 with
 every output 1.5 V from its rail. There the early-voltage and knee terms move the current by well
@@ -218,7 +218,7 @@ model bench also prints errors that no row judges:
 |---|---|---|---|
 | outputs 0.8 V from the rail | 0.0045 | 0.0015 | 0.0178 |
 | outputs 2.5 V from the rail | 0.0009 | 0.0007 | 0.0009 |
-| VDD 2.7 V | 0.0085 | 0.0008 | 0.0076 |
+| VDD 2.7 V | 0.0084 | 0.0008 | 0.0076 |
 | VDD 3.6 V | 0.0018 | 0.0123 | 0.0015 |
 
 The temperature terms are fitted exactly at -40, 27 and 105 C and are not compared with the
