@@ -42,12 +42,9 @@ def read_columns(path, names):
     return {name: [row[header.index(name)] for row in table] for name in names}
 
 
-TREE = "an unknown tree"
-
-
 def finish(figure, axes, source, output):
     axes.grid(True, alpha=0.3)
-    figure.text(0.01, 0.01, f"{source[:-1]}, tree {TREE}.", fontsize=7, color="0.35")
+    figure.text(0.01, 0.01, source, fontsize=7, color="0.35")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(output, dpi=DPI)
     plt.close(figure)
@@ -55,7 +52,7 @@ def finish(figure, axes, source, output):
 
 
 # output current against output voltage
-def curves(build, output, date):
+def curves(build, output, run):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     for corner, label in CORNERS:
         path = Path(build, "knee", corner, "spec", "knee", corner, "knee_curves.txt")
@@ -67,11 +64,11 @@ def curves(build, output, date):
     axes.set_ylabel("output current (uA)")
     axes.set_ylim(0, 6)
     axes.legend(fontsize=7, ncol=2, loc="lower right")
-    finish(figure, axes, f"Core extracted: make knee, untrimmed code 16, {date}.", output)
+    finish(figure, axes, f"Core extracted: make knee, untrimmed code 16, {run}.", output)
 
 
 # pair mismatch histogram
-def matching(build, output, date):
+def matching(build, output, run):
     folder = Path(build, "mc300", "spec", "mc")
     logs = sorted(folder.glob("*/run.log"))
     if not logs:
@@ -94,7 +91,7 @@ def matching(build, output, date):
     axes.set_xlabel("pair difference over the mean (%)")
     axes.set_ylabel(f"samples of {len(logs)}")
     axes.legend(fontsize=8)
-    finish(figure, axes, f"Core extracted: make mc300, slow_2p7V_m40C, {len(logs)} samples, {date}.", output)
+    finish(figure, axes, f"Core extracted: make mc300, slow_2p7V_m40C, {len(logs)} samples, {run}.", output)
 
 
 def stdev(values):
@@ -103,7 +100,7 @@ def stdev(values):
 
 
 # trimmed current against temperature
-def temperature(record, output, date):
+def temperature(record, output, run):
     path = Path(record)
     if not path.is_file():
         raise PlotError(f"missing {path}")
@@ -130,11 +127,11 @@ def temperature(record, output, date):
     axes.set_ylabel("output current (uA)")
     axes.set_ylim(4.6, 5.4)
     axes.legend(fontsize=7, ncol=2)
-    finish(figure, axes, f"Model: make records, code from the trim search on the model at 27 C and 3.3 V, corner supply, {date}.", output)
+    finish(figure, axes, f"Model: make records, code from the trim search on the model at 27 C and 3.3 V, corner supply, {run}.", output)
 
 
 # wake with READY
-def wake(build, output, date):
+def wake(build, output, run):
     corner = CORNERS[0][0]
     path = Path(build, "seqloop", corner, "spec", "seqloop", corner, "seqloop_tran.txt")
     data = read_columns(path, ("time", "v(vdd)", "v(en)", "v(rst_n)", "v(awake)", "v(ready)", "isnk0", "isrc0"))
@@ -158,7 +155,7 @@ def wake(build, output, date):
                     "(the sleep edges' spikes are clipped)", fontsize=9)
     zoom.set_title("the wake, EN rising at 85 us", fontsize=9)
     whole.legend(fontsize=7, ncol=3, loc="upper right")
-    finish(figure, zoom, f"Core extracted, sequencer in Icarus through d_cosim: seqloop at {corner}, {date}.", output)
+    finish(figure, zoom, f"Core extracted, sequencer in Icarus through d_cosim: seqloop at {corner}, {run}.", output)
 
 
 def main(argv=None):
@@ -170,17 +167,16 @@ def main(argv=None):
     parser.add_argument("--date", default=datetime.date.today().isoformat())
     parser.add_argument("--tree", default="an unknown tree", help="the tree that the runs simulated")
     arguments = parser.parse_args(argv)
-    global TREE
-    TREE = arguments.tree
+    run = f"{arguments.date}, tree {arguments.tree}"
     try:
         if arguments.plot == "curves":
-            curves(arguments.build, arguments.output, arguments.date)
+            curves(arguments.build, arguments.output, run)
         elif arguments.plot == "matching":
-            matching(arguments.build, arguments.output, arguments.date)
+            matching(arguments.build, arguments.output, run)
         elif arguments.plot == "temperature":
-            temperature(arguments.record, arguments.output, arguments.date)
+            temperature(arguments.record, arguments.output, run)
         else:
-            wake(arguments.build, arguments.output, arguments.date)
+            wake(arguments.build, arguments.output, run)
     except PlotError as failure:
         print(f"plots: failed, {failure}", file=sys.stderr)
         return 1
