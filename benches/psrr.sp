@@ -103,21 +103,15 @@ set bypassed_op = $curplot
 foreach name VK0 VK1 VK2 VK3 VS0 VS1 VS2 VS3
   let bypassed_$name = abs(i($name))
 end
-ac lin 1 100k 100k
-let bypassed_100k_pct = 0
-foreach name VK0 VK1 VK2 VK3 VS0 VS1 VS2 VS3
-  let change = mag(i($name))/{$bypassed_op}.bypassed_$name*100
-  let bypassed_100k_pct = (change gt bypassed_100k_pct)*change + (change le bypassed_100k_pct)*bypassed_100k_pct
+foreach frequency 100k 1meg
+  ac lin 1 $frequency $frequency
+  let bypassed_worst = 0
+  foreach name VK0 VK1 VK2 VK3 VS0 VS1 VS2 VS3
+    let change = mag(i($name))/{$bypassed_op}.bypassed_$name*100
+    let bypassed_worst = (change gt bypassed_worst)*change + (change le bypassed_worst)*bypassed_worst
+  end
+  let bypassed_worst = real(bypassed_worst)
+  echo "bypassed_{$frequency}_pct = $&bypassed_worst"
 end
-let bypassed_100k_pct = real(bypassed_100k_pct)
-echo "bypassed_100k_pct = $&bypassed_100k_pct"
-ac lin 1 1meg 1meg
-let bypassed_1meg_pct = 0
-foreach name VK0 VK1 VK2 VK3 VS0 VS1 VS2 VS3
-  let change = mag(i($name))/{$bypassed_op}.bypassed_$name*100
-  let bypassed_1meg_pct = (change gt bypassed_1meg_pct)*change + (change le bypassed_1meg_pct)*bypassed_1meg_pct
-end
-let bypassed_1meg_pct = real(bypassed_1meg_pct)
-echo "bypassed_1meg_pct = $&bypassed_1meg_pct"
 .endc
 .end
