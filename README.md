@@ -379,7 +379,7 @@ make          # the whole macro at typical, printing each output's current
 make test     # the tests, the model, the layout and its own checks, then signoff run on every configuration
 ```
 
-A whole `.ci/run`, which is `make test` with its set-up, took 7 min 25 s of wall time on 8 cores from a clean clone on 2026-12-26.
+A whole `.ci/run`, which is `make test` with its set-up, took 7 min 44 s of wall time on 8 cores from a clean clone on 2026-12-26.
 
 | Target | What it runs |
 |---|---|
