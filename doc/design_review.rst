@@ -314,8 +314,9 @@ with casc_bias and dist extracted.
      - The VBN link ran over S0B's channel, and a TRIM change while awake left outputs outside
        1 % with READY high.
      - VBN is routed past the end dummies. The datasheet states that TRIM is to be written
-       while EN is low, and how long a change made while awake takes to settle.
-     - The redrawn dist; ``benches/review/trim_step.sp`` (``make review-r23``). A step from code 16 to 17 settles within 1 % in 0.20, 0.19 and 0.22 us.
+       while EN is low, and that a change made while awake reaches the outputs through the
+       gate filter, so it settles within 1 % only microseconds later.
+     - The redrawn dist; ``benches/review/trim_step.sp`` (``make review-r23``).
    * - R22
      - medium
      - The model matches the transistors only at its fitting point.
@@ -443,6 +444,12 @@ revision.
      - Each corrected. VBP reaches the reference's B halves on a track under the row, past
        the end dummies, with VDD guards beside its column.
      - The redrawn dist; read at this review.
+   * - R33
+     - low
+     - The awake trim settle predated the gate filter; the model's defaults were called
+       typical; the wake and VDDD sleep figures lacked their sleep length and code.
+     - Each statement corrected.
+     - Read against the decks and ``model/wattle_bias.va``.
    * - Q1
      - high
      - Capacitance from VBP to VDD or VBN to VSS slows the wake: 1 pF put the slow wake at

@@ -70,7 +70,7 @@ nothing, and the run ends with SIGNOFF PASS.
 | Compliance at 0.8 V from the rail (%) | 1 | 0.014 | 0.010 | 0.020 | core extracted |
 | Sink pair sigma, 30 samples (%) | 1 | 0.44 | 0.50 | 0.38 | core extracted |
 | Source pair sigma, 30 samples (%) | 1 | 0.28 | 0.33 | 0.24 | core extracted |
-| Wake from EN to 1 % (us) | 5 (stretch 2) | 1.38 | 1.82 | 1.55 | core extracted |
+| Wake from EN to 1 % after a 20 us sleep (us) | 5 (stretch 2) | 1.38 | 1.82 | 1.55 | core extracted |
 | Power-down VDD current (nA) | 100 | 0.73 | 0.53 | 4.66 | core extracted |
 | Active VDD current, outputs excluded (uA) | 60 | 33.4 | | | core extracted |
 | Phase margin at codes 0 and 31 (deg) | 60 | 85.9, 84.6 | 89.0, 87.9 | 82.2, 80.6 | core extracted |
@@ -91,7 +91,7 @@ The rows of the project's own:
 | Margin V_DS1 - V_Dsat1 at the production code, worst source (mV) | 80 to 200 | 145.9 | 178.1 | 106.9 | core extracted |
 | XMN2R V_DS - V_DSsat (mV) | 0 min | 371 | 462 | 266 | core extracted |
 | XMP2R V_DS - V_DSsat (mV) | 0 min | 448 | 556 | 317 | core extracted |
-| Wake from EN to 1 % (us) | 2 | 1.38 | 1.82 | 1.55 | core extracted |
+| Wake from EN to 1 % after a 20 us sleep (us) | 2 | 1.38 | 1.82 | 1.55 | core extracted |
 | Output change per volt of VDD at 100 kHz (%/V) | 0.5 | 0.19 | 0.24 | 0.16 | core extracted |
 | Output change per volt of VDD at 1 MHz (%/V) | 2 | 0.83 | 0.95 | 0.73 | core extracted |
 | The same at 100 kHz, filter bypassed (%/V) | 0.5 | 0.18 | 0.22 | 0.16 | core extracted |
@@ -185,7 +185,7 @@ the same deck run to 60 us with the filter's bypass and ISRC0 written out.
 | Inrush peak (mA) | 0.83 | 0.55 | 0.96 |
 | Inrush charge (pC) | 2.03 | 1.53 | 2.33 |
 | ISRC0 dip (%) | 0.004 | 0.003 | 0.016 |
-| VDDD current asleep (nA) | 0.16 | 0.0005 | 17.3 |
+| VDDD current asleep, code 16 (nA) | 0.16 | 0.0005 | 17.3 |
 | Filter engaged after EN (us) | 14.0 | 17.0 | 10.2 |
 | Largest output move after the filter engages (%) | 0.09 | 0.05 | 0.10 |
 
@@ -286,10 +286,9 @@ VDDD ramps from 0 V over 1 ms with VDD up and EN and every TRIM pin on it (code 
 counts the time READY is high with EN high while any output is outside 1 % in all three, which
 was 0 at every corner. At the sleep edge READY falls about 10 ns before the outputs.
 
-READY does not cover a change of TRIM while awake. Write TRIM while EN is low; a one-step change
-made while awake (code 16 to 17) takes 0.20, 0.19 and 0.22 us (typical, slow, fast, core
-extracted) to bring every output back within 1 %
-(`make review-r23`).
+READY does not cover a change of TRIM while awake. Write TRIM while EN is low. A change while
+awake reaches the outputs through the gate filter, so it settles within 1 % only microseconds
+later, and a larger step takes longer.
 
 The sequencer goes through the kit's stock OpenROAD flow with `flow/config.mk` (CORNERS = slow
 fast, 5 % derate, 50 MHz, clock uncertainty of 0.3 ns for setup and 0.1 ns for hold, a hold

@@ -65,9 +65,9 @@ Figures per corner, typical / slow / fast.
 | Compliance (%) | at 0.8 V from the rail, against half supply | 1 | 0.014 | 0.010 | 0.020 | extracted |
 | Sink pair sigma (%) | ISNK0 - ISNK3, 30 fixed-seed samples | 1 | 0.44 | 0.50 | 0.38 | extracted |
 | Source pair sigma (%) | ISRC0 - ISRC3, 30 fixed-seed samples | 1 | 0.28 | 0.33 | 0.24 | extracted |
-| Wake time (us) | EN high to every output within 1 % | 5 (own row 2) | 1.38 | 1.82 | 1.55 | extracted |
+| Wake time (us) | EN high to every output within 1 %, after a 20 us sleep | 5 (own row 2) | 1.38 | 1.82 | 1.55 | extracted |
 | Power-down current (nA) | VDD current asleep | 100 | 0.73 | 0.53 | 4.66 | extracted |
-| VDDD current asleep (nA) | shifters and readback | | 0.16 | 0.0005 | 17.3 | extracted |
+| VDDD current asleep (nA) | shifters and readback, code 16 | | 0.16 | 0.0005 | 17.3 | extracted |
 | Active current (uA) | VDD current awake, outputs excluded | 60, typical | 33.4 | 28.4 | 39.2 | extracted |
 | Phase margin (deg) | V-to-I loop at codes 0 and 31 | 60 | 85.9, 84.6 | 89.0, 87.9 | 82.2, 80.6 | extracted |
 | Start-up (uA) | lowest output after a 2 us and a 200 us VDD ramp | 4 | 5.00 | 4.59 | 5.46 | extracted |
@@ -137,13 +137,14 @@ the accuracy row of this tree's run picked the same codes.
 
 A new code reaches the ladder through the TRIM level shifters at once, awake or asleep, and with
 or without CLK. READY does not cover a change made while awake, so write TRIM while EN is low. A
-step from code 16 to 17 while awake brings every output back within 1 % of its new value in
-0.20, 0.19 and 0.22 us (typical, slow, fast, extracted, `make review-r23`).
+change while awake reaches the outputs through the gate filter, so it settles within 1 % only
+microseconds later, and a larger step takes longer.
 
 ## Wake and READY
 
-A rising EN wakes the core, and every output is within 1 % of its settled value 1.38 to 1.82 us
-later (extracted). The sequencer clears while EN, RST_N or AWAKE is low, synchronises EN in two
+A rising EN after a 20 us sleep wakes the core, and every output is within 1 % of its settled
+value 1.38 to 1.82 us later (extracted).
+The sequencer clears while EN, RST_N or AWAKE is low, synchronises EN in two
 flops, and raises READY 256 CLK cycles later, on the 258th rising CLK edge after the later of EN
 and AWAKE. AWAKE, the core's enable read back on VDDD, follows EN by 12 to 14 ns, so at 50 MHz
 READY rises 5.16 to 5.18 us after EN, and at a slower CLK proportionally later, so READY never

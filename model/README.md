@@ -19,8 +19,8 @@ where V_out is the output's distance from the rail it serves (ISNKn above VSS, I
 
 EN and TRIM0 to TRIM4 are read against V(VDDD)/2 through a tanh step of width logic_width (10 mV),
 so the code is continuous and the inputs draw no current. The settle is a ddt state on an internal
-node, because OpenVAF handles continuous time only. Every parameter defaults to its typical-corner
-value.
+node, because OpenVAF handles continuous time only. The defaults come from an earlier typical fit
+(the typical column of Results below), so pass the datasheet's parameters for your corner.
 
 ## Using the model
 
@@ -34,8 +34,9 @@ the netlist is parsed, and give the instance a name that starts with N:
     ...
 
 From Python, `model.params.model_card(parameters, name)` writes the `.model` line, and
-`model.params.TYPICAL` holds the typical-corner parameters. `model.params.compile_model(folder)`
-compiles the source into a folder of your choice and returns the `.osdi` path.
+`model.params.TYPICAL` holds the same earlier fit as the defaults.
+`model.params.compile_model(folder)` compiles the source into a folder of your choice and returns
+the `.osdi` path.
 
 ## Parameter extraction
 
@@ -92,8 +93,10 @@ with the transistors, and the wake is compared by its 1 % time alone.
 
 ## Results
 
-From `signoff sim signoff/wattle.toml model --corner NAME` on 2026-12-25, with casc_bias and dist simulated from
-their extracted layouts and the other blocks as schematics.
+From `signoff sim signoff/wattle.toml model --corner NAME` on 2026-12-25, on an earlier tree, with
+casc_bias and dist simulated from their extracted layouts and the other blocks as schematics. The
+datasheet's tables under "Behavioural model", from this tree's sign-off run, replace its parameters
+and errors.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
