@@ -95,8 +95,8 @@ with the transistors, and the wake is compared by its 1 % time alone.
 
 From `signoff sim signoff/wattle.toml model --corner NAME` on 2026-12-25, on an earlier tree, with
 casc_bias and dist simulated from their extracted layouts and the other blocks as schematics. The
-datasheet's tables under "Behavioural model", from this tree's sign-off run, replace its parameters
-and errors.
+datasheet, from this tree's sign-off run, replaces its figures: the model error row of "Electrical
+characteristics" and the two tables under "Behavioural model".
 
 | figure | typical | slow | fast |
 |---|---|---|---|
